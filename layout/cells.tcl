@@ -1,0 +1,21 @@
+# Primitive cells at three sizes
+
+namespace eval bedtrim {
+    variable cells {
+        npn_array_1x8   {npn_array 1 8 {}}
+        npn_array_4x32  {npn_array 4 8 {}}
+        npn_array_9x72  {npn_array 9 8 {2 2 2 2 2 2 2}}
+        guard_ring_10x10 {guard_ring 10 10}
+        guard_ring_20x20 {guard_ring 20 20}
+        guard_ring_30x30 {guard_ring 30 30}
+    }
+}
+
+# Look up one cell's recipe
+proc bedtrim::recipe {cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        error "recipe: no primitive cell named '$cell'"
+    }
+    return [dict get $cells $cell]
+}

@@ -1,0 +1,11 @@
+# bedtrim Magic Tcl package
+
+namespace eval bedtrim {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {grid guard_ring npn_array} {
+    source [file join $bedtrim::home $part.tcl]
+}
+
+package provide bedtrim 0.1

@@ -1,0 +1,85 @@
+# Grid and layer helpers
+
+namespace eval bedtrim {
+    variable grid 0.005
+}
+
+# Snap a length in um to the 5 nm grid
+proc bedtrim::on_grid {value} {
+    variable grid
+    set steps [expr {round($value / $grid)}]
+    return [format %.3f [expr {$steps * $grid}]]
+}
+
+# Round a length up to the grid
+proc bedtrim::on_grid_up {value} {
+    variable grid
+    set steps [expr {int(ceil($value / $grid - 1e-9))}]
+    return [format %.3f [expr {$steps * $grid}]]
+}
+
+proc bedtrim::box_um {x0 y0 x1 y1} {
+    ::magic::box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+}
+
+# Paint one rectangle given in um
+proc bedtrim::rect {layer x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    ::magic::paint $layer
+}
+
+# Paint a rectangle centred on a point
+proc bedtrim::centred {layer x y width height} {
+    set w [expr {$width / 2.0}]
+    set h [expr {$height / 2.0}]
+    rect $layer [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
+}
+
+# Label a rectangle as a port on one layer
+proc bedtrim::pin {name layer x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    ::magic::label $name c $layer
+    ::magic::port make
+}
+
+# Stack a via from metal1 up to metal3 at one point
+proc bedtrim::via_stack {x y top} {
+    centred m1 $x $y 0.34 0.30
+    centred via1 $x $y 0.20 0.20
+    centred m2 $x $y 0.40 0.40
+    if {$top eq "m3"} {
+        centred via2 $x $y 0.20 0.20
+        centred m3 $x $y 0.24 0.34
+    }
+}
+
+# Start a fresh cell, so that an old .mag is never read back
+proc bedtrim::new_cell {name} {
+    foreach stale [list $name.mag] {
+        if {[file exists $stale]} {
+            file delete $stale
+        }
+    }
+    # Magic reports an error when it creates the cell, so check the result instead
+    catch {::magic::load $name -silent}
+    if {[::magic::cellname list self] ne $name} {
+        error "new_cell: could not open a cell named $name (edit cell [::magic::cellname list self])"
+    }
+    ::magic::units microns
+    ::magic::snap internal
+}
+
+# Library of the kit's device cells
+proc bedtrim::kit_library {kit} {
+    if {$kit ne "ihp-sg13g2"} {
+        error "kit_library: unknown kit '$kit', bedtrim is drawn for ihp-sg13g2 only"
+    }
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "kit_library: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit libs.ref sg13g2_pr gds sg13g2_pr.gds]
+    if {![file readable $path]} {
+        error "kit_library: cannot read $path"
+    }
+    return $path
+}
