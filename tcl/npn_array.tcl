@@ -217,7 +217,7 @@ proc bedtrim::npn_centroids {plan {pitch {}}} {
     set result [dict create]
     dict for {group entry} $sums {
         lassign $entry count sx sy
-        dict set result $group [list $count [expr {$sx / $count}] [expr {$sy / $count}]]
+        dict set result $group [list $count [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
     }
     set middle [expr {([dict get $plan grid] - 1) / 2.0}]
     dict set result centre [list 0 [expr {$middle * $px}] [expr {$middle * $py}]]

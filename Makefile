@@ -1,0 +1,37 @@
+# bedtrim
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
+         guard_ring_10x10 guard_ring_20x20 guard_ring_30x30
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/schematic/%.spice)
+
+.PHONY: all test signoff clean
+
+all: $(GDS) $(NETLISTS)
+
+# Run Magic in a folder of its own, because it writes a .mag beside the GDS
+build/gds/%.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/gds build/magic/$*
+	cd build/magic/$* && rm -f $*.mag && \
+	  BEDTRIM_CELL=$* BEDTRIM_OUT=../../gds/$*.gds $(MAGIC) ../../../layout/build.tcl </dev/null >magic.out 2>&1 || \
+	  { cat magic.out; exit 1; }
+	@test -s $@ || { echo "no GDS for $*"; exit 1; }
+	@echo "built $@"
+
+build/schematic/%.spice: schematic/netlist.tcl $(LAYOUT_SOURCES)
+	tclsh schematic/netlist.tcl build/schematic $*
+
+test:
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/primitives.toml
+
+clean:
+	rm -rf build

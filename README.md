@@ -1,0 +1,58 @@
+# bedtrim
+
+bedtrim is a library of matched-layout primitives for the IHP SG13G2 process and the blocks built from them. The first block is a trimmed, chopper-stabilised current-mode bandgap with a 0.600 V reference for supplies from 1.14 to 1.32 V. A voltage-to-current converter, a PTAT temperature detector and a chopper instrumentation amplifier follow.
+
+Every layout is drawn by Magic Tcl generators under tcl/ and signed off for DRC, LVS and extraction at three sizes. The primitives drawn so far are the npn13G2 common-centroid array and the substrate guard ring.
+
+## Quick start
+
+On a machine with the tools listed below, these two commands do all the set-up:
+
+```
+make        # builds every layout (GDS) and netlist into build/
+make test   # runs the unit tests, ending with "N passed, M failed"
+```
+
+Then run the sign-off:
+
+```
+make signoff
+```
+
+`make clean` removes build/.
+
+## Sign-off
+
+The sign-off is done by `signoff`, a tool that the project needs and that must be installed on the machine. bedtrim does not contain it. `make signoff` runs `signoff run signoff/primitives.toml`, which reads the locked specification in signoff/primitives.limits.toml and judges DRC, LVS, extraction and the specification rows at every corner.
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the one list of what is not met yet, with a reason on each row. Any other last line is a failure.
+
+## Primitives
+
+| cell | contents | ports |
+|---|---|---|
+| npn_array_1x8 | 1 Q1 and 8 Q2 units on a 3 x 3 core, 16 dummies | C1 B1 C2 B2 E VSS |
+| npn_array_4x32 | 4 Q1 and 32 Q2 units on a 6 x 6 core, 28 dummies | C1 B1 C2 B2 E VSS |
+| npn_array_9x72 | 9 Q1 and 72 Q2 units on a 9 x 9 core, of which 7 switched pairs, 40 dummies | C1 B1 C2 B2 BS1 to BS7 E VSS |
+| guard_ring_10x10 | a ptap ring around a 10 um square holding one npn13G2 | C B E VSS |
+| guard_ring_20x20 | the same around a 20 um square | C B E VSS |
+| guard_ring_30x30 | the same around a 30 um square | C B E VSS |
+
+In an npn array, every group's centroid lies on the array's centre. The units of a switched group share the collector C2 of Q2 and have a base of their own (BS1 and so on), so the TC code can take them out of Q2 in mirror pairs. Dummies have every terminal on VSS, which is also the guard ring that encloses the array.
+
+The unit device is the kit's own npn13G2 cell, read from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds at build time. It is never copied into the repository.
+
+The recipes for the six cells are in layout/cells.tcl. schematic/netlist.tcl types out each cell's netlist from the same recipe into schematic/, and a unit test checks that the committed netlists equal its output. After you change a recipe, run `tclsh schematic/netlist.tcl schematic CELL` and commit the result.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | runs the layout generators in batch and writes GDS |
+| tclsh 8.6 with tcltest | the schematic writer and the unit tests |
+| ngspice 45 | the benches under bench/, run by signoff |
+| KLayout 0.30 and Netgen | the kit's DRC, LVS and extraction decks, run by signoff |
+| GNU make | the targets all, test, signoff and clean |
+| IHP SG13G2 PDK | found in $PDK_ROOT (/opt/pdk by default) |
+
+.ci/run installs the Debian packages of the tools that are missing and then runs `make`, `make test` and `make signoff`.
