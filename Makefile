@@ -11,7 +11,7 @@ LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff analysis clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -29,6 +29,9 @@ build/schematic/%.spice: schematic/netlist.tcl $(LAYOUT_SOURCES)
 
 test:
 	tclsh tests/run.tcl
+
+analysis:
+	tclsh analysis/run.tcl
 
 signoff: all
 	signoff run signoff/primitives.toml

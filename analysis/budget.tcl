@@ -1,0 +1,84 @@
+# Supply current, start-up, ripple and area
+
+# Supply current at 27 C in A, with the phase buffers and the start-up leg as estimates
+proc hand::supply_current {design} {
+    set sources [expr {(2.0 + [dict get $design k]) * [dict get $design i_branch]}]
+    set amplifier [dict get $design i_tail]
+    set bias [dict get $design i_bias]
+
+    # Four phase lines, each an inverter driving its switches' gates at the chopper rate
+    set buffers [expr {4.0 * [dict get $design phase_load] * 1.2 * [dict get $design chopper_hz]}]
+    set leg 10e-9
+    return [dict create sources $sources amplifier $amplifier bias $bias buffers $buffers leg $leg \
+        total [expr {$sources + $amplifier + $bias + $buffers + $leg}]]
+}
+
+# Filter time constant and the time to settle within 1 percent, at one corner
+proc hand::filter_settling {design corner} {
+    set c [corner $corner]
+    set r [resistance [dict get $design filter_r] [dict get $c temp] [dict get $c res]]
+    set capacitance [expr {[dict get $design filter_c] * [cmim_density [dict get $c cap]] / [cmim_density typ]}]
+    set tau [expr {$r * $capacitance}]
+    return [dict create tau $tau t99 [expr {$tau * log(100.0)}]]
+}
+
+# Three sigma input offset of the amplifier before chopping, pair and load, in V
+proc hand::amplifier_offset {design load_ratio} {
+    set n [mos_mismatch nmos]
+    set p [mos_mismatch pmos]
+    set pair [expr {[dict get $design pair_w] * [dict get $design pair_l] * 1e12}]
+    set load [expr {[dict get $design load_w] * [dict get $design load_l] * 1e12}]
+    set sigma_pair [expr {sqrt(2.0) * [dict get $n avt] / sqrt($pair)}]
+    set sigma_load [expr {sqrt(2.0) * [dict get $p avt] / sqrt($load) * $load_ratio}]
+    return [expr {3.0 * hypot($sigma_pair, $sigma_load)}]
+}
+
+# Ripple at VREF from the chopped offset, with no credit for the loop's attenuation
+proc hand::ripple {design offset} {
+    set gain [expr {[dict get $design k] * [dict get $design r3] / [dict get $design r1]}]
+    set corner [expr {1.0 / (2.0 * acos(-1) * [dict get $design filter_r] * [dict get $design filter_c])}]
+    set filter [expr {1.0 / hypot(1.0, [dict get $design chopper_hz] / $corner)}]
+
+    # Fundamental of a square wave of plus and minus the offset
+    set raw [expr {2.0 * $offset * $gain}]
+    return [dict create gain $gain raw_pp $raw filter $filter \
+        vref_pp [expr {$raw * 4.0 / acos(-1) * $filter}]]
+}
+
+# Area of each part in um2, drawn area times a spacing factor
+proc hand::areas {design} {
+    variable npn_pitch
+    set unit [segment $design]
+    set side [expr {int(round(sqrt([dict get $design m] * (1 + [dict get $design n]))))}]
+    set npn [expr {($side + 2) ** 2 * [lindex $npn_pitch 0] * [lindex $npn_pitch 1]}]
+    set segments [expr {([dict get $design r1] + 2.0 * [dict get $design r2] + 1.07 * [dict get $design r3]) / [dict get $unit ohms]}]
+    set resistor [expr {$segments * ([dict get $design rppd_w] * 1e6 + 0.6) * ([dict get $design rppd_l] * 1e6 + 1.8)}]
+    set source [expr {1.5 * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
+    set amplifier [expr {1.5 * 2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) * 1e12 + 1.5 * [dict get $design tail_w] * [dict get $design tail_l] * 1e12}]
+    set filter [expr {[dict get $design filter_c] / [cmim_density typ]}]
+    set pg [expr {[dict get $design pg_c] / [cmim_density typ]}]
+    set parts [dict create filter $filter pg_cap $pg npn $npn resistors $resistor sources $source amplifier $amplifier]
+    dict set parts total [tcl::mathop::+ {*}[dict values $parts]]
+    return $parts
+}
+
+namespace eval hand {
+    # npn unit pitch of the npn_array primitive in um
+    variable npn_pitch {7.2 7.6}
+}
+
+# Source resistance at VREF with FAST closed, and what a tester's load costs
+proc hand::vref_load {design load_ohms load_farads {lsb_fraction 0.25}} {
+    if {$load_ohms <= 0 || $load_farads < 0} {
+        error "vref_load: the load must be a positive resistance and a capacitance of zero or more"
+    }
+    set tap [dict get $design r3]
+    set error [expr {$tap / ($tap + $load_ohms)}]
+
+    # Settle within a quarter LSB of the magnitude trim before each SAR decision
+    set lsb [expr {[dict get [segment $design] ohms] / $tap}]
+    set tau [expr {$tap * ([dict get $design filter_c] + $load_farads)}]
+    set wait [expr {$tau * log(1.0 / ($lsb * $lsb_fraction))}]
+    set least [expr {$tap * (1.0 / ($lsb * $lsb_fraction) - 1.0)}]
+    return [dict create source $tap error $error tau $tau wait $wait least_load $least]
+}

@@ -1,0 +1,124 @@
+#!/usr/bin/env tclsh
+# Results table and budgets of the bandgap hand analysis
+
+source [file join [file dirname [file normalize [info script]]] analysis.tcl]
+
+# Print a table of rows, each a list of cells
+proc table {title header rows} {
+    puts "\n$title\n"
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set line {}
+    foreach cell $header width $widths {
+        lappend line [format "%-${width}s" $cell]
+    }
+    puts [join $line "  "]
+    foreach row $rows {
+        set line {}
+        foreach cell $row width $widths {
+            lappend line [format "%-${width}s" $cell]
+        }
+        puts [join $line "  "]
+    }
+}
+
+# Collect every figure
+set design [hand::sized]
+set unit [hand::segment $design]
+set point [hand::core $design 27.0]
+set trim [hand::tc_trim $design [dict get $design source_gm_id]]
+set magnitude [hand::magnitude_trim $design $trim]
+set current [hand::supply_current $design]
+set offset [hand::amplifier_offset $design [dict get $design pair_gm_ratio]]
+set ripple [hand::ripple $design $offset]
+set areas [hand::areas $design]
+set noise [hand::noise_sum $design]
+
+# Design numbers
+set rows {}
+lappend rows [list "Q1 units M" [dict get $design m] ""]
+lappend rows [list "Q2 units M N" [expr {[dict get $design m] * [dict get $design n]}] "[hand::q2_units $design [dict get $design code_default]] at TC code [dict get $design code_default]"]
+lappend rows [list "switched groups" [join [dict get $design switched] ", "] "units, thermometer coded"]
+lappend rows [list "rppd segment" [format "%.1f ohm" [dict get $unit ohms]] [format "w %.2f um, l %.2f um" [expr {[dict get $design rppd_w] * 1e6}] [expr {[dict get $design rppd_l] * 1e6}]]]
+foreach name {r1 r2 r3} label {R1 "R2A, R2B" "R3 at code 32"} {
+    lappend rows [list $label [format "%.2f kohm" [expr {[dict get $design $name] / 1e3}]] "[dict get $design ${name}_segments] segments"]
+}
+lappend rows [list "R3 string" [format "%d segments" [expr {[dict get $design r3_segments] + 31}]] "taps at segments [expr {[dict get $design r3_segments] - 32}] to [expr {[dict get $design r3_segments] + 31}]"]
+lappend rows [list "branch current" [format "%.2f uA" [expr {[dict get $point i] * 1e6}]] "27 C, tt"]
+lappend rows [list "K" [dict get $design k] "output source to core source"]
+lappend rows [list "VREF at codes 4 and 32" [format "%.4f V" [dict get $point vref]] "27 C, tt"]
+lappend rows [list "VTC" [format "%.4f V" [dict get $trim vtc]] "half a TC step above VREF at code 4"]
+lappend rows [list "filter" [format "%.0f kohm, %.0f pF" [expr {[dict get $design filter_r] / 1e3}] [expr {[dict get $design filter_c] * 1e12}]] ""]
+lappend rows [list "chopper" [format "%.0f kHz" [expr {[dict get $design chopper_hz] / 1e3}]] ""]
+foreach device {source cascode pair load tail} {
+    lappend rows [list "$device W/L" [format "%.1f / %.1f um" [expr {[dict get $design ${device}_w] * 1e6}] [expr {[dict get $design ${device}_l] * 1e6}]] ""]
+}
+table "Design numbers" {quantity value note} $rows
+
+# Core figures
+set rows {}
+lappend rows [list "R2/R1" [format "%.3f" [expr {[dict get $design r2] / [dict get $design r1]}]] "zero TC at 42.5 C before rounding"]
+lappend rows [list "Tpeak, numeric" [format "%.1f C" [hand::tpeak_numeric $design]] "dVREF/dT = 0"]
+lappend rows [list "Tpeak, equation (2.23)" [format "%.1f C" [hand::tpeak_closed $design]] "with nf(T), R1 TC and the base charge"]
+foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+    lappend rows [list "TC untrimmed, $corner" [format "%.1f ppm/C" [hand::tc $design $corner]] "equation (2.1), -40 to 125 C"]
+}
+lappend rows [list "PTAT share of VREF" [format "%.1f %%" [expr {100.0 * [dict get $trim share]}]] "27 C, tt"]
+table "Core" {figure value note} $rows
+
+# Budgets
+set rows {}
+set tc_total [expr {[dict get $trim curvature] + [dict get $trim quantisation] + [dict get $trim mismatch] + [dict get $trim drift] + 2.0}]
+lappend rows [list "TC after trim" [format "%.1f ppm/C" $tc_total] "40 ppm/C" [format "%.1f" [expr {40.0 - $tc_total}]] \
+    [format "curvature %.1f, quantisation %.1f, K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated)" [dict get $trim curvature] [dict get $trim quantisation] [dict get $trim mismatch] [dict get $trim drift]]]
+lappend rows [list "TC code reach" [format "codes %.2f to %.2f" [dict get $trim code_low] [dict get $trim code_high]] "0 to 7" \
+    [format "%.2f" [expr {min([dict get $trim code_low] + 0.5, 7.5 - [dict get $trim code_high])}]] "corners and 3 sigma of npn mismatch"]
+lappend rows [list "magnitude span" [format "%.2f %%" [dict get $magnitude spread_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \
+    [format "%.2f %%" [expr {min([dict get $magnitude down_pct], [dict get $magnitude up_pct]) - [dict get $magnitude spread_pct]}]] [format "LSB %.3f %%" [dict get $magnitude lsb_pct]]]
+lappend rows [list "supply current" [format "%.1f uA" [expr {[dict get $current total] * 1e6}]] "80 uA" [format "%.1f uA" [expr {80.0 - [dict get $current total] * 1e6}]] "27 C, clock logic not included"]
+set slowest 0.0
+foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+    set slowest [expr {max($slowest, [dict get [hand::filter_settling $design $corner] t99])}]
+}
+lappend rows [list "start-up, filter t99" [format "%.1f us" [expr {$slowest * 1e6}]] "200 us" [format "%.1f us" [expr {200.0 - $slowest * 1e6}]] "slowest corner, FAST open"]
+lappend rows [list "noise" [format "%.1f uVrms" [dict get $noise total]] "60 uVrms" [format "%.1f uVrms" [expr {60.0 - [dict get $noise total]}]] "100 Hz to 100 kHz, chopper held"]
+lappend rows [list "ripple" [format "%.3f mVpp" [expr {[dict get $ripple vref_pp] * 1e3}]] "1 mVpp" [format "%.3f mVpp" [expr {1.0 - [dict get $ripple vref_pp] * 1e3}]] [format "offset 3 sigma %.2f mV, no loop attenuation" [expr {$offset * 1e3}]]]
+set tester [hand::vref_load $design 10e6 100e-12]
+set quarter [hand::vref_load $design 1e12 100e-12]
+lappend rows [list "VREF load during trim" [format "at least %.0f Mohm" [expr {[dict get $quarter least_load] / 1e6}]] "quarter LSB" "" \
+    [format "source %.0f kohm with FAST closed, so 10 Mohm costs %.2f %%" [expr {[dict get $tester source] / 1e3}] [expr {100.0 * [dict get $tester error]}]]]
+lappend rows [list "SAR wait, 100 pF load" [format "%.0f us" [expr {[dict get $quarter wait] * 1e6}]] "per step" "" \
+    [format "tau %.1f us, settled to a quarter LSB" [expr {[dict get $quarter tau] * 1e6}]]]
+lappend rows [list "area" [format "%.0f um2" [dict get $areas total]] "100000 um2" [format "%.0f um2" [expr {1e5 - [dict get $areas total]}]] ""]
+foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+    set psr [hand::psr_dc $design $corner]
+    lappend rows [list "PSR at DC, $corner" [format "%.1f dB" $psr] "-55 dB" [format "%.1f dB" [expr {-55.0 - $psr}]] "PG shift included"]
+}
+set headroom [hand::headroom $design ss_cold_low]
+dict for {item margin} $headroom {
+    lappend rows [list "headroom, $item" [format "%.0f mV" [expr {$margin * 1e3}]] "0 mV" [format "%.0f mV" [expr {$margin * 1e3}]] "ss_cold_low"]
+}
+table "Budgets (margin positive where the budget closes)" {budget figure bar margin note} $rows
+
+# Noise contributions
+set rows {}
+dict for {item value} $noise {
+    lappend rows [list $item [format "%.1f uVrms" $value]]
+}
+table "Noise at VREF" {source value} $rows
+
+# Area
+set rows {}
+dict for {item value} $areas {
+    lappend rows [list $item [format "%.0f um2" $value]]
+}
+table "Area" {part value} $rows

@@ -1,0 +1,207 @@
+# TC trim and magnitude trim
+
+# VREF at 27 C for one corner, code and PTAT error
+proc hand::vref_27 {design corner {code {}} {ptat_error 0.0}} {
+    dict set design ptat_error $ptat_error
+    return [dict get [core $design 27.0 $corner $code] vref]
+}
+
+# Share of VREF that is PTAT at 27 C, (I R2 - VBE1) / (I R2)
+proc hand::ptat_share {design {corner tt}} {
+    set point [core $design 27.0 $corner]
+    return [expr {1.0 - [dict get $point vbe1] / [dict get $point vbg]}]
+}
+
+# PTAT term of each TC code relative to the default code
+proc hand::code_table {design} {
+    set m [dict get $design m]
+    set default [dict get $design code_default]
+    set reference [expr {log(double([q2_units $design $default]) / $m)}]
+    set rows {}
+    set codes [expr {[llength [dict get $design switched]] + 1}]
+    for {set code 0} {$code < $codes} {incr code} {
+        set q2 [q2_units $design $code]
+        lappend rows [list $code $q2 [expr {log(double($q2) / $m) / $reference - 1.0}]]
+    }
+    return $rows
+}
+
+# Sigma of the PTAT term from npn unit mismatch, as a fraction
+proc hand::ptat_sigma_mismatch {design {code {}}} {
+    if {$code eq {}} {
+        set code [dict get $design code_default]
+    }
+    set m [dict get $design m]
+    set q2 [q2_units $design $code]
+    return [expr {[npn_area_sigma] * sqrt(1.0 / $m + 1.0 / $q2) / log(double($q2) / $m)}]
+}
+
+# PTAT error that brings VREF at 27 C on a corner back to the typical value
+proc hand::ptat_correction {design corner} {
+    set default [dict get $design code_default]
+    set target [vref_27 $design tt $default]
+    set low -0.3
+    set high 0.3
+    set f_low [expr {[vref_27 $design $corner $default $low] - $target}]
+    for {set step 0} {$step < 50} {incr step} {
+        set mid [expr {($low + $high) / 2.0}]
+        set f_mid [expr {[vref_27 $design $corner $default $mid] - $target}]
+        if {$f_mid * $f_low > 0} {
+            set low $mid
+            set f_low $f_mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Continuous code that gives a PTAT factor, by interpolation in the code table
+proc hand::code_for {design ptat} {
+    set table [code_table $design]
+    set first [lindex $table 0]
+    set last [lindex $table end]
+    if {$ptat < [lindex $first 2]} {
+        return [expr {[lindex $first 0] - ([lindex $first 2] - $ptat) / ([lindex $table 1 2] - [lindex $first 2])}]
+    }
+    foreach row [lrange $table 0 end-1] next [lrange $table 1 end] {
+        if {$ptat <= [lindex $next 2]} {
+            return [expr {[lindex $row 0] + ($ptat - [lindex $row 2]) / ([lindex $next 2] - [lindex $row 2])}]
+        }
+    }
+    set before [lindex $table end-1]
+    return [expr {[lindex $last 0] + ($ptat - [lindex $last 2]) / ([lindex $last 2] - [lindex $before 2])}]
+}
+
+# Relative standard deviation of the output source against the mean of the core sources,
+# all of it or only the threshold part
+proc hand::k_sigma {design gm_id {part all}} {
+    set p [mos_mismatch pmos]
+    set area [expr {[dict get $design source_w] * [dict get $design source_l] * 1e12}]
+    set vt [expr {[dict get $p avt] / sqrt($area)}]
+    set beta [expr {[dict get $p abeta] / sqrt($area)}]
+    switch -- $part {
+        all {return [expr {sqrt(1.5) * hypot($gm_id * $vt, $beta)}]}
+        threshold {return [expr {sqrt(1.5) * $gm_id * $vt}]}
+    }
+    error "k_sigma: unknown part '$part'"
+}
+
+# TC in ppm/C of a current error that scales as 1/T from its value at 27 C, as gm/ID does in weak inversion
+proc hand::tc_from_drift {error} {
+    variable kelvin
+    variable t_min
+    variable t_max
+    set t0 [expr {27.0 + $kelvin}]
+    set high [expr {$t0 / ($t_min + $kelvin) - 1.0}]
+    set low [expr {$t0 / ($t_max + $kelvin) - 1.0}]
+    return [expr {1e6 * abs($error) * ($high - $low) / ($t_max - $t_min)}]
+}
+
+# Unit segment of the resistor string: resistance at 27 C typical and relative sigma
+proc hand::segment {design} {
+    set p [rppd_parameters typ]
+    set w [dict get $design rppd_w]
+    set l [dict get $design rppd_l]
+    if {$w <= 0 || $l <= 0} {
+        error "segment: the rppd segment must have a positive size, not $w x $l"
+    }
+    set ends [expr {2.0 * [dict get $p rzspec] / $w}]
+    set ohms [expr {[dict get $p rsh] * $l / ($w + [dict get $p xw]) + $ends}]
+    set sigma [expr {[dict get $p smm_rsh] / sqrt($w * $l * 1e12)}]
+    return [dict create ohms $ohms sigma $sigma]
+}
+
+# Relative standard deviation of R3 against R2 from the segments' mismatch
+proc hand::ratio_sigma {design} {
+    set unit [segment $design]
+    set n2 [expr {[dict get $design r2] / [dict get $unit ohms]}]
+    set n3 [expr {[dict get $design r3] / [dict get $unit ohms]}]
+    return [expr {[dict get $unit sigma] * sqrt(1.0 / $n2 + 1.0 / $n3)}]
+}
+
+# A relative error of VREF that the TC trim takes for PTAT, as TC after trim in ppm/C
+proc hand::tc_from_gain_error {design error} {
+    return [expr {1e6 * abs($error) / 300.15}]
+}
+
+# TC trim: spread, code coverage, step, VTC and TC left after trim
+proc hand::tc_trim {design gm_id} {
+    set share [ptat_share $design]
+    set table [code_table $design]
+    set default [dict get $design code_default]
+    set sigma [ptat_sigma_mismatch $design]
+
+    # Corners seen as PTAT errors, with 3 sigma of mismatch either way
+    set corners {}
+    set lowest 1e9
+    set highest -1e9
+    foreach name {tt ss_cold_low ff_hot_low fs_high} {
+        set correction [ptat_correction $design $name]
+        set low [code_for $design [expr {$correction - 3.0 * $sigma}]]
+        set high [code_for $design [expr {$correction + 3.0 * $sigma}]]
+        lappend corners $name [dict create correction $correction code_low $low code_high $high]
+        set lowest [expr {min($lowest, $low)}]
+        set highest [expr {max($highest, $high)}]
+    }
+
+    # Steps of the code in PTAT and in ppm/C
+    set steps {}
+    foreach row [lrange $table 0 end-1] next [lrange $table 1 end] {
+        lappend steps [expr {[lindex $next 2] - [lindex $row 2]}]
+    }
+    set largest [tcl::mathfunc::max {*}$steps]
+    set step_ppm [expr {1e6 * $largest * $share / 300.15}]
+
+    # Target raised by half the step above the default code, so that the engine rounds to nearest
+    set here [vref_27 $design tt $default]
+    set above [vref_27 $design tt [expr {$default + 1}]]
+    set vtc [expr {$here + ($above - $here) / 2.0}]
+
+    # TC after trim
+    set curvature 0.0
+    foreach {name entry} $corners {
+        set trimmed $design
+        dict set trimmed ptat_error [dict get $entry correction]
+        set curvature [expr {max($curvature, [tc $trimmed $name])}]
+    }
+    set quantisation [expr {$step_ppm / 2.0}]
+    set k [k_sigma $design $gm_id]
+    set ratio [ratio_sigma $design]
+    set mismatch [tc_from_gain_error $design [expr {3.0 * hypot($k, $ratio)}]]
+
+    # The threshold part of K drifts with gm/ID, in the same sense as the trim's error
+    set drift [tc_from_drift [expr {3.0 * [k_sigma $design $gm_id threshold]}]]
+
+    return [dict create share $share sigma $sigma corners $corners code_low $lowest code_high $highest \
+        covered [expr {$lowest >= -0.5 && $highest <= [llength $steps] + 0.5}] \
+        step_pct [expr {100.0 * $largest}] step_ppm $step_ppm vtc $vtc \
+        curvature $curvature quantisation $quantisation k_sigma $k ratio_sigma $ratio mismatch $mismatch drift $drift]
+}
+
+# Magnitude trim: span and LSB against the spread left after the TC trim
+proc hand::magnitude_trim {design trim} {
+    set unit [segment $design]
+    set lsb [expr {[dict get $unit ohms] / [dict get $design r3]}]
+    set codes [expr {1 << [dict get $design trim_bits]}]
+    set half [expr {$codes / 2}]
+    set down [expr {$half * $lsb}]
+    set up [expr {($codes - 1 - $half) * $lsb}]
+
+    # After the TC trim VREF is off by at most half a TC step, plus what the code could not reach
+    set default [dict get $design code_default]
+    set here [vref_27 $design tt $default]
+    set step [expr {abs([vref_27 $design tt [expr {$default + 1}]] - $here) / $here}]
+    set reach 0.0
+    set last [llength [dict get $design switched]]
+    foreach {name entry} [dict get $trim corners] {
+        foreach edge {code_low code_high} {
+            set code [dict get $entry $edge]
+            set beyond [expr {max(0.0, -0.5 - $code, $code - $last - 0.5)}]
+            set reach [expr {max($reach, $beyond * $step)}]
+        }
+    }
+    set spread [expr {$step / 2.0 + $reach + abs($here - 0.600) / 0.600}]
+    return [dict create lsb_pct [expr {100.0 * $lsb}] down_pct [expr {100.0 * $down}] up_pct [expr {100.0 * $up}] \
+        spread_pct [expr {100.0 * $spread}] covered [expr {$spread <= min($down, $up)}]]
+}

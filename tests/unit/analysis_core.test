@@ -1,0 +1,196 @@
+# Hand analysis of the core and the trims
+
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root analysis analysis.tcl]
+
+set design [hand::sized]
+
+# Kit parameters
+test core-kit-nokit {a kit that is not on the machine is refused} -body {
+    hand::model_folder nokit
+} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
+
+test core-kit-npn {the npn13G2 model gives nf 1.018 and tnf 1.5e-4} {
+    set p [hand::npn_parameters typ]
+    list [dict get $p nf] [dict get $p tnf]
+} {1.018 0.00015}
+
+test core-kit-hbt-corners {the hbt corners scale IS by 1.26 and 0.74 in both orders} {
+    set typical [dict get [hand::npn_parameters typ] is]
+    list [format %.2f [expr {[dict get [hand::npn_parameters bcs] is] / $typical}]] \
+         [format %.2f [expr {[dict get [hand::npn_parameters wcs] is] / $typical}]]
+} {1.26 0.74}
+
+test core-kit-unknown-hbt {an unknown hbt corner is refused} -body {
+    hand::npn_parameters nokit
+} -returnCodes error -result {npn_parameters: unknown hbt corner 'nokit'}
+
+test core-kit-rppd {rppd has 260, 286 and 234 ohm per square and a TC1 of 170 ppm/K} {
+    list [dict get [hand::rppd_parameters typ] rsh] [dict get [hand::rppd_parameters wcs] rsh] \
+         [dict get [hand::rppd_parameters bcs] rsh] [dict get [hand::rppd_parameters typ] tc1]
+} {260.0 286.0 234.0 0.00017}
+
+test core-kit-area-sigma {each npn13G2 unit has a 10 % sigma of area} {
+    hand::npn_area_sigma
+} 0.1
+
+test core-kit-garbled-expression {a model expression with an unbound name is refused} -body {
+    hand::model_value {4.81E-17*(Nx*0.25)*vbic_is} {nx 1}
+} -returnCodes error -result {model_value: '4.81E-17*(Nx*0.25)*vbic_is' holds a name with no value}
+
+# Corners and inputs
+test core-corner-unknown {an unknown corner is refused} -body {
+    hand::corner slow_hot
+} -returnCodes error -result {corner: unknown corner 'slow_hot', known are tt, ss_cold_low, ff_hot_low, fs_high}
+
+test core-negative-resistance {a negative resistance is refused} -body {
+    hand::resistance -1e3 27
+} -returnCodes error -result {resistance: '-1e3' is not a positive resistance}
+
+test core-garbled-resistance {a resistance that is not a number is refused} -body {
+    hand::resistance 10k 27
+} -returnCodes error -result {resistance: '10k' is not a positive resistance}
+
+test core-zero-current {a collector current of zero is refused} -body {
+    hand::vbe 0 27
+} -returnCodes error -result {vbe: the collector current must be positive, not 0}
+
+test core-code-past-top {a TC code one past the top is refused} -body {
+    hand::q2_units $design 8
+} -returnCodes error -result {q2_units: TC code '8' is outside 0 to 7}
+
+test core-code-below {a TC code of -1 is refused} -body {
+    hand::q2_units $design -1
+} -returnCodes error -result {q2_units: TC code '-1' is outside 0 to 7}
+
+test core-code-range {codes 0 and 7 give the fixed part and every Q2 unit} {
+    list [hand::q2_units $design 0] [hand::q2_units $design 7]
+} {100 128}
+
+# VBE against an ngspice run of one npn13G2 at 1 uA (0.7569, 0.6434 and 0.5221 V at -40, 42.5 and 125 C)
+test core-vbe-cold {VBE at 1 uA and -40 C is within 1 mV of ngspice} {
+    expr {abs([hand::vbe 1e-6 -40] - 0.7569) < 1e-3}
+} 1
+
+test core-vbe-hot {VBE at 1 uA and 125 C is within 1 mV of ngspice} {
+    expr {abs([hand::vbe 1e-6 125] - 0.5221) < 1e-3}
+} 1
+
+# Core sizing
+test core-current {the sized core carries the branch current within 1 %} {
+    expr {abs([dict get [hand::core $design 27.0] i] / [dict get $design i_branch] - 1.0) < 0.01}
+} 1
+
+test core-vref {the sized core gives 0.600 V within 0.2 % at 27 C} {
+    expr {abs([dict get [hand::core $design 27.0] vref] / 0.600 - 1.0) < 0.002}
+} 1
+
+test core-tpeak-agree {Tpeak by (2.23) lies within 5 C of the numeric Tpeak} {
+    expr {abs([hand::tpeak_closed $design] - [hand::tpeak_numeric $design]) < 5.0}
+} 1
+
+test core-tpeak-in-range {Tpeak lies inside -40 to 125 C} {
+    set tp [hand::tpeak_numeric $design]
+    expr {$tp > -40 && $tp < 125}
+} 1
+
+test core-tc-positive {TC by (2.1) is positive and under 40 ppm/C at tt} {
+    set tc [hand::tc $design]
+    expr {$tc > 0 && $tc < 40}
+} 1
+
+# A PTAT error of 1 % changes the slope by about 0.01 x share / 300 K, in ppm/C
+test core-ptat-error-sense {a positive PTAT error raises VREF at 27 C} {
+    set raised $design
+    dict set raised ptat_error 0.01
+    expr {[dict get [hand::core $raised 27.0] vref] > [dict get [hand::core $design 27.0] vref]}
+} 1
+
+test core-ptat-error-size {a 1 % PTAT error raises VREF by the PTAT share within 10 %} {
+    set raised $design
+    dict set raised ptat_error 0.01
+    set rise [expr {[dict get [hand::core $raised 27.0] vref] / [dict get [hand::core $design 27.0] vref] - 1.0}]
+    expr {abs($rise / (0.01 * [hand::ptat_share $design]) - 1.0) < 0.1}
+} 1
+
+# Trims
+set trim [hand::tc_trim $design [dict get $design source_gm_id]]
+
+test trim-code-steps-rise {each TC code raises the PTAT term} {
+    set rising 1
+    set last -1.0
+    foreach row [hand::code_table $design] {
+        if {[lindex $row 2] <= $last} {
+            set rising 0
+        }
+        set last [lindex $row 2]
+    }
+    set rising
+} 1
+
+test trim-vtc-above {VTC lies half a step above VREF at the default code} {
+    set here [hand::vref_27 $design tt 4]
+    set above [hand::vref_27 $design tt 5]
+    expr {abs([dict get $trim vtc] - ($here + $above) / 2.0) < 1e-9 && [dict get $trim vtc] > $here}
+} 1
+
+test trim-covered {the TC code covers every corner with 3 sigma of npn mismatch} {
+    dict get $trim covered
+} 1
+
+test trim-step-ppm {one TC step is worth share x step / 300 K} {
+    set expected [expr {1e4 * [dict get $trim step_pct] * [dict get $trim share] / 300.15}]
+    expr {abs([dict get $trim step_ppm] - $expected) < 1e-6}
+} 1
+
+test trim-gain-error {a gain error of 0.3 % taken for PTAT costs 10 ppm/C} {
+    format %.1f [hand::tc_from_gain_error $design 0.003]
+} 10.0
+
+test trim-drift {a 1/T drift of 0.3 % costs 0.3 % x (1.287 - 0.754) / 165 C} {
+    format %.2f [hand::tc_from_drift 0.003]
+} 9.70
+
+test trim-k-sigma-area {four times the source area halves K's sigma} {
+    set big $design
+    dict set big source_w [expr {4.0 * [dict get $design source_w]}]
+    format %.3f [expr {[hand::k_sigma $design 10] / [hand::k_sigma $big 10]}]
+} 2.000
+
+test trim-k-unknown-part {an unknown part of K's sigma is refused} -body {
+    hand::k_sigma $design 10 slope
+} -returnCodes error -result {k_sigma: unknown part 'slope'}
+
+test trim-segment-negative {a segment of negative length is refused} -body {
+    set bad $design
+    dict set bad rppd_l -1e-6
+    hand::segment $bad
+} -returnCodes error -result {segment: the rppd segment must have a positive size, not 2e-6 x -1e-6}
+
+test trim-magnitude-covered {the magnitude span covers the spread left after the TC trim} {
+    dict get [hand::magnitude_trim $design $trim] covered
+} 1
+
+# Budgets
+test budget-current {the supply current is under 80 uA} {
+    expr {[dict get [hand::supply_current $design] total] < 80e-6}
+} 1
+
+test budget-settling-order {the wcs corner settles slower than the bcs corner, in both orders of asking} {
+    set slow [dict get [hand::filter_settling $design ss_cold_low] t99]
+    set fast [dict get [hand::filter_settling $design fs_high] t99]
+    list [expr {$slow > $fast}] [expr {[dict get [hand::filter_settling $design fs_high] t99] < [dict get [hand::filter_settling $design ss_cold_low] t99]}]
+} {1 1}
+
+test budget-settling-hand {the typical filter settles in RC ln(100)} {
+    format %.1f [expr {[dict get [hand::filter_settling $design tt] t99] * 1e6}]
+} [format %.1f [expr {[dict get $design filter_r] * [dict get $design filter_c] * log(100.0) * 1e6}]]
+
+test budget-ripple-filter {the filter passes 1/sqrt(1 + (f/fc)^2) at the chopper frequency} {
+    set fc [expr {1.0 / (2.0 * acos(-1) * [dict get $design filter_r] * [dict get $design filter_c])}]
+    format %.4f [dict get [hand::ripple $design 1e-3] filter]
+} [format %.4f [expr {1.0 / sqrt(1.0 + (250e3 / (1.0 / (2.0 * acos(-1) * 250e3 * 60e-12))) ** 2)}]]
+
+cleanupTests
