@@ -11,7 +11,7 @@ LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all test signoff analysis clean
+.PHONY: all test signoff analysis report clean
 
 all: $(GDS) $(NETLISTS)
 
@@ -32,6 +32,9 @@ test:
 
 analysis:
 	tclsh analysis/run.tcl
+
+report:
+	tclsh analysis/run.tcl --rst doc/hand_analysis.rst
 
 signoff: all
 	signoff run signoff/primitives.toml

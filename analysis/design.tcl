@@ -3,8 +3,8 @@
 namespace eval hand {
     # Chosen values, in SI units (A, ohm, F, m, Hz)
     variable design [dict create \
-        m 16 \
-        n 8 \
+        m 12 \
+        n 11 \
         switched {4 4 4 4 4 4 4} \
         code_default 4 \
         i_branch 7.5e-6 \
@@ -13,21 +13,20 @@ namespace eval hand {
         r3 0 \
         k 1 \
         trim_bits 6 \
-        trim_span 0.06 \
         filter_r 250e3 \
         filter_c 60e-12 \
         chopper_hz 250e3 \
-        source_w 200e-6 source_l 10e-6 \
+        source_w 400e-6 source_l 10e-6 \
         cascode_w 50e-6 cascode_l 1e-6 \
         pair_w 40e-6 pair_l 10e-6 \
-        load_w 20e-6 load_l 20e-6 \
+        load_w 40e-6 load_l 10e-6 \
         tail_w 10e-6 tail_l 10e-6 \
         i_tail 5e-6 \
         i_bias 5e-6 \
+        main_vsd 0.22 \
+        switch_w 1e-6 switch_l 0.5e-6 \
         phase_load 50e-15 \
         pg_c 2e-12 \
-        source_gm_id 10 \
-        pair_gm_ratio 0.5 \
         rppd_w 2e-6 \
         rppd_l 1e-6]
 }

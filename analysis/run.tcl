@@ -3,8 +3,11 @@
 
 source [file join [file dirname [file normalize [info script]]] analysis.tcl]
 
-# Print a table of rows, each a list of cells
+set tables {}
+
+# Print a table of rows, each a list of cells, and keep it for the report
 proc table {title header rows} {
+    lappend ::tables [list $title $header $rows]
     puts "\n$title\n"
     set widths {}
     foreach cell $header {
@@ -35,13 +38,21 @@ proc table {title header rows} {
 set design [hand::sized]
 set unit [hand::segment $design]
 set point [hand::core $design 27.0]
-set trim [hand::tc_trim $design [dict get $design source_gm_id]]
+set source [hand::mos pmos [dict get $design source_w] [dict get $design source_l] [dict get $design i_branch] [dict get $design main_vsd] tt]
+set range {}
+foreach corner {ss_cold_low ff_hot_low} {
+    lappend range [dict get [hand::mos pmos [dict get $design source_w] [dict get $design source_l] [dict get $design i_branch] [dict get $design main_vsd] $corner] gm_id]
+}
+set trim [hand::tc_trim $design [dict get $source gm_id] $range]
 set magnitude [hand::magnitude_trim $design $trim]
 set current [hand::supply_current $design]
-set offset [hand::amplifier_offset $design [dict get $design pair_gm_ratio]]
+set half [expr {[dict get $design i_tail] / 2.0}]
+set pair [hand::mos nmos [dict get $design pair_w] [dict get $design pair_l] $half 0.3 tt 0.3]
+set load [hand::mos pmos [dict get $design load_w] [dict get $design load_l] $half 0.3 tt]
+set offset [hand::amplifier_offset $design [expr {[dict get $load gm] / [dict get $pair gm]}]]
 set ripple [hand::ripple $design $offset]
 set areas [hand::areas $design]
-set noise [hand::noise_sum $design]
+set noise [hand::noise_sum tt $design]
 
 # Design numbers
 set rows {}
@@ -82,7 +93,9 @@ lappend rows [list "TC after trim" [format "%.1f ppm/C" $tc_total] "40 ppm/C" [f
     [format "curvature %.1f, quantisation %.1f, K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated)" [dict get $trim curvature] [dict get $trim quantisation] [dict get $trim mismatch] [dict get $trim drift]]]
 lappend rows [list "TC code reach" [format "codes %.2f to %.2f" [dict get $trim code_low] [dict get $trim code_high]] "0 to 7" \
     [format "%.2f" [expr {min([dict get $trim code_low] + 0.5, 7.5 - [dict get $trim code_high])}]] "corners and 3 sigma of npn mismatch"]
-lappend rows [list "magnitude span" [format "%.2f %%" [dict get $magnitude spread_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \
+lappend rows [list "untrimmed spread" [format "%.2f %% to +%.2f %%" [dict get $magnitude untrimmed_low_pct] [dict get $magnitude untrimmed_high_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \
+    [format "%.2f %%" [expr {min([dict get $magnitude down_pct] + [dict get $magnitude untrimmed_low_pct], [dict get $magnitude up_pct] - [dict get $magnitude untrimmed_high_pct])}]] "VREF at 27 C before any trim, corners and 3 sigma"]
+lappend rows [list "spread after TC trim" [format "%.2f %%" [dict get $magnitude spread_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \
     [format "%.2f %%" [expr {min([dict get $magnitude down_pct], [dict get $magnitude up_pct]) - [dict get $magnitude spread_pct]}]] [format "LSB %.3f %%" [dict get $magnitude lsb_pct]]]
 lappend rows [list "supply current" [format "%.1f uA" [expr {[dict get $current total] * 1e6}]] "80 uA" [format "%.1f uA" [expr {80.0 - [dict get $current total] * 1e6}]] "27 C, clock logic not included"]
 set slowest 0.0
@@ -100,12 +113,19 @@ lappend rows [list "SAR wait, 100 pF load" [format "%.0f us" [expr {[dict get $q
     [format "tau %.1f us, settled to a quarter LSB" [expr {[dict get $quarter tau] * 1e6}]]]
 lappend rows [list "area" [format "%.0f um2" [dict get $areas total]] "100000 um2" [format "%.0f um2" [expr {1e5 - [dict get $areas total]}]] ""]
 foreach corner {tt ss_cold_low ff_hot_low fs_high} {
-    set psr [hand::psr_dc $design $corner]
+    set psr [hand::psr_dc $corner $design]
     lappend rows [list "PSR at DC, $corner" [format "%.1f dB" $psr] "-55 dB" [format "%.1f dB" [expr {-55.0 - $psr}]] "PG shift included"]
 }
-set headroom [hand::headroom $design ss_cold_low]
-dict for {item margin} $headroom {
-    lappend rows [list "headroom, $item" [format "%.0f mV" [expr {$margin * 1e3}]] "0 mV" [format "%.0f mV" [expr {$margin * 1e3}]] "ss_cold_low"]
+foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+    set headroom [hand::headroom $corner $design]
+    set worst {}
+    dict for {item margin} [dict get $headroom margins] {
+        if {$worst eq {} || $margin < [dict get [dict get $headroom margins] $worst]} {
+            set worst $item
+        }
+    }
+    set margin [dict get [dict get $headroom margins] $worst]
+    lappend rows [list "headroom, $corner" [format "%.0f mV" [expr {$margin * 1e3}]] "0 mV" [format "%.0f mV" [expr {$margin * 1e3}]] "least is $worst"]
 }
 table "Budgets (margin positive where the budget closes)" {budget figure bar margin note} $rows
 
@@ -122,3 +142,10 @@ dict for {item value} $areas {
     lappend rows [list $item [format "%.0f um2" $value]]
 }
 table "Area" {part value} $rows
+
+# Write the report when asked to
+if {[lindex $argv 0] eq "--rst"} {
+    source [file join [file dirname [file normalize [info script]]] report.tcl]
+    write_report [lindex $argv 1] $tables
+    puts "\nwrote [lindex $argv 1]"
+}

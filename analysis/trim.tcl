@@ -87,15 +87,17 @@ proc hand::k_sigma {design gm_id {part all}} {
     error "k_sigma: unknown part '$part'"
 }
 
-# TC in ppm/C of a current error that scales as 1/T from its value at 27 C, as gm/ID does in weak inversion
-proc hand::tc_from_drift {error} {
+# TC in ppm/C of a current error that drifts over the range by the given fraction of itself,
+# by default as 1/T from 27 C, as gm/ID does in weak inversion
+proc hand::tc_from_drift {error {change {}}} {
     variable kelvin
     variable t_min
     variable t_max
-    set t0 [expr {27.0 + $kelvin}]
-    set high [expr {$t0 / ($t_min + $kelvin) - 1.0}]
-    set low [expr {$t0 / ($t_max + $kelvin) - 1.0}]
-    return [expr {1e6 * abs($error) * ($high - $low) / ($t_max - $t_min)}]
+    if {$change eq {}} {
+        set t0 [expr {27.0 + $kelvin}]
+        set change [expr {$t0 / ($t_min + $kelvin) - $t0 / ($t_max + $kelvin)}]
+    }
+    return [expr {1e6 * abs($error * $change) / ($t_max - $t_min)}]
 }
 
 # Unit segment of the resistor string: resistance at 27 C typical and relative sigma
@@ -125,8 +127,9 @@ proc hand::tc_from_gain_error {design error} {
     return [expr {1e6 * abs($error) / 300.15}]
 }
 
-# TC trim: spread, code coverage, step, VTC and TC left after trim
-proc hand::tc_trim {design gm_id} {
+# TC trim: spread, code coverage, step, VTC and TC left after trim. gm_range is the main source's
+# gm/ID at -40 and 125 C, for the drift of K
+proc hand::tc_trim {design gm_id {gm_range {}}} {
     set share [ptat_share $design]
     set table [code_table $design]
     set default [dict get $design code_default]
@@ -171,7 +174,11 @@ proc hand::tc_trim {design gm_id} {
     set mismatch [tc_from_gain_error $design [expr {3.0 * hypot($k, $ratio)}]]
 
     # The threshold part of K drifts with gm/ID, in the same sense as the trim's error
-    set drift [tc_from_drift [expr {3.0 * [k_sigma $design $gm_id threshold]}]]
+    set change {}
+    if {[llength $gm_range] == 2} {
+        set change [expr {([lindex $gm_range 0] - [lindex $gm_range 1]) / $gm_id}]
+    }
+    set drift [tc_from_drift [expr {3.0 * [k_sigma $design $gm_id threshold]}] $change]
 
     return [dict create share $share sigma $sigma corners $corners code_low $lowest code_high $highest \
         covered [expr {$lowest >= -0.5 && $highest <= [llength $steps] + 0.5}] \
@@ -202,6 +209,26 @@ proc hand::magnitude_trim {design trim} {
         }
     }
     set spread [expr {$step / 2.0 + $reach + abs($here - 0.600) / 0.600}]
+
+    # Before any trim: corners at the default code, with 3 sigma of npn, K and R3/R2 mismatch
+    set share [dict get $trim share]
+    set random [expr {3.0 * sqrt(([dict get $trim sigma] * $share) ** 2 + [dict get $trim k_sigma] ** 2 + [dict get $trim ratio_sigma] ** 2)}]
+    set low 0.0
+    set high 0.0
+    foreach name {tt ss_cold_low ff_hot_low fs_high} {
+        set error [expr {[vref_27 $design $name $default] / 0.600 - 1.0}]
+        set low [expr {min($low, $error - $random)}]
+        set high [expr {max($high, $error + $random)}]
+    }
     return [dict create lsb_pct [expr {100.0 * $lsb}] down_pct [expr {100.0 * $down}] up_pct [expr {100.0 * $up}] \
-        spread_pct [expr {100.0 * $spread}] covered [expr {$spread <= min($down, $up)}]]
+        spread_pct [expr {100.0 * $spread}] covered [expr {$spread <= min($down, $up)}] \
+        untrimmed_low_pct [expr {100.0 * $low}] untrimmed_high_pct [expr {100.0 * $high}] \
+        untrimmed_covered [expr {-$low <= $down && $high <= $up}]]
+}
+
+# Magnitude trim reach below and above code 32, as fractions of R3
+proc hand::trim_span {design} {
+    set lsb [expr {[dict get [segment $design] ohms] / [dict get $design r3]}]
+    set half [expr {1 << ([dict get $design trim_bits] - 1)}]
+    return [list [expr {$half * $lsb}] [expr {($half - 1) * $lsb}]]
 }

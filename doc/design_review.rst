@@ -77,3 +77,37 @@ The plan was reviewed once before any design work. This table keeps each finding
      - minor
      - ``hand::q2_units`` and the comparison decks keep a disabled unit's collector on node C.
      - tests/unit/analysis_sim.test (code sweep).
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised five cases. Each case below held for the plan. The status says what the project has done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - case
+     - what goes wrong
+     - rule the part must keep
+     - status
+   * - 1
+     - At -40 C the npn units are still off when V(A) reaches 0.5 V, and R2A and R2B carry all the current. A mismatch of the core sources, which is not chopped, then decides the sign of the amplifier's input. bench/review/startup_low_state.tcl (ss hbt corner, ideal sources 0.2 % apart, one operating point per current) gives -0.14 to -0.94 mV at 0.5 to 3.5 uA and -0.52 mV at 4 uA (V(A) 0.557 V) with the wrong sign of mismatch, so the loop drives the current down and the core stays low. Above 5 uA the sign is right.
+     - The start-up leg stays on until Q1 itself conducts. The startup bench runs at -40 C with the worst sign of source mismatch and offset, and t99 is the last entry into 1 % of the correct DC value of VREF, not of the run's own final value.
+     - Not built yet. Listed as miss:tests:review_startup_low_state.
+   * - 2
+     - The trim engine keeps a bit while VREF is below its target, so it rounds the TC code down, while a trim emulated to the nearest code rounds to nearest. Rows tc and tc_mc would then pass on an emulation that the real engine does not reproduce.
+     - VTC sits half a TC step above VREF at the default code, so the engine's rule rounds to nearest (``hand::tc_trim``, VTC in the hand analysis report). The temp bench follows trim_sar's exact decision rule, and tc_code_gap is a project row at every corner and sample.
+     - Fixed in the hand analysis. The benches are not built yet, listed as miss:tests:review_tc_code_rounding.
+   * - 3
+     - trim_sar resets to the default codes at every power-up, so a trimmed part loses its trim, and nothing asserts FAST at power-up except the trim engine.
+     - The block takes stored codes from the level above through a load input, used whenever no trim runs. FAST is asserted from power-up until the core has settled and released after it, and a power cycle after trim is tested.
+     - Not built yet. Listed as miss:tests:review_trim_reload.
+   * - 4
+     - With FAST closed, VREF is driven by the R3 tap, about 80 kohm. A tester input of 10 Mohm pulls VREF 0.79 % low (``hand::vref_load``), and the engine trims that error in. A load capacitance of 100 pF raises the settling time constant to 12.8 us.
+     - The datasheet gives the least load resistance (155 Mohm for a quarter LSB) and the largest load capacitance for trim and service. The trim bench carries the tester's load, and the SAR wait follows the time constant (97 us a step for 100 pF).
+     - Figures in the hand analysis. The bench and datasheet are not built yet, listed as miss:tests:review_tester_load.
+   * - 5
+     - The TC trim takes a gain error of the output source (K) for a PTAT error, and the threshold part of K's error drifts with gm/ID, in the same sense. At the first source size (200 by 10 um) the two gave 11.5 and 6.2 ppm/C at 3 sigma and the TC budget did not close.
+     - K's error and drift are budgeted from the kit's mismatch model and single-device runs (``hand::tc_trim``). Larger sources alone help little in weak inversion, so the design takes 400 by 10 um sources together with M = 12 and N = 11, which brings the TC after trim to the figure in the hand analysis report.
+     - Fixed in the design numbers. Rows tc and tc_mc on the extracted bandgap will show it.

@@ -67,7 +67,7 @@ test core-code-below {a TC code of -1 is refused} -body {
 
 test core-code-range {codes 0 and 7 give the fixed part and every Q2 unit} {
     list [hand::q2_units $design 0] [hand::q2_units $design 7]
-} {100 128}
+} {104 132}
 
 # VBE against an ngspice run of one npn13G2 at 1 uA (0.7569, 0.6434 and 0.5221 V at -40, 42.5 and 125 C)
 test core-vbe-cold {VBE at 1 uA and -40 C is within 1 mV of ngspice} {
@@ -116,7 +116,8 @@ test core-ptat-error-size {a 1 % PTAT error raises VREF by the PTAT share within
 } 1
 
 # Trims
-set trim [hand::tc_trim $design [dict get $design source_gm_id]]
+# gm/ID of the main source, 16.1 /V in an ngspice run of one device
+set trim [hand::tc_trim $design 16.1]
 
 test trim-code-steps-rise {each TC code raises the PTAT term} {
     set rising 1
@@ -192,5 +193,19 @@ test budget-ripple-filter {the filter passes 1/sqrt(1 + (f/fc)^2) at the chopper
     set fc [expr {1.0 / (2.0 * acos(-1) * [dict get $design filter_r] * [dict get $design filter_c])}]
     format %.4f [dict get [hand::ripple $design 1e-3] filter]
 } [format %.4f [expr {1.0 / sqrt(1.0 + (250e3 / (1.0 / (2.0 * acos(-1) * 250e3 * 60e-12))) ** 2)}]]
+
+# Report
+test report-fresh {the committed hand analysis report is the generator's output} {
+    set scratch [file join [temporaryDirectory] hand_analysis.rst]
+    exec [info nameofexecutable] [file join $root analysis run.tcl] --rst $scratch
+    set handle [open $scratch]
+    set fresh [read $handle]
+    close $handle
+    set handle [open [file join $root doc hand_analysis.rst]]
+    set committed [read $handle]
+    close $handle
+    file delete $scratch
+    string equal $fresh $committed
+} 1
 
 cleanupTests
