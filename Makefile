@@ -4,7 +4,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
-         guard_ring_10x10 guard_ring_20x20 guard_ring_30x30
+         guard_ring_10x10 guard_ring_20x20 guard_ring_30x30 \
+         mim_array_2x2 mim_array_4x4 mim_array_8x8
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 
@@ -35,6 +36,13 @@ analysis:
 
 report:
 	tclsh analysis/run.tcl --rst doc/hand_analysis.rst
+
+# Layout checker over every primitive cell
+CHECK_CELLS := $(CELLS)
+
+.PHONY: check-layout
+check-layout: $(GDS)
+	tclsh check/run.tcl $(CHECK_CELLS)
 
 signoff: all
 	signoff run signoff/primitives.toml

@@ -49,13 +49,17 @@ proc hand::ripple {design offset} {
 proc hand::areas {design} {
     variable npn_pitch
     set unit [segment $design]
-    set side [expr {int(round(sqrt([dict get $design m] * (1 + [dict get $design n]))))}]
-    set npn [expr {($side + 2) ** 2 * [lindex $npn_pitch 0] * [lindex $npn_pitch 1]}]
+    set core [expr {int(round(sqrt([dict get $design m] * (1 + [dict get $design n]))))}]
+
+    # Ring, ties and buses add a fifth to the units' area, as in the npn_array_9x72 cell (7958.7 um2 for 121 units)
+    set npn [expr {1.2 * ($core + 2) ** 2 * [lindex $npn_pitch 0] * [lindex $npn_pitch 1]}]
     set segments [expr {([dict get $design r1] + 2.0 * [dict get $design r2] + 1.07 * [dict get $design r3]) / [dict get $unit ohms]}]
     set resistor [expr {$segments * ([dict get $design rppd_w] * 1e6 + 0.6) * ([dict get $design rppd_l] * 1e6 + 1.8)}]
     set source [expr {1.5 * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
     set amplifier [expr {1.5 * 2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) * 1e12 + 1.5 * [dict get $design tail_w] * [dict get $design tail_l] * 1e12}]
-    set filter [expr {[dict get $design filter_c] / [cmim_density typ]}]
+    set side [expr {[dict get $design mim_side] * 1e6}]
+    set plate [expr {$side * $side * [cmim_density typ] + 4.0 * $side * 0.19e-15}]
+    set filter [expr {ceil([dict get $design filter_c] / $plate) * ($side + 1.8) ** 2}]
     set pg [expr {[dict get $design pg_c] / [cmim_density typ]}]
     set parts [dict create filter $filter pg_cap $pg npn $npn resistors $resistor sources $source amplifier $amplifier]
     dict set parts total [tcl::mathop::+ {*}[dict values $parts]]

@@ -15,6 +15,7 @@ namespace eval hand {
         trim_bits 6 \
         filter_r 250e3 \
         filter_c 60e-12 \
+        mim_side 24.75e-6 \
         chopper_hz 250e3 \
         source_w 400e-6 source_l 10e-6 \
         cascode_w 50e-6 cascode_l 1e-6 \

@@ -32,6 +32,9 @@ proc build {cell out} {
         npn_array {
             bedtrim::npn_array $m $n $switched
         }
+        mim_array {
+            bedtrim::mim_array $m $n $switched
+        }
         guard_ring {
             ring_test_cell $m $n
         }

@@ -8,6 +8,9 @@ namespace eval bedtrim {
         guard_ring_10x10 {guard_ring 10 10}
         guard_ring_20x20 {guard_ring 20 20}
         guard_ring_30x30 {guard_ring 30 30}
+        mim_array_2x2   {mim_array 2 2 10}
+        mim_array_4x4   {mim_array 4 4 20}
+        mim_array_8x8   {mim_array 8 8 24.75}
     }
 }
 

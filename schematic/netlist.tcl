@@ -24,6 +24,19 @@ proc guard_ring_netlist {cell args} {
     return [list ".subckt $cell C B E VSS" "XQ C B E VSS npn13G2" ".ends $cell"]
 }
 
+# Type out the netlist of one cap_cmim array, every unit between TOP and BOT
+proc mim_array_netlist {cell rows cols side} {
+    set plan [bedtrim::mim_plan $rows $cols $side]
+    set size [format %.2fe-6 $side]
+    set lines [list ".subckt $cell TOP BOT"]
+    foreach unit [dict get $plan units] {
+        lassign $unit row col
+        lappend lines "XC_${row}_$col TOP BOT cap_cmim w=$size l=$size"
+    }
+    lappend lines ".ends $cell"
+    return $lines
+}
+
 proc write_netlist {cell folder} {
     lassign [bedtrim::recipe $cell] kind m n switched
     set body [${kind}_netlist $cell $m $n $switched]

@@ -9,6 +9,7 @@ namespace eval bedtrim {
     variable npn_base_pad {-0.975 -1.26 0.975 -1.02}
     variable npn_emitter_pad {-0.35 -0.785 0.35 0.77}
     variable npn_extent {-3.35 -3.33 3.35 3.78}
+    variable npn_active_y {-3.13 3.58}
     variable npn_min_pitch {7.2 7.6}
 
     # routing tracks on metal3 over each column
@@ -29,9 +30,9 @@ proc bedtrim::npn_unit {device} {
 }
 
 # Check a count argument
-proc bedtrim::whole_count {what value minimum} {
+proc bedtrim::whole_count {what value minimum {caller npn_plan}} {
     if {![string is integer -strict $value] || $value < $minimum} {
-        error "npn_plan: $what must be a whole number of at least $minimum, not '$value'"
+        error "$caller: $what must be a whole number of at least $minimum, not '$value'"
     }
 }
 
@@ -261,6 +262,9 @@ proc bedtrim::npn_array {m n {switched {}} {device npn13G2}} {
     set ring_mid_y0 [expr {$ay0 - 0.2}]
     set ring_mid_y1 [expr {$ay1 + 0.2}]
 
+    # Tie the substrate between every pair of rows, so that no collector is far from a contacted tap (LU.b)
+    substrate_ties $plan $py $ax0 $ax1
+
     # Bus band above the ring, one metal2 line a net
     set bus_nets [concat E $column_nets]
     set bus_y [dict create]
@@ -343,4 +347,25 @@ proc bedtrim::npn_outline {plan} {
     return [list [expr {$ex0 - $clearance}] [expr {$ey0 - $clearance}] \
                  [expr {($grid - 1) * $px + $ex1 + $clearance}] \
                  [expr {($grid - 1) * $py + $ey1 + $clearance}]]
+}
+
+# Contacted ptap strips in the gaps between rows, joined to the guard ring at both ends
+proc bedtrim::substrate_ties {plan py x0 x1} {
+    variable npn_active_y
+    lassign $npn_active_y below above
+    set grid [dict get $plan grid]
+
+    # Keep 0.21 um of active spacing to the units on both sides (Act.b)
+    set low [expr {$above + 0.21}]
+    set high [expr {$py + $below - 0.21}]
+    if {$high - $low < 0.30} {
+        error "substrate_ties: the row gap leaves [format %.3f [expr {$high - $low}]] um for a tap, and a contacted tap needs 0.30 um"
+    }
+    set middle [expr {($low + $high) / 2.0}]
+    for {set row 0} {$row < $grid - 1} {incr row} {
+        set y [expr {$row * $py}]
+        rect psd [expr {$x0 - 0.2}] [expr {$y + $low}] [expr {$x1 + 0.2}] [expr {$y + $high}]
+        rect psc [expr {$x0 + 0.3}] [expr {$y + $middle - 0.08}] [expr {$x1 - 0.3}] [expr {$y + $middle + 0.08}]
+        rect m1 [expr {$x0 - 0.35}] [expr {$y + $middle - 0.15}] [expr {$x1 + 0.35}] [expr {$y + $middle + 0.15}]
+    }
 }

@@ -1,0 +1,349 @@
+# Checks of one extracted cell
+
+namespace eval checker {
+    variable lines {}
+    variable failures {}
+}
+
+# Note a figure
+proc checker::say {text} {
+    variable lines
+    lappend lines "  $text"
+}
+
+# Note a failure
+proc checker::fail {text} {
+    variable lines
+    variable failures
+    lappend lines "  FAIL $text"
+    lappend failures $text
+}
+
+# Count with its noun
+proc checker::count {number noun} {
+    return "$number $noun[expr {$number == 1 ? "" : "s"}]"
+}
+
+# Format layout units as um
+proc checker::um {value scale {digits 3}} {
+    return [format %.${digits}f [expr {$value * $scale}]]
+}
+
+# Format a point as um
+proc checker::at {x y scale} {
+    return "([um $x $scale], [um $y $scale]) um"
+}
+
+# Run every check on one cell and return its report
+proc checker::check_cell {cell ext mag spice} {
+    variable lines {}
+    variable failures {}
+    if {[catch {check_steps $cell $ext $mag $spice} message]} {
+        fail "the checker could not run: $message"
+    }
+    if {[llength $failures]} {
+        lappend lines "$cell: FAIL ([count [llength $failures] failure])"
+    } else {
+        lappend lines "$cell: PASS"
+    }
+    return [dict create lines $lines failures $failures]
+}
+
+# Steps of the check, which stop at the first error they cannot report past
+proc checker::check_steps {cell ext mag spice} {
+    variable fixed_limit
+    variable switched_limit
+    variable dummy_net
+
+    # Read the three inputs
+    set extraction [read_ext $ext]
+    set schematic [read_spice $spice $cell]
+    set layout [read_mag $mag]
+    set scale [dict get $extraction scale]
+    set devices [dict get $extraction devices]
+    if {![llength $devices]} {
+        fail "the extraction of $cell holds no devices, so there is nothing to check"
+        return
+    }
+    set models [dict create]
+    foreach device $devices {
+        dict incr models [dict get $device model]
+    }
+    set counts [lmap {model count} $models {string cat "$count $model"}]
+    say "[count [llength $devices] device] ([join $counts {, }]), layout unit [format %g $scale] um, positions are the corners that Magic gives each device"
+
+    # Take each npn unit's emitter from the schematic. A unit on nets that the schematic does not
+    # know is reported and left out of the groups, so that it cannot move their common centre.
+    set emitters [emitter_table $schematic]
+    set complete {}
+    set known {}
+    foreach device $devices {
+        if {[dict get $device kind] eq "npn"} {
+            set nets [dict get $device nets]
+            set pair [list [dict get $nets C] [dict get $nets B]]
+            if {[dict exists $emitters $pair]} {
+                dict set device nets E [dict get $emitters $pair]
+            } else {
+                dict set device nets E ?
+                fail "the npn13g2 at [at [dict get $device x] [dict get $device y] $scale] has collector [lindex $pair 0] and base [lindex $pair 1], which no schematic unit has, so its emitter is unknown"
+                lappend complete $device
+                continue
+            }
+        }
+        lappend complete $device
+        lappend known $device
+    }
+
+    # Compare group sizes with the schematic
+    set groups [group_devices $known]
+    set wanted [group_devices $schematic]
+    foreach key [lsort -unique [concat [dict keys $groups] [dict keys $wanted]]] {
+        set have [expr {[dict exists $groups $key] ? [llength [dict get $groups $key]] : 0}]
+        set need [expr {[dict exists $wanted $key] ? [llength [dict get $wanted $key]] : 0}]
+        if {$have != $need} {
+            fail "group $key has [count $have unit] in the layout and $need in the schematic"
+        }
+    }
+
+    # Centroid of every matched group against the common centre of its model
+    set matched [dict filter $groups script {key members} {expr {![is_dummy [lindex $members 0]]}}]
+    set dummies [dict filter $groups script {key members} {is_dummy [lindex $members 0]}]
+    set switching {}
+    if {[catch {switched_groups $matched} switching]} {
+        fail $switching
+        set switching {}
+    }
+    set switched_keys [expr {[llength $switching] ? [dict get $switching switched] : {}}]
+    set centres [dict create]
+    foreach model [dict keys $models] {
+        set units {}
+        foreach {key members} $matched {
+            if {[dict get [lindex $members 0] model] eq $model} {
+                lappend units {*}$members
+            }
+        }
+        if {[llength $units]} {
+            dict set centres $model [centroid $units]
+            lassign [dict get $centres $model] cx cy
+            say "common centre of the $model groups [at $cx $cy $scale] over [count [llength $units] unit]"
+        }
+    }
+    set worst 0
+    set worst_key {}
+    foreach key [lsort [dict keys $matched]] {
+        set members [dict get $matched $key]
+        set centre [dict get $centres [dict get [lindex $members 0] model]]
+        lassign [centroid $members] x y
+        set distance [expr {[offset [list $x $y] $centre] * $scale}]
+        set role [expr {$key in $switched_keys ? "switched" : "fixed"}]
+        say "group $key ($role): [count [llength $members] unit], centroid [at $x $y $scale], offset [format %.4f $distance] um"
+        if {$role eq "fixed"} {
+            if {$distance > $worst || $worst_key eq ""} {
+                set worst $distance
+                set worst_key $key
+            }
+            if {$distance > $fixed_limit + 1e-9} {
+                fail "group $key is [format %.4f $distance] um off the common centre, over $fixed_limit um"
+            }
+        }
+    }
+    if {[dict size $matched]} {
+        say "worst fixed group $worst_key at [format %.4f $worst] um (limit $fixed_limit um)"
+    } else {
+        say "no matched groups, every device is a dummy"
+    }
+    foreach key [lsort [dict keys $dummies]] {
+        say "dummy group $key: [count [llength [dict get $dummies $key]] unit]"
+    }
+
+    # Centroid of Q2's enabled units at every TC code, code c enabling s1 to sc
+    if {[llength $switching]} {
+        set collector [dict get $switching collector]
+        set enabled {}
+        foreach key [dict get $switching fixed] {
+            lappend enabled {*}[dict get $matched $key]
+        }
+        set centre [dict get $centres [dict get [lindex $enabled 0] model]]
+        set worst 0
+        set steps [concat [list {}] $switched_keys]
+        for {set code 0} {$code < [llength $steps]} {incr code} {
+            if {$code > 0} {
+                lappend enabled {*}[dict get $matched [lindex $steps $code]]
+            }
+            lassign [centroid $enabled] x y
+            set distance [expr {[offset [list $x $y] $centre] * $scale}]
+            set worst [expr {max($worst, $distance)}]
+            say "TC code $code: [count [llength $enabled] unit] on collector $collector, centroid [at $x $y $scale], offset [format %.4f $distance] um"
+            if {$distance > $switched_limit + 1e-9} {
+                fail "at TC code $code the enabled units on $collector are [format %.4f $distance] um off the common centre, over $switched_limit um"
+            }
+        }
+        say "worst TC code offset [format %.4f $worst] um (limit $switched_limit um)"
+    }
+
+    check_dummies $complete $schematic $scale
+    check_guard_rings $complete $layout $scale
+}
+
+# Only the npn devices of a list
+proc checker::npn_only {devices} {
+    set result {}
+    foreach device $devices {
+        if {[dict get $device kind] eq "npn"} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
+# Every position of the npn grid's outer ring must hold a dummy with all terminals on the dummy net
+proc checker::check_dummies {devices schematic scale} {
+    variable dummy_net
+    set units [npn_only $devices]
+    set wanted [npn_only $schematic]
+    set dummy_count 0
+    foreach device $wanted {
+        if {[is_dummy $device]} {
+            incr dummy_count
+        }
+    }
+    if {!$dummy_count} {
+        say "no npn dummies in the schematic, so there is no dummy ring to check"
+        return
+    }
+
+    set grid [device_grid $units]
+    lassign [dict get $grid size] nx ny
+    lassign [dict get $grid origin] x0 y0
+    lassign [dict get $grid pitch] px py
+    if {$nx * $ny != [llength $wanted]} {
+        fail "the npn units stand on a grid of $nx x $ny = [expr {$nx * $ny}] positions, and the schematic has [llength $wanted] units"
+        if {$nx * $ny > 2 * [llength $wanted]} {
+            fail "the npn units form no regular grid, so their positions are not checked one by one"
+            return
+        }
+    }
+    foreach device [dict get $grid strays] {
+        fail "the npn13g2 at [at [dict get $device x] [dict get $device y] $scale] is off the grid of pitch [um $px $scale] x [um $py $scale] um"
+    }
+
+    set places [dict get $grid places]
+    set positions 0
+    set good 0
+    set missing 0
+    set wired 0
+    for {set row 0} {$row < $ny} {incr row} {
+        for {set col 0} {$col < $nx} {incr col} {
+            set x [expr {$x0 + $col * $px}]
+            set y [expr {$y0 + $row * $py}]
+            set outer [expr {$col == 0 || $row == 0 || $col == $nx - 1 || $row == $ny - 1}]
+            set found [expr {[dict exists $places $col,$row] ? [dict get $places $col,$row] : {}}]
+            incr positions $outer
+            if {![llength $found]} {
+                if {$outer} {
+                    incr missing
+                    fail "missing dummy at column $col, row $row [at $x $y $scale]: no device"
+                } else {
+                    fail "missing unit at column $col, row $row [at $x $y $scale]: no device"
+                }
+                continue
+            }
+            if {[llength $found] > 1} {
+                fail "[llength $found] devices at column $col, row $row [at $x $y $scale]"
+            }
+            if {!$outer} {
+                continue
+            }
+            set nets [dict get [lindex $found 0] nets]
+            set off {}
+            foreach name {C B E sub} {
+                if {[dict get $nets $name] ne $dummy_net} {
+                    lappend off "$name=[dict get $nets $name]"
+                }
+            }
+            if {[llength $off]} {
+                incr missing
+                incr wired
+                fail "missing dummy at column $col, row $row [at $x $y $scale]: the device there has [join $off {, }], not all on $dummy_net"
+            } else {
+                incr good
+            }
+        }
+    }
+    say "dummy ring: grid $nx x $ny at pitch [um $px $scale] x [um $py $scale] um, $positions ring positions, $good dummies in place, $missing missing ($wired of them wired off $dummy_net)"
+}
+
+# Every device must sit inside a closed ring of tap diffusion and metal1
+proc checker::check_guard_rings {devices layout scale} {
+    set points [lmap device $devices {list [dict get $device x] [dict get $device y]}]
+    set result [check_rings $layout $points]
+    set rings [dict get $result rings]
+    if {[dict get $result bare]} {
+        say "[count [dict get $result bare] piece] of tap diffusion without contacts (the device cells' own rings) taken as no guard ring"
+    }
+    if {[dict get $result taps]} {
+        say "[count [dict get $result taps] contacted piece] of tap diffusion around no device taken as plain taps"
+    }
+
+    # The npn13G2 has no substrate contact of its own, so a cell that holds one needs a ring
+    if {![llength $rings]} {
+        if {[llength [npn_only $devices]]} {
+            fail "no guard ring of contacted tap diffusion encloses the npn13g2 units"
+        } else {
+            say "no guard ring, and the cell holds no npn13g2 that needs one"
+        }
+        return
+    }
+    set number 0
+    foreach ring $rings {
+        incr number
+        lassign [dict get $ring box] bx0 by0 bx1 by1
+        set widths [dict get $ring widths]
+        say "guard ring $number: box [at $bx0 $by0 $scale] to [at $bx1 $by1 $scale], sides [join [lmap side {left right bottom top} {um [dict get $widths $side] $scale}] { }] um (left right bottom top), [count [dict get $ring devices] device] inside"
+        foreach material {diffusion metal1} {
+            set loop [dict get $ring $material]
+            set gaps [dict get $loop gaps]
+            if {[dict exists $loop missing]} {
+                fail "guard ring $number has no metal1 over its diffusion"
+                continue
+            }
+            if {![dict get $loop open]} {
+                say "guard ring $number $material: one closed loop around every device inside"
+                foreach gap $gaps {
+                    say "guard ring $number $material narrows on the [gap_text $gap $scale], and the loop stays closed"
+                }
+                continue
+            }
+            fail "guard ring $number $material is open, [dict get $loop open] of [dict get $ring devices] devices can be reached from outside"
+            foreach gap $gaps {
+                fail "guard ring $number $material gap on the [gap_text $gap $scale]"
+            }
+            if {![llength $gaps]} {
+                fail "guard ring $number $material is open, and no gap lies on the centreline of a side"
+            }
+        }
+        set contacts [dict get $ring contacts]
+        say "guard ring $number contacts: [join [lmap side {left right bottom top} {dict get $contacts $side}] { }] along left right bottom top"
+        foreach side {left right bottom top} {
+            if {[dict get $contacts $side] == 0} {
+                fail "guard ring $number has no contact along its $side side"
+            }
+        }
+    }
+    set lonely [dict get $result lonely]
+    foreach point [lrange $lonely 0 4] {
+        fail "the device at [at {*}$point $scale] lies in no guard ring"
+    }
+    if {[llength $lonely] > 5} {
+        fail "[expr {[llength $lonely] - 5}] more devices lie in no guard ring"
+    }
+}
+
+# Describe where a gap lies
+proc checker::gap_text {gap scale} {
+    lassign $gap side at from to
+    if {$side in {left right}} {
+        return "$side side at x = [um $at $scale] um, from y = [um $from $scale] to [um $to $scale] um"
+    }
+    return "$side side at y = [um $at $scale] um, from x = [um $from $scale] to [um $to $scale] um"
+}

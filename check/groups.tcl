@@ -1,0 +1,182 @@
+# Device groups, centroids and the dummy grid
+
+namespace eval checker {
+    variable fixed_limit 0.01
+    # Until the hand analysis gives a bound for the switched groups, they are held to the
+    # fixed groups' 0.01 um. The design places them in mirror pairs, so every code is centred exactly.
+    variable switched_limit 0.01
+    variable dummy_net VSS
+    variable switched_base {^BS([0-9]+)$}
+    variable signal_terminals {npn {C B E} mos {D G S} resistor {1 2} capacitor {1 2}}
+}
+
+# Key that groups a device with its matched partners
+proc checker::group_key {device} {
+    set nets [dict get $device nets]
+    set model [dict get $device model]
+    switch -- [dict get $device kind] {
+        npn {
+            return "$model C=[dict get $nets C] B=[dict get $nets B]"
+        }
+        mos {
+            set sides [lsort [list [dict get $nets D] [dict get $nets S]]]
+            return "$model G=[dict get $nets G] D/S=[join $sides ,] bulk=[dict get $nets sub]"
+        }
+        resistor {
+            set ends [lsort [list [dict get $nets 1] [dict get $nets 2]]]
+            return "$model ends=[join $ends ,] body=[dict get $nets sub]"
+        }
+        capacitor {
+            return "$model top=[dict get $nets 1] bottom=[dict get $nets 2]"
+        }
+    }
+}
+
+# Tell whether every signal terminal sits on one net
+proc checker::is_dummy {device} {
+    variable signal_terminals
+    set nets [dict get $device nets]
+    set seen {}
+    foreach name [dict get $signal_terminals [dict get $device kind]] {
+        lappend seen [dict get $nets $name]
+    }
+    return [expr {[llength [lsort -unique $seen]] == 1}]
+}
+
+# Emitter net of each collector and base pair in the schematic
+proc checker::emitter_table {schematic} {
+    set table [dict create]
+    foreach device $schematic {
+        if {[dict get $device kind] ne "npn"} {
+            continue
+        }
+        set nets [dict get $device nets]
+        set key [list [dict get $nets C] [dict get $nets B]]
+        dict lappend table $key [dict get $nets E]
+    }
+    dict for {key emitters} $table {
+        set emitters [lsort -unique $emitters]
+        if {[llength $emitters] > 1} {
+            error "the schematic has npn units on collector [lindex $key 0] and base [lindex $key 1] with emitters [join $emitters {, }], so the emitter cannot be taken from it"
+        }
+        dict set table $key [lindex $emitters 0]
+    }
+    return $table
+}
+
+# Sort devices into groups by key
+proc checker::group_devices {devices} {
+    set groups [dict create]
+    foreach device $devices {
+        dict lappend groups [group_key $device] $device
+    }
+    return $groups
+}
+
+# Mean position of devices in layout units
+proc checker::centroid {devices} {
+    set sx 0
+    set sy 0
+    foreach device $devices {
+        incr sx [dict get $device x]
+        incr sy [dict get $device y]
+    }
+    set count [llength $devices]
+    return [list [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
+}
+
+# Distance of a point from a centre
+proc checker::offset {point centre} {
+    lassign $point x y
+    lassign $centre cx cy
+    return [expr {hypot($x - $cx, $y - $cy)}]
+}
+
+# Switched groups and the fixed part of Q2 that they share a collector with
+proc checker::switched_groups {matched} {
+    variable switched_base
+    set switched [dict create]
+    foreach {key devices} $matched {
+        set device [lindex $devices 0]
+        if {[dict get $device kind] eq "npn" && [regexp $switched_base [dict get $device nets B] -> index]} {
+            if {[dict exists $switched $index]} {
+                error "two switched groups on base [dict get $device nets B]"
+            }
+            dict set switched $index $key
+        }
+    }
+    if {![dict size $switched]} {
+        return {}
+    }
+
+    # Expect bases 1 to n, all on one collector
+    set indices [lsort -integer [dict keys $switched]]
+    set count [llength $indices]
+    set expected {}
+    for {set i 1} {$i <= $count} {incr i} {
+        lappend expected $i
+    }
+    if {$indices ne $expected} {
+        error "the switched bases are numbered [join $indices {, }], not 1 to $count"
+    }
+    set collectors {}
+    foreach index $indices {
+        lappend collectors [dict get [lindex [dict get $matched [dict get $switched $index]] 0] nets C]
+    }
+    set collectors [lsort -unique $collectors]
+    if {[llength $collectors] != 1} {
+        error "the switched groups sit on collectors [join $collectors {, }], not on one"
+    }
+    set collector [lindex $collectors 0]
+    set fixed {}
+    foreach {key devices} $matched {
+        set device [lindex $devices 0]
+        if {[dict get $device kind] eq "npn" && [dict get $device nets C] eq $collector
+                && ![regexp $switched_base [dict get $device nets B]]} {
+            lappend fixed $key
+        }
+    }
+    if {![llength $fixed]} {
+        error "the switched groups on collector $collector have no fixed group beside them"
+    }
+    return [dict create collector $collector fixed $fixed switched [lmap index $indices {dict get $switched $index}]]
+}
+
+# Regular grid of device positions, and each position's devices
+proc checker::device_grid {devices} {
+    foreach axis {x y} {
+        set values [lsort -integer -unique [lmap device $devices {dict get $device $axis}]]
+        if {[llength $values] < 2} {
+            error "the npn units stand in one [expr {$axis eq "x" ? "column" : "row"}], so the grid has no pitch"
+        }
+        # Take the most common step, so that one misplaced unit cannot set the pitch
+        set steps [dict create]
+        foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+            dict incr steps [expr {$b - $a}]
+        }
+        set pitch {}
+        set votes 0
+        foreach candidate [lsort -integer [dict keys $steps]] {
+            if {[dict get $steps $candidate] > $votes} {
+                set pitch $candidate
+                set votes [dict get $steps $candidate]
+            }
+        }
+        set origin($axis) [lindex $values 0]
+        set step($axis) $pitch
+        set size($axis) [expr {([lindex $values end] - [lindex $values 0]) / $pitch + 1}]
+    }
+    set places [dict create]
+    set strays {}
+    foreach device $devices {
+        set dx [expr {[dict get $device x] - $origin(x)}]
+        set dy [expr {[dict get $device y] - $origin(y)}]
+        if {$dx % $step(x) || $dy % $step(y)} {
+            lappend strays $device
+            continue
+        }
+        dict lappend places [expr {$dx / $step(x)}],[expr {$dy / $step(y)}] $device
+    }
+    return [dict create origin [list $origin(x) $origin(y)] pitch [list $step(x) $step(y)] \
+        size [list $size(x) $size(y)] places $places strays $strays]
+}

@@ -1,0 +1,246 @@
+# Readers for Magic's extraction, flat layout and the schematic
+
+namespace eval checker {
+    # terminal names of each device kind in the order that Magic writes them after the substrate
+    variable ext_terminals {
+        npn {B E C}
+        mos {G D S}
+        resistor {body 1 2}
+        capacitor {1 2}
+    }
+    # terminal names in schematic order
+    variable spice_terminals {
+        npn {C B E sub}
+        mos {D G S sub}
+        resistor {1 2 sub}
+        capacitor {1 2}
+    }
+    # device class that Magic writes for each kind
+    variable ext_classes {npn msubckt mos msubckt resistor rsubckt capacitor csubckt}
+}
+
+# Tell a device's kind from its model name
+proc checker::device_kind {model} {
+    switch -regexp -- [string tolower $model] {
+        {^npn13g2$} {return npn}
+        {^sg13_(lv|hv)_(n|p)mos$} {return mos}
+        {^(rppd|rsil|rhigh)$} {return resistor}
+        {^cap_cmim$} {return capacitor}
+    }
+    error "unknown device model '$model', the checker knows npn13G2, sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, rppd, rsil, rhigh and cap_cmim"
+}
+
+# Read a whole text file, failing clearly when it is missing
+proc checker::slurp {path what} {
+    if {![file exists $path]} {
+        error "no $what file $path"
+    }
+    if {![file readable $path]} {
+        error "cannot read the $what file $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Split a line into words, keeping quoted names whole
+proc checker::words {line} {
+    set result {}
+    foreach word [regexp -all -inline {"[^"]*"|\S+} $line] {
+        if {[string index $word 0] eq "\""} {
+            set word [string range $word 1 end-1]
+        }
+        lappend result $word
+    }
+    return $result
+}
+
+# Read the devices of a flat .ext file
+proc checker::read_ext {path} {
+    variable ext_terminals
+    variable ext_classes
+    set text [slurp $path extraction]
+    if {$text eq ""} {
+        error "$path: the extraction file is empty"
+    }
+    if {[string index $text end] ne "\n"} {
+        error "$path: the last line has no end, so the extraction file is truncated"
+    }
+
+    set scale {}
+    set tech {}
+    set devices {}
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        set fields [words $line]
+        switch -- [lindex $fields 0] {
+            tech {
+                set tech [lindex $fields 1]
+            }
+            scale {
+                set scale [lindex $fields 3]
+                if {![string is double -strict $scale] || $scale <= 0} {
+                    error "$path line $number: cannot read the length scale in '$line'"
+                }
+            }
+            use {
+                error "$path line $number: the extraction holds a subcell, and the checker needs a flat cell"
+            }
+            device {
+                if {$scale eq ""} {
+                    error "$path line $number: a device comes before the scale line"
+                }
+                set class [lindex $fields 1]
+                set model [lindex $fields 2]
+                if {[catch {device_kind $model} kind]} {
+                    error "$path line $number: $kind"
+                }
+                if {$class ne [dict get $ext_classes $kind]} {
+                    error "$path line $number: a $model device of class '$class' is not read by the checker, which expects [dict get $ext_classes $kind]"
+                }
+                set corner [lrange $fields 3 6]
+                foreach value $corner {
+                    if {![string is integer -strict $value]} {
+                        error "$path line $number: cannot read the device position in '$line'"
+                    }
+                }
+
+                # Skip the parameters, then read the substrate and the terminal triples
+                set rest [lrange $fields 7 end]
+                while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+                    set rest [lrange $rest 1 end]
+                }
+                set names [dict get $ext_terminals $kind]
+                set wanted [expr {1 + 3 * [llength $names]}]
+                if {[llength $rest] != $wanted} {
+                    error "$path line $number: a $model device needs a substrate and [llength $names] terminals ($wanted fields), and the line has [llength $rest]"
+                }
+                set nets [dict create sub [lindex $rest 0]]
+                foreach name $names {i} {1 4 7} {
+                    dict set nets $name [lindex $rest $i]
+                }
+                lappend devices [dict create model [string tolower $model] kind $kind \
+                    x [lindex $corner 0] y [lindex $corner 1] nets $nets line $number]
+            }
+        }
+    }
+    if {$scale eq ""} {
+        error "$path: no scale line, so the extraction file is truncated or not from Magic"
+    }
+    if {$tech ne "ihp-sg13g2"} {
+        error "$path: the extraction is for the technology '$tech', and the checker reads ihp-sg13g2 only"
+    }
+    return [dict create scale [expr {$scale / 100.0}] tech $tech devices $devices]
+}
+
+# Read the devices of one subcircuit of a SPICE netlist
+proc checker::read_spice {path cell} {
+    variable spice_terminals
+    set text [slurp $path schematic]
+
+    # Join continuation lines
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        } else {
+            lappend lines [list $number $line]
+        }
+    }
+
+    set inside 0
+    set found 0
+    set devices {}
+    foreach entry $lines {
+        lassign $entry number line
+        set fields [words $line]
+        set first [string tolower [lindex $fields 0]]
+        if {$first eq "" || [string index $first 0] eq "*"} {
+            continue
+        }
+        if {$first eq ".subckt"} {
+            set inside [string equal [lindex $fields 1] $cell]
+            set found [expr {$found || $inside}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || [string index $first 0] eq "."} {
+            continue
+        }
+        if {[string index $first 0] ne "x"} {
+            error "$path line $number: the checker reads subcircuit devices (X lines) only"
+        }
+
+        # Drop the parameters, and the model is the last word
+        set words {}
+        foreach word [lrange $fields 1 end] {
+            if {![string match *=* $word]} {
+                lappend words $word
+            }
+        }
+        set model [lindex $words end]
+        if {[catch {device_kind $model} kind]} {
+            error "$path line $number: $kind"
+        }
+        set names [dict get $spice_terminals $kind]
+        set pins [lrange $words 0 end-1]
+        if {[llength $pins] != [llength $names]} {
+            error "$path line $number: a $model device needs [llength $names] nets, and the line has [llength $pins]"
+        }
+        set nets [dict create]
+        foreach name $names net $pins {
+            dict set nets $name $net
+        }
+        lappend devices [dict create name [lindex $fields 0] model [string tolower $model] kind $kind nets $nets]
+    }
+    if {!$found} {
+        error "$path: no subcircuit named $cell"
+    }
+    return $devices
+}
+
+# Read the rectangles of a flat .mag file, layer by layer
+proc checker::read_mag {path} {
+    set text [slurp $path layout]
+    if {![string match "magic\n*" $text]} {
+        error "$path: not a Magic layout file"
+    }
+    if {![regexp -line {^<< end >>$} $text]} {
+        error "$path: no end line, so the layout file is truncated"
+    }
+    set layer {}
+    set rects [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^<< (\S+) >>$} $line -> name]} {
+            set layer $name
+            continue
+        }
+        set fields [split $line]
+        switch -- [lindex $fields 0] {
+            use {
+                error "$path line $number: the layout holds a subcell, and the checker needs a flat cell"
+            }
+            rect {
+                if {[llength $fields] != 5} {
+                    error "$path line $number: cannot read '$line'"
+                }
+                foreach value [lrange $fields 1 4] {
+                    if {![string is integer -strict $value]} {
+                        error "$path line $number: cannot read '$line'"
+                    }
+                }
+                dict lappend rects $layer [lrange $fields 1 4]
+            }
+        }
+    }
+    return $rects
+}

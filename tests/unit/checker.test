@@ -1,0 +1,434 @@
+# Layout checker
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+foreach part {read groups ring cell} {
+    source [file join $root check $part.tcl]
+}
+set cases [file join $root tests cases checker]
+set scratch [file join $root build checker_test]
+file delete -force $scratch
+file mkdir $scratch
+
+# Read and write whole files
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spill {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Write a flat .mag with a guard ring around a box given in um
+proc ring_mag {path box scale args} {
+    set options [dict merge {gap {} metal_gap {} bare {} contacts 1} $args]
+    set u [expr {1.0 / $scale}]
+    lassign [lmap value $box {expr {round($value * $u)}}] ix0 iy0 ix1 iy1
+    set w [expr {round(0.4 * $u)}]
+    set inset [expr {round(0.05 * $u)}]
+    set cut [expr {round(0.16 * $u)}]
+    set pitch [expr {round(0.34 * $u)}]
+
+    # Sides of diffusion, and metal1 over them inset by 0.05 um
+    set diffusion [dict create \
+        bottom [list [expr {$ix0 - $w}] [expr {$iy0 - $w}] [expr {$ix1 + $w}] $iy0] \
+        top [list [expr {$ix0 - $w}] $iy1 [expr {$ix1 + $w}] [expr {$iy1 + $w}]] \
+        left [list [expr {$ix0 - $w}] $iy0 $ix0 $iy1] \
+        right [list $ix1 $iy0 [expr {$ix1 + $w}] $iy1]]
+    set mx0 [expr {$ix0 - $w + $inset}]
+    set my0 [expr {$iy0 - $w + $inset}]
+    set mx1 [expr {$ix1 + $w - $inset}]
+    set my1 [expr {$iy1 + $w - $inset}]
+    set metal [dict create \
+        bottom [list $mx0 $my0 $mx1 [expr {$iy0 - $inset}]] \
+        top [list $mx0 [expr {$iy1 + $inset}] $mx1 $my1] \
+        left [list $mx0 $my0 [expr {$ix0 - $inset}] $my1] \
+        right [list [expr {$ix1 + $inset}] $my0 $mx1 $my1]]
+
+    # Contact cuts along each side's centreline
+    set contacts {}
+    if {[dict get $options contacts]} {
+        dict for {side rect} $diffusion {
+            lassign $rect x0 y0 x1 y1
+            if {$side in {bottom top}} {
+                set yc [expr {($y0 + $y1) / 2}]
+                for {set x [expr {$x0 + $w}]} {$x + $cut <= $x1 - $w} {incr x $pitch} {
+                    lappend contacts [list $side $x [expr {$yc - $cut / 2}] [expr {$x + $cut}] [expr {$yc + $cut / 2}]]
+                }
+            } else {
+                set xc [expr {($x0 + $x1) / 2}]
+                for {set y [expr {$y0 + $w}]} {$y + $cut <= $y1 - $w} {incr y $pitch} {
+                    lappend contacts [list $side [expr {$xc - $cut / 2}] $y [expr {$xc + $cut / 2}] [expr {$y + $cut}]]
+                }
+            }
+        }
+    }
+
+    # Cut a gap, given as side and span in um, out of the layers it names
+    set layers [dict create psubdiff [dict values $diffusion] metal1 [dict values $metal]]
+    # A contact carries metal1, so a metal1 gap takes the contacts with it
+    foreach {key names} {gap {psubdiff metal1 psubdiffcont} metal_gap {metal1 psubdiffcont}} {
+        set gap [dict get $options $key]
+        if {$gap eq ""} {
+            continue
+        }
+        lassign $gap side from to
+        set from [expr {round($from * $u)}]
+        set to [expr {round($to * $u)}]
+        foreach layer {psubdiff metal1} source [list $diffusion $metal] {
+            if {$layer ni $names} {
+                continue
+            }
+            set kept {}
+            dict for {name rect} $source {
+                lassign $rect x0 y0 x1 y1
+                if {$name ne $side} {
+                    lappend kept $rect
+                } elseif {$side in {left right}} {
+                    lappend kept [list $x0 $y0 $x1 $from] [list $x0 $to $x1 $y1]
+                } else {
+                    lappend kept [list $x0 $y0 $from $y1] [list $to $y0 $x1 $y1]
+                }
+            }
+            dict set layers $layer $kept
+        }
+        if {"psubdiffcont" in $names} {
+            set contacts [lmap contact $contacts {
+                lassign $contact name x0 y0 x1 y1
+                if {$name eq $side && ($side in {left right} ? ($y1 > $from && $y0 < $to) : ($x1 > $from && $x0 < $to))} {
+                    continue
+                }
+                set contact
+            }]
+        }
+    }
+    dict set layers psubdiffcont [lmap contact $contacts {lrange $contact 1 end}]
+
+    # Uncontacted rings like the one inside the kit's npn13G2
+    foreach point [dict get $options bare] {
+        lassign [lmap value $point {expr {round($value * $u)}}] x y
+        set r [expr {round(0.25 * $u)}]
+        set s [expr {round(1.0 * $u)}]
+        dict lappend layers psubdiff [list [expr {$x - $s}] [expr {$y - $s}] [expr {$x + $s}] [expr {$y - $s + $r}]] \
+            [list [expr {$x - $s}] [expr {$y + $s - $r}] [expr {$x + $s}] [expr {$y + $s}]] \
+            [list [expr {$x - $s}] [expr {$y - $s + $r}] [expr {$x - $s + $r}] [expr {$y + $s - $r}]] \
+            [list [expr {$x + $s - $r}] [expr {$y - $s + $r}] [expr {$x + $s}] [expr {$y + $s - $r}]]
+    }
+
+    set text "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n"
+    foreach layer {psubdiff psubdiffcont metal1} {
+        if {![dict exists $layers $layer] || ![llength [dict get $layers $layer]]} {
+            continue
+        }
+        append text "<< $layer >>\n"
+        foreach rect [dict get $layers $layer] {
+            append text "rect [join $rect]\n"
+        }
+    }
+    append text "<< end >>\n"
+    spill $path $text
+}
+
+# Box in um around the devices of an extraction, with room for a ring
+proc device_box {ext {margin 2.0}} {
+    set extraction [checker::read_ext $ext]
+    set scale [dict get $extraction scale]
+    set xs [lmap device [dict get $extraction devices] {dict get $device x}]
+    set ys [lmap device [dict get $extraction devices] {dict get $device y}]
+    return [list [expr {[tcl::mathfunc::min {*}$xs] * $scale - $margin}] [expr {[tcl::mathfunc::min {*}$ys] * $scale - $margin}] \
+                 [expr {[tcl::mathfunc::max {*}$xs] * $scale + $margin}] [expr {[tcl::mathfunc::max {*}$ys] * $scale + $margin}]]
+}
+
+# Check a case, ringed unless a layout is given
+proc run_case {name args} {
+    global cases scratch
+    set options [dict merge [list ext [file join $cases $name.ext] spice [file join $cases $name.spice] mag {} ring {}] $args]
+    set ext [dict get $options ext]
+    set mag [dict get $options mag]
+    if {$mag eq ""} {
+        set mag [file join $scratch $name.mag]
+        set scale [dict get [checker::read_ext $ext] scale]
+        ring_mag $mag [device_box $ext] $scale {*}[dict get $options ring]
+    }
+    set result [checker::check_cell $name $ext $mag [dict get $options spice]]
+    puts "case $name: [lindex [dict get $result lines] end]"
+    return $result
+}
+
+# Lines of a report that match a pattern
+proc lines_with {result pattern} {
+    set found {}
+    foreach line [dict get $result lines] {
+        set line [string trim $line]
+        if {[string match $pattern $line]} {
+            lappend found $line
+        }
+    }
+    return $found
+}
+
+proc verdict {result} {
+    regexp {: (PASS|FAIL)} [lindex [dict get $result lines] end] -> word
+    return $word
+}
+
+# Centroid against a hand calculation
+test checker-hand-centroid {centroids and offsets of a small array equal the hand calculation} {
+    # Units are 5 nm. Group A holds (0, 0), (1440, 0) and (0, 1520), group B holds (1440, 1520).
+    # A: x = 1440 / 3 = 480 -> 2.400 um, y = 1520 / 3 = 506.67 -> 2.533 um
+    # B: 7.200, 7.600 um
+    # Common centre: x = 2880 / 4 = 720 -> 3.600 um, y = 3040 / 4 = 760 -> 3.800 um
+    # A offset: sqrt(1.200^2 + 1.2667^2) = sqrt(1.4400 + 1.6044) = 1.7448 um
+    # B offset: sqrt(3.600^2 + 3.800^2) = sqrt(12.96 + 14.44) = 5.2345 um
+    set result [run_case hand]
+    concat [lines_with $result "common centre*"] [lines_with $result "group*(fixed)*"]
+} [list "common centre of the npn13g2 groups (3.600, 3.800) um over 4 units" \
+        "group npn13g2 C=CA B=BA (fixed): 3 units, centroid (2.400, 2.533) um, offset 1.7448 um" \
+        "group npn13g2 C=CB B=BB (fixed): 1 unit, centroid (7.200, 7.600) um, offset 5.2345 um"]
+
+# Fixed-group limit
+test checker-offset-past {Q1 0.011 um off the centre fails, and only Q1} {
+    set result [run_case offset_past]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL group npn13g2 C=C1 B=B1 is 0.0110 um off the common centre, over 0.01 um}}}
+
+test checker-offset-at {Q1 0.010 um off the centre passes} {
+    set result [run_case offset_at]
+    list [verdict $result] [lines_with $result "*C=C1 B=B1 (fixed)*"]
+} {PASS {{group npn13g2 C=C1 B=B1 (fixed): 1 unit, centroid (7.210, 7.600) um, offset 0.0100 um}}}
+
+# Unequal groups in both orders
+foreach {name small} {unequal_ab CA unequal_ba CB} {
+    test checker-$name "a group of one unit beside a group of three is judged alike in $name" {
+        set result [run_case $name]
+        list [verdict $result] [lines_with $result "FAIL*"] [lines_with $result "*worst fixed group*"]
+    } [list FAIL [list "FAIL group npn13g2 C=$small B=B[string index $small 1] is 0.0150 um off the common centre, over 0.01 um"] \
+               [list "worst fixed group npn13g2 C=$small B=B[string index $small 1] at 0.0150 um (limit 0.01 um)"]]
+}
+
+# Switched groups at every TC code
+test checker-switched-mirrored {switched groups in mirror pairs keep every code centred} {
+    set result [run_case switched_mirrored]
+    list [verdict $result] [llength [lines_with $result "TC code ?: *offset 0.0000 um"]]
+} {PASS 3}
+
+test checker-switched-skewed {switched groups placed off their mirror positions fail at the code that shifts Q2} {
+    set result [run_case switched_skewed]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL at TC code 1 the enabled units on C2 are 0.1500 um off the common centre, over 0.01 um}}}
+
+# Dummy ring
+set array_ext [slurp [file join $cases array.ext]]
+ring_mag [file join $scratch array.mag] [device_box [file join $cases array.ext]] 0.005
+
+test checker-array-clean {a clean 1:8 array finds every dummy in place} {
+    set result [run_case array]
+    list [verdict $result] [lines_with $result "*dummy ring*"]
+} {PASS {{dummy ring: grid 5 x 5 at pitch 7.200 x 7.600 um, 16 ring positions, 16 dummies in place, 0 missing (0 of them wired off VSS)}}}
+
+test checker-array-dummy-deleted {a deleted dummy is reported at its position} {
+    set path [file join $scratch dummy_deleted.ext]
+    spill $path [string map [list "device msubckt npn13g2 4117 -494 4118 -493 w1=180 l1=14 \"VSS\" \"VSS\" 0 0 \"a_4313_n90#\" 0 2520,388 \"VSS\" 0 0\n" ""] $array_ext]
+    set result [run_case array ext $path]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL group npn13g2 C=VSS B=VSS has 15 units in the layout and 16 in the schematic} {FAIL missing dummy at column 3, row 0 (20.585, -2.470) um: no device}}}
+
+test checker-array-dummy-wired {a ring unit that is wired as Q2 is a missing dummy} {
+    set path [file join $scratch dummy_wired.ext]
+    spill $path [string map [list "-203 2546 -202 2547 w1=180 l1=14 \"VSS\" \"VSS\" 0 0 \"a_n7_2950#\" 0 2520,388 \"VSS\"" \
+                                  "-203 2546 -202 2547 w1=180 l1=14 \"VSS\" \"B2\" 0 0 \"a_n7_2950#\" 0 2520,388 \"C2\""] $array_ext]
+    set result [run_case array ext $path]
+    lines_with $result "FAIL missing*"
+} {{FAIL missing dummy at column 0, row 2 (-1.015, 12.730) um: the device there has C=C2, B=B2, E=E, not all on VSS}}
+
+test checker-array-unknown-nets {a unit on nets that the schematic lacks is reported and kept out of the centroids} {
+    set path [file join $scratch unknown_nets.ext]
+    spill $path [string map [list "-203 2546 -202 2547 w1=180 l1=14 \"VSS\" \"VSS\" 0 0 \"a_n7_2950#\" 0 2520,388 \"VSS\"" \
+                                  "-203 2546 -202 2547 w1=180 l1=14 \"VSS\" \"a_n7_2970#\" 0 0 \"a_n7_2950#\" 0 2520,388 \"VSS\""] $array_ext]
+    set result [run_case array ext $path]
+    list [lines_with $result "FAIL*"] [lines_with $result "worst*"]
+} {{{FAIL the npn13g2 at (-1.015, 12.730) um has collector VSS and base a_n7_2970#, which no schematic unit has, so its emitter is unknown} {FAIL group npn13g2 C=VSS B=VSS has 15 units in the layout and 16 in the schematic} {FAIL missing dummy at column 0, row 2 (-1.015, 12.730) um: the device there has B=a_n7_2970#, E=?, not all on VSS}} {{worst fixed group npn13g2 C=C1 B=B1 at 0.0000 um (limit 0.01 um)}}}
+
+test checker-array-misplaced {a dummy 15 nm off its grid position is reported, and its position is empty} {
+    set path [file join $scratch misplaced.ext]
+    spill $path [string map [list "device msubckt npn13g2 5557 1026 5558 1027" "device msubckt npn13g2 5560 1026 5561 1027"] $array_ext]
+    set result [run_case array ext $path]
+    lines_with $result "FAIL*"
+} {{FAIL the npn13g2 at (27.800, 5.130) um is off the grid of pitch 7.200 x 7.600 um} {FAIL missing dummy at column 4, row 1 (27.785, 5.130) um: no device}}
+
+# Missing and garbled inputs
+test checker-missing-ext {a missing extraction fails with its path} {
+    set result [checker::check_cell array [file join $scratch nothing.ext] [file join $scratch nothing.mag] [file join $cases array.spice]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} [list FAIL [list "FAIL the checker could not run: no extraction file [file join $scratch nothing.ext]"]]
+
+test checker-missing-schematic {a missing schematic fails with its path} {
+    set result [run_case array spice [file join $scratch nothing.spice]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} [list FAIL [list "FAIL the checker could not run: no schematic file [file join $scratch nothing.spice]"]]
+
+test checker-missing-layout {a missing layout fails with its path} {
+    set result [run_case array mag [file join $scratch nothing.mag]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} [list FAIL [list "FAIL the checker could not run: no layout file [file join $scratch nothing.mag]"]]
+
+test checker-truncated-line {an extraction cut inside a line fails as truncated} {
+    set path [file join $scratch truncated.ext]
+    spill $path [string range $array_ext 0 end-40]
+    set result [run_case array ext $path mag [file join $scratch array.mag]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} [list FAIL [list "FAIL the checker could not run: [file join $scratch truncated.ext]: the last line has no end, so the extraction file is truncated"]]
+
+test checker-truncated-whole-line {an extraction that lost its last whole line fails on the count} {
+    set path [file join $scratch truncated_line.ext]
+    set lines [split [string trimright $array_ext \n] \n]
+    spill $path "[join [lrange $lines 0 end-1] \n]\n"
+    set result [run_case array ext $path mag [file join $scratch array.mag]]
+    list [verdict $result] [lines_with $result "FAIL*has*units*"]
+} {FAIL {{FAIL group npn13g2 C=VSS B=VSS has 15 units in the layout and 16 in the schematic}}}
+
+test checker-unknown-kit {an extraction for the made-up kit nokit is refused} {
+    set path [file join $scratch nokit.ext]
+    spill $path [string map {"tech ihp-sg13g2" "tech nokit"} $array_ext]
+    set result [run_case array ext $path mag [file join $scratch array.mag]]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch nokit.ext]: the extraction is for the technology 'nokit', and the checker reads ihp-sg13g2 only"]
+
+test checker-garbled-device {a device line that lost a terminal is refused with its line number} {
+    set path [file join $scratch garbled.ext]
+    spill $path [string map [list " \"a_n7_n90#\" 0 2520,388" ""] $array_ext]
+    set result [run_case array ext $path mag [file join $scratch array.mag]]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch garbled.ext] line 8: a npn13g2 device needs a substrate and 3 terminals (10 fields), and the line has 7"]
+
+test checker-unknown-model {a device model that the checker does not know is refused} {
+    set path [file join $scratch unknown_model.ext]
+    spill $path [string map [list "device msubckt npn13g2 -203 -494" "device msubckt npn13g2x -203 -494"] $array_ext]
+    set result [run_case array ext $path mag [file join $scratch array.mag]]
+    lines_with $result "FAIL*unknown device model 'npn13g2x'*"
+} [list "FAIL the checker could not run: [file join $scratch unknown_model.ext] line 8: unknown device model 'npn13g2x', the checker knows npn13G2, sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos, rppd, rsil, rhigh and cap_cmim"]
+
+test checker-truncated-layout {a layout file without its end line fails as truncated} {
+    set path [file join $scratch truncated.mag]
+    set text [slurp [file join $scratch array.mag]]
+    spill $path [string range $text 0 [string first "<< metal1 >>" $text]]
+    set result [run_case array mag $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch truncated.mag]: no end line, so the layout file is truncated"]
+
+test checker-no-devices {a cell with no devices fails} {
+    set result [run_case empty mag [file join $scratch array.mag]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL the extraction of empty holds no devices, so there is nothing to check}}}
+
+# MOS devices and resistors
+test checker-mos-groups {MOS devices group by gate and the unordered drain and source, resistors by their ends} {
+    set result [run_case mos]
+    concat [verdict $result] [lines_with $result "group*"] [lines_with $result "dummy group*"]
+} {PASS {group rppd ends=N1,N2 body=VSS (fixed): 2 units, centroid (0.750, 2.500) um, offset 0.0000 um} {group sg13_lv_nmos G=GA D/S=DA,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {group sg13_lv_nmos G=GB D/S=DB,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {dummy group sg13_lv_nmos G=VSS D/S=VSS,VSS bulk=VSS: 2 units}}
+
+test checker-mim-groups {cap_cmim units group by their plates and need no guard ring} {
+    set path [file join $scratch empty.mag]
+    spill $path "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n<< end >>\n"
+    set result [run_case mim mag $path]
+    concat [verdict $result] [lines_with $result "group*"] [lines_with $result "no guard ring*"]
+} {PASS {group cap_cmim top=TOP bottom=BOT (fixed): 4 units, centroid (-10.300, -63.400) um, offset 0.0000 um} {no guard ring, and the cell holds no npn13g2 that needs one}}
+
+# Guard rings
+set array_points {}
+foreach line [split $array_ext \n] {
+    if {[regexp {^device msubckt npn13g2 (-?\d+) (-?\d+)} $line -> x y]} {
+        lappend array_points [list [expr {$x * 0.005}] [expr {$y * 0.005}]]
+    }
+}
+
+test checker-ring-closed {a closed ring passes, and the devices' own uncontacted rings are not taken as guard rings} {
+    set result [run_case array ring [list bare $array_points]]
+    list [verdict $result] [lines_with $result "*guard ring*"]
+} {PASS {{25 pieces of tap diffusion without contacts (the device cells' own rings) taken as no guard ring} {guard ring 1: box (-3.415, -4.870) um to (30.185, 30.330) um, sides 0.400 0.400 0.400 0.400 um (left right bottom top), 25 devices inside} {guard ring 1 diffusion: one closed loop around every device inside} {guard ring 1 metal1: one closed loop around every device inside} {guard ring 1 contacts: 99 99 97 97 along left right bottom top}}}
+
+test checker-ring-gap-right {a gap in the right side is reported at its position} {
+    set result [run_case array ring [list gap {right 10.0 11.0} bare $array_points]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL guard ring 1 diffusion is open, 25 of 25 devices can be reached from outside} {FAIL guard ring 1 diffusion gap on the right side at x = 29.985 um, from y = 10.000 to 11.000 um} {FAIL guard ring 1 metal1 is open, 25 of 25 devices can be reached from outside} {FAIL guard ring 1 metal1 gap on the right side at x = 29.985 um, from y = 10.000 to 11.000 um}}}
+
+test checker-ring-gap-top {a gap in the top side is reported at its position} {
+    set result [run_case array ring [list gap {top 5.0 5.5}]]
+    lines_with $result "FAIL*gap*"
+} {{FAIL guard ring 1 diffusion gap on the top side at y = 30.130 um, from x = 5.000 to 5.500 um} {FAIL guard ring 1 metal1 gap on the top side at y = 30.130 um, from x = 5.000 to 5.500 um}}
+
+test checker-ring-metal-gap {a gap in the metal1 alone leaves the diffusion closed and fails the metal1} {
+    set result [run_case array ring [list metal_gap {left 20.0 20.3}]]
+    list [lines_with $result "*diffusion*"] [lines_with $result "FAIL*"]
+} {{{guard ring 1 diffusion: one closed loop around every device inside}} {{FAIL guard ring 1 metal1 is open, 25 of 25 devices can be reached from outside} {FAIL guard ring 1 metal1 gap on the left side at x = -3.215 um, from y = 20.000 to 20.300 um}}}
+
+test checker-ring-uncontacted {a ring without contacts is no guard ring} {
+    set result [run_case array ring [list contacts 0]]
+    lines_with $result "FAIL*"
+} {{FAIL no guard ring of contacted tap diffusion encloses the npn13g2 units}}
+
+test checker-ring-device-outside {a device outside the ring is reported} {
+    set path [file join $scratch small_ring.mag]
+    ring_mag $path {-3.0 -4.0 24.0 31.0} 0.005
+    set result [run_case array mag $path]
+    lines_with $result "FAIL*no guard ring*"
+} {{FAIL the device at (27.785, -2.470) um lies in no guard ring} {FAIL the device at (27.785, 5.130) um lies in no guard ring} {FAIL the device at (27.785, 12.730) um lies in no guard ring} {FAIL the device at (27.785, 20.330) um lies in no guard ring} {FAIL the device at (27.785, 27.930) um lies in no guard ring}}
+
+# The kit's real npn13G2 array, built and checked in Magic
+set rcfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set gds [file join $scratch gds]
+set magic_folder [file join $scratch magic]
+file mkdir $gds $magic_folder
+
+puts "building npn_array_1x8 from the kit's npn13G2 cell with Magic"
+set here [pwd]
+cd $magic_folder
+set env(BEDTRIM_CELL) npn_array_1x8
+set env(BEDTRIM_OUT) [file join $gds npn_array_1x8.gds]
+set built [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root layout build.tcl] </dev/null >& build.log}]
+cd $here
+
+puts "checking npn_array_1x8 in Magic"
+set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] -gds $gds -work [file join $scratch work] npn_array_1x8} output]
+set output [split $output \n]
+
+test checker-kit-built {Magic builds the 1:8 array of the kit's npn13G2} {
+    list $built [file exists [file join $gds npn_array_1x8.gds]]
+} {0 1}
+
+test checker-kit-terminals {Magic writes an npn13g2 as substrate, base, emitter and collector, with an emitter node of its own} {
+    set extraction [checker::read_ext [file join $scratch work npn_array_1x8 checker_flat.ext]]
+    set centre {}
+    foreach device [dict get $extraction devices] {
+        if {[dict get $device x] == 2677 && [dict get $device y] == 2546} {
+            set centre [dict get $device nets]
+        }
+    }
+    list [dict get $centre sub] [dict get $centre B] [dict get $centre C] [string match a_*# [dict get $centre E]]
+} {VSS B1 C1 1}
+
+test checker-kit-array {the checker passes the 1:8 array with Q1 and Q2 grouped and every dummy in place} {
+    set wanted {
+        "npn_array_1x8: PASS"
+        "  group npn13g2 C=C1 B=B1 (fixed): 1 unit, centroid (13.385, 12.730) um, offset 0.0000 um"
+        "  group npn13g2 C=C2 B=B2 (fixed): 8 units, centroid (13.385, 12.730) um, offset 0.0000 um"
+        "  dummy ring: grid 5 x 5 at pitch 7.200 x 7.600 um, 16 ring positions, 16 dummies in place, 0 missing (0 of them wired off VSS)"
+        "  guard ring 1 diffusion: one closed loop around every device inside"
+        "  guard ring 1 metal1: one closed loop around every device inside"
+    }
+    list $status [lmap line $wanted {expr {$line in $output}}]
+} {0 {1 1 1 1 1 1}}
+
+test checker-kit-missing-gds {the run fails on a cell whose GDS is missing} {
+    set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] -gds $gds -work [file join $scratch work] npn_array_2x2} output]
+    list $status [lsearch -inline -glob [split $output \n] "*no GDS file*"]
+} [list 1 "  FAIL the checker could not run: no GDS file [file join $gds npn_array_2x2.gds]"]
+
+cleanupTests
