@@ -51,7 +51,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - The layout checker read Magic's raw npn13G2 extraction, in which each emitter is a node of its own.
      - major
      - npn units are grouped by collector and base, and the emitter comes from the schematic.
-     - The checker's test on a clean array of the kit's cell and the fault dummy_deleted are *planned*.
+     - tests/unit/checker.test: checker-kit-terminals and checker-kit-array run Magic on a 1:8 array of the kit's npn13G2 and find every dummy in place. The fault dummy_deleted is caught by ``make check-layout`` in ``signoff run signoff/primitives.toml``.
    * - R9
      - LVS merges series resistors and compares within 1 %, so one shorted segment of hundreds passes LVS.
      - major

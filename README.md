@@ -2,7 +2,7 @@
 
 bedtrim is a library of matched-layout primitives for the IHP SG13G2 process and the blocks built from them. The first block is a trimmed, chopper-stabilised current-mode bandgap with a 0.600 V reference for supplies from 1.14 to 1.32 V. A voltage-to-current converter, a PTAT temperature detector and a chopper instrumentation amplifier follow.
 
-Every layout is drawn by Magic Tcl generators under tcl/ and signed off for DRC, LVS and extraction at three sizes. The primitives drawn so far are the npn13G2 common-centroid array and the substrate guard ring.
+Every layout is drawn by Magic Tcl generators under tcl/ and signed off for DRC, LVS and extraction at three sizes. The primitives drawn so far are the npn13G2 common-centroid array, the substrate guard ring and the cap_cmim array. The bandgap's design numbers come from a hand analysis in Tcl (analysis/), which is checked against ngspice.
 
 ## Quick start
 
@@ -17,6 +17,14 @@ Then run the sign-off:
 
 ```
 make signoff
+```
+
+Two more targets serve the design work:
+
+```
+make check-layout   # centroids, dummies, guard rings and rule margins of every built cell
+make analysis       # the bandgap's hand analysis: design numbers and budgets
+make report         # writes doc/hand_analysis.rst from the same figures
 ```
 
 `make clean` removes build/.
@@ -37,12 +45,21 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | guard_ring_10x10 | a ptap ring around a 10 um square holding one npn13G2 | C B E VSS |
 | guard_ring_20x20 | the same around a 20 um square | C B E VSS |
 | guard_ring_30x30 | the same around a 30 um square | C B E VSS |
+| mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
+| mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
+| mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
 
-In an npn array, every group's centroid lies on the array's centre. The units of a switched group share the collector C2 of Q2 and have a base of their own (BS1 and so on), so the TC code can take them out of Q2 in mirror pairs. Dummies have every terminal on VSS, which is also the guard ring that encloses the array.
+In an npn array, every group's centroid lies on the array's centre. Contacted substrate taps run between every pair of rows and join the guard ring, so that no collector is more than a few um from a tie (rule LU.b). The units of a switched group share the collector C2 of Q2 and have a base of their own (BS1 and so on), so the TC code can take them out of Q2 in mirror pairs. Dummies have every terminal on VSS, which is also the guard ring that encloses the array.
 
 The unit device is the kit's own npn13G2 cell, read from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds at build time. It is never copied into the repository.
 
-The recipes for the six cells are in layout/cells.tcl. schematic/netlist.tcl types out each cell's netlist from the same recipe into schematic/, and a unit test checks that the committed netlists equal its output. After you change a recipe, run `tclsh schematic/netlist.tcl schematic CELL` and commit the result.
+The capacitances in the table are `bedtrim::mim_plan`'s figures from the kit's 1.5 fF/um2 and 0.19 fF/um. A cap_cmim array is drawn by the kit's Magic generator, which joins the plates of each column. The generator's cells are joined into one array by straps beyond the plates' ends, never over a plate, because paint over a plate changes the device when Magic flattens the cell for extraction.
+
+The recipes for the cells are in layout/cells.tcl. schematic/netlist.tcl types out each cell's netlist from the same recipe into schematic/, and a unit test checks that the committed netlists equal its output. After you change a recipe, run `tclsh schematic/netlist.tcl schematic CELL` and commit the result.
+
+## Layout checker
+
+`make check-layout` runs check/checker.tcl in Magic on every built cell. For each cell it reports every matched group's centroid and its offset from the common centre (at every TC code for the switched groups), every missing dummy, whether each guard ring is closed, and two rule margins: LU.b (the farthest N+ from a contacted substrate tie, against 20 um) and the wide-metal spacing rules. The checker fails on a centroid offset over 0.01 um, a missing dummy, a ring gap or a negative margin. Signoff's DRC remains the judge of the rules. npn units are grouped by collector and base, because Magic extracts each npn13G2 emitter as a node of its own, and the emitter is taken from the schematic.
 
 ## Tools
 
@@ -52,7 +69,7 @@ The recipes for the six cells are in layout/cells.tcl. schematic/netlist.tcl typ
 | tclsh 8.6 with tcltest | the schematic writer and the unit tests |
 | ngspice 45 | the benches under bench/, run by signoff |
 | KLayout 0.30 and Netgen | the kit's DRC, LVS and extraction decks, run by signoff |
-| GNU make | the targets all, test, signoff and clean |
+| GNU make | the targets all, test, signoff, check-layout, analysis, report and clean |
 | IHP SG13G2 PDK | found in $PDK_ROOT (/opt/pdk by default) |
 
 .ci/run installs the Debian packages of the tools that are missing and then runs `make`, `make test` and `make signoff`.
