@@ -29,6 +29,25 @@ proc hand::thermal_voltage {celsius} {
     return [expr {$boltzmann * ($celsius + $kelvin) / $charge}]
 }
 
+# Root of a command prefix between two bounds by bisection, or an error naming the caller
+proc hand::bisect {caller function low high {steps 50}} {
+    set f_low [{*}$function $low]
+    if {$f_low * [{*}$function $high] > 0} {
+        error "$caller: no root between $low and $high"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set mid [expr {($low + $high) / 2.0}]
+        set f_mid [{*}$function $mid]
+        if {$f_mid * $f_low > 0} {
+            set low $mid
+            set f_low $f_mid
+        } else {
+            set high $mid
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # Normalised base-emitter depletion charge of the VBIC model, below FC PE
 proc hand::depletion_charge {vbe pe me} {
     return [expr {$pe * (1.0 - pow(1.0 - $vbe / $pe, 1.0 - $me)) / (1.0 - $me)}]
@@ -161,22 +180,10 @@ proc hand::tpeak_numeric {design {corner tt} {code {}}} {
     }} $design $corner $code]
     set low [expr {$t_min - 60.0}]
     set high [expr {$t_max + 60.0}]
-    set s_low [{*}$slope $low]
-    set s_high [{*}$slope $high]
-    if {$s_low * $s_high > 0} {
+    if {[{*}$slope $low] * [{*}$slope $high] > 0} {
         error "tpeak_numeric: VREF has no peak between $low and $high C"
     }
-    for {set step 0} {$step < 40} {incr step} {
-        set mid [expr {($low + $high) / 2.0}]
-        set s_mid [{*}$slope $mid]
-        if {$s_mid * $s_low > 0} {
-            set low $mid
-            set s_low $s_mid
-        } else {
-            set high $mid
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return [bisect tpeak_numeric $slope $low $high 40]
 }
 
 # Tpeak by equation (2.23) redone for this core. The thesis's form (EA - VBE1) / Tp = (k/q) ((R2/R1) ln N - (XTI - 1))
@@ -225,23 +232,7 @@ proc hand::tpeak_closed {design {corner tt} {code {}}} {
     }} $design $corner $code $p $r $ratio $ln_n]
 
     # Bisect, because the plain fixed-point iteration diverges
-    set low 150.0
-    set high 600.0
-    set f_low [{*}$residual $low]
-    if {$f_low * [{*}$residual $high] > 0} {
-        error "tpeak_closed: no root between $low and $high K"
-    }
-    for {set step 0} {$step < 50} {incr step} {
-        set mid [expr {($low + $high) / 2.0}]
-        set f_mid [{*}$residual $mid]
-        if {$f_mid * $f_low > 0} {
-            set low $mid
-            set f_low $f_mid
-        } else {
-            set high $mid
-        }
-    }
-    return [expr {($low + $high) / 2.0 - $kelvin}]
+    return [expr {[bisect tpeak_closed $residual 150.0 600.0] - $kelvin}]
 }
 
 # Slope of VREF at one temperature, in V/C
@@ -272,29 +263,14 @@ proc hand::fit_r1 {design ratio} {
 # Size R1, R2 and R3 for zero TC at a given temperature, the branch current and VREF at 27 C
 proc hand::size_core {design {tzero 42.5} {vref 0.600}} {
     dict set design r3 1.0
-    set low 1.0
-    set high 30.0
-    foreach bound {low high} {
-        set ratio [set $bound]
-        dict set design r1 [fit_r1 $design $ratio]
+    set slope [list apply {{design tzero ratio} {
+        dict set design r1 [hand::fit_r1 $design $ratio]
         dict set design r2 [expr {$ratio * [dict get $design r1]}]
-        set slope_$bound [vref_slope $design $tzero]
-    }
-    if {$slope_low * $slope_high > 0} {
-        error "size_core: no R2/R1 between $low and $high gives zero TC at $tzero C"
-    }
-    for {set step 0} {$step < 50} {incr step} {
-        set ratio [expr {($low + $high) / 2.0}]
-        dict set design r1 [fit_r1 $design $ratio]
-        dict set design r2 [expr {$ratio * [dict get $design r1]}]
-        set slope [vref_slope $design $tzero]
-        if {$slope * $slope_low > 0} {
-            set low $ratio
-            set slope_low $slope
-        } else {
-            set high $ratio
-        }
-    }
+        hand::vref_slope $design $tzero
+    }} $design $tzero]
+    set ratio [bisect "size_core: zero TC at $tzero C, R2/R1" $slope 1.0 30.0]
+    dict set design r1 [fit_r1 $design $ratio]
+    dict set design r2 [expr {$ratio * [dict get $design r1]}]
     set current [dict get [core $design 27.0] i]
     dict set design r3 [expr {$vref / ([dict get $design k] * $current)}]
     return $design

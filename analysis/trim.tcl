@@ -40,20 +40,10 @@ proc hand::ptat_sigma_mismatch {design {code {}}} {
 proc hand::ptat_correction {design corner} {
     set default [dict get $design code_default]
     set target [vref_27 $design tt $default]
-    set low -0.3
-    set high 0.3
-    set f_low [expr {[vref_27 $design $corner $default $low] - $target}]
-    for {set step 0} {$step < 50} {incr step} {
-        set mid [expr {($low + $high) / 2.0}]
-        set f_mid [expr {[vref_27 $design $corner $default $mid] - $target}]
-        if {$f_mid * $f_low > 0} {
-            set low $mid
-            set f_low $f_mid
-        } else {
-            set high $mid
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    set error [list apply {{design corner default target ptat} {
+        expr {[hand::vref_27 $design $corner $default $ptat] - $target}
+    }} $design $corner $default $target]
+    return [bisect ptat_correction $error -0.3 0.3]
 }
 
 # Continuous code that gives a PTAT factor, by interpolation in the code table

@@ -40,6 +40,16 @@ test core-kit-garbled-expression {a model expression with an unbound name is ref
     hand::model_value {4.81E-17*(Nx*0.25)*vbic_is} {nx 1}
 } -returnCodes error -result {model_value: '4.81E-17*(Nx*0.25)*vbic_is' holds a name with no value}
 
+# Bisection
+test core-bisect-root {bisection finds the square root of 2 on either ordering of the bounds} {
+    set f {apply {{x} {expr {$x * $x - 2.0}}}}
+    list [format %.6f [hand::bisect test $f 0.0 2.0]] [format %.6f [hand::bisect test $f 2.0 0.0]]
+} {1.414214 1.414214}
+
+test core-bisect-none {bisection with no sign change between the bounds is refused} -body {
+    hand::bisect test {apply {{x} {expr {$x * $x + 1.0}}}} 0.0 2.0
+} -returnCodes error -result {test: no root between 0.0 and 2.0}
+
 # Corners and inputs
 test core-corner-unknown {an unknown corner is refused} -body {
     hand::corner slow_hot
