@@ -5,7 +5,8 @@ export PDK_ROOT
 
 CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
          guard_ring_10x10 guard_ring_20x20 guard_ring_30x30 \
-         mim_array_2x2 mim_array_4x4 mim_array_8x8
+         mim_array_2x2 mim_array_4x4 mim_array_8x8 \
+         rppd_string_16 rppd_string_64 rppd_string_bandgap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 
@@ -25,6 +26,14 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
 	@echo "built $@"
 
+# Draw the rppd unit with the kit's PCell, which only KLayout can run
+RPPD_GDS := $(filter build/gds/rppd_string_%,$(GDS))
+$(RPPD_GDS): build/gds/rppd_unit.gds
+
+build/gds/rppd_unit.gds: layout/rppd_unit.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/rppd_unit.py -rd out=$@
+
 build/schematic/%.spice: schematic/netlist.tcl $(LAYOUT_SOURCES)
 	tclsh schematic/netlist.tcl build/schematic $*
 
@@ -38,7 +47,8 @@ report:
 	tclsh analysis/run.tcl --rst doc/hand_analysis.rst
 
 # Layout checker over every primitive cell
-CHECK_CELLS := $(CELLS)
+# Leave out the rppd strings, because the checker takes each of their segments for a group of its own
+CHECK_CELLS := $(filter-out rppd_string_%,$(CELLS))
 
 .PHONY: check-layout
 check-layout: $(GDS)

@@ -26,6 +26,9 @@ proc build {cell out} {
     # Read the kit's device cells without snapping them to Magic's grid
     gds readonly true
     gds read [bedtrim::kit_library ihp-sg13g2]
+    if {$kind eq "rppd_string"} {
+        gds read [bedtrim::rppd_library ihp-sg13g2 [file join $::root build gds]]
+    }
 
     bedtrim::new_cell $cell
     switch -- $kind {
@@ -37,6 +40,9 @@ proc build {cell out} {
         }
         guard_ring {
             ring_test_cell $m $n
+        }
+        rppd_string {
+            bedtrim::rppd_string $m $n
         }
         default {
             error "build: unknown kind '$kind' for $cell"

@@ -11,6 +11,9 @@ namespace eval bedtrim {
         mim_array_2x2   {mim_array 2 2 10}
         mim_array_4x4   {mim_array 4 4 20}
         mim_array_8x8   {mim_array 8 8 24.75}
+        rppd_string_16  {rppd_string {R1 8 R3 24} 16}
+        rppd_string_64  {rppd_string {R1 16 R2A 40 R3 97} 64}
+        rppd_string_bandgap {rppd_string {R1 124 R2A 846 R2B 846 R3 517} 64}
     }
 }
 

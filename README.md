@@ -2,7 +2,7 @@
 
 bedtrim is a library of matched-layout primitives for the IHP SG13G2 process and the blocks built from them. The first block is a trimmed, chopper-stabilised current-mode bandgap with a 0.600 V reference for supplies from 1.14 to 1.32 V. A voltage-to-current converter, a PTAT temperature detector and a chopper instrumentation amplifier follow.
 
-Every layout is drawn by Magic Tcl generators under tcl/ and signed off for DRC, LVS and extraction at three sizes. The primitives drawn so far are the npn13G2 common-centroid array, the substrate guard ring and the cap_cmim array. The bandgap's design numbers come from a hand analysis in Tcl (analysis/), which is checked against ngspice.
+Every layout is drawn by Magic Tcl generators under tcl/ and signed off for DRC, LVS and extraction at three sizes. The primitives drawn so far are the npn13G2 common-centroid array, the substrate guard ring, the cap_cmim array and the segmented rppd string. The bandgap's design numbers come from a hand analysis in Tcl (analysis/), which is checked against ngspice.
 
 ## Quick start
 
@@ -48,10 +48,17 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
 | mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
 | mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
+| rppd_string_16 | R1 of 8 and R3 of 24 segments, 16 taps, on 6 rows of 8 sites, 16 dummies | R1_0 R1_8 R3_0 R3_9 to R3_24 VSS |
+| rppd_string_64 | R1 of 16, R2A of 40 and R3 of 97 segments, 64 taps, on 13 rows of 17 sites, 68 dummies | R1_0 R1_16 R2A_0 R2A_40 R3_0 R3_34 to R3_97 VSS |
+| rppd_string_bandgap | the bandgap's R1 (124), R2A and R2B (846 each) and R3 (517) segments, 64 taps, on 47 rows of 53 sites, 158 dummies | R1_0 R1_124 R2A_0 R2A_846 R2B_0 R2B_846 R3_0 R3_454 to R3_517 VSS |
 
 In an npn array, every group's centroid lies on the array's centre. Contacted substrate taps run between every pair of rows and join the guard ring, so that no collector is more than a few um from a tie (rule LU.b). The units of a switched group share the collector C2 of Q2 and have a base of their own (BS1 and so on), so the TC code can take them out of Q2 in mirror pairs. Dummies have every terminal on VSS, which is also the guard ring that encloses the array.
 
 The unit device is the kit's own npn13G2 cell, read from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds at build time. It is never copied into the repository.
+
+An rppd string is built from equal segments of w 2 um and l 1 um (164.6 ohm). Each column of the array holds one run of a single group, and the runs are placed point-symmetrically about the centre, so every group's centroid lies on the centre. Within a run the segments are joined by Metal1 straps, and the runs of a group are joined in turn by Metal2 and Metal3 links in bands above and below the array. A port named R3_454 is the node 454 segments above R3_0. Trim taps are labelled on their straps, and group ends at the outer edge of a band. The first and last column are dummies, as are the sites that the groups leave free at the ends of their columns. Every dummy has both ends on VSS, which is also the guard ring around the string. The bandgap string's counts are the hand analysis's, and a unit test compares them.
+
+The rppd segment is drawn by the kit's KLayout PCell (layout/rppd_unit.py, run by make into build/gds/rppd_unit.gds), because Magic's own rppd has no EXTBlock and LVS then finds no resistor. Magic reads that GDS read-only and places it like the npn13G2 cell.
 
 The capacitances in the table are `bedtrim::mim_plan`'s figures from the kit's 1.5 fF/um2 and 0.19 fF/um. A cap_cmim array is drawn by the kit's Magic generator, which joins the plates of each column. The generator's cells are joined into one array by straps beyond the plates' ends, never over a plate, because paint over a plate changes the device when Magic flattens the cell for extraction.
 
@@ -68,7 +75,7 @@ The recipes for the cells are in layout/cells.tcl. schematic/netlist.tcl types o
 | Magic 8.3 | runs the layout generators in batch and writes GDS |
 | tclsh 8.6 with tcltest | the schematic writer and the unit tests |
 | ngspice 45 | the benches under bench/, run by signoff |
-| KLayout 0.30 and Netgen | the kit's DRC, LVS and extraction decks, run by signoff |
+| KLayout 0.30 and Netgen | the kit's DRC, LVS and extraction decks, run by signoff, and the rppd PCell |
 | GNU make | the targets all, test, signoff, check-layout, analysis, report and clean |
 | IHP SG13G2 PDK | found in $PDK_ROOT (/opt/pdk by default) |
 
