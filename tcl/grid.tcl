@@ -83,3 +83,24 @@ proc bedtrim::kit_library {kit} {
     }
     return $path
 }
+
+# Count and centroid of each group, from places given as row, column and group, at a pitch
+proc bedtrim::group_centroids {places px py} {
+    set sums [dict create]
+    foreach place $places {
+        lassign $place row col group
+        dict update sums $group entry {
+            if {![info exists entry]} {
+                set entry {0 0 0}
+            }
+            lassign $entry count sx sy
+            set entry [list [incr count] [expr {$sx + $col * $px}] [expr {$sy + $row * $py}]]
+        }
+    }
+    set result [dict create]
+    dict for {group entry} $sums {
+        lassign $entry count sx sy
+        dict set result $group [list $count [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
+    }
+    return $result
+}

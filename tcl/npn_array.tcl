@@ -204,22 +204,7 @@ proc bedtrim::npn_centroids {plan {pitch {}}} {
         set pitch [npn_pitch $plan]
     }
     lassign $pitch px py
-    set sums [dict create]
-    foreach unit [dict get $plan units] {
-        lassign $unit row col group
-        dict update sums $group entry {
-            if {![info exists entry]} {
-                set entry {0 0 0}
-            }
-            lassign $entry count sx sy
-            set entry [list [incr count] [expr {$sx + $col * $px}] [expr {$sy + $row * $py}]]
-        }
-    }
-    set result [dict create]
-    dict for {group entry} $sums {
-        lassign $entry count sx sy
-        dict set result $group [list $count [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
-    }
+    set result [group_centroids [dict get $plan units] $px $py]
     set middle [expr {([dict get $plan grid] - 1) / 2.0}]
     dict set result centre [list 0 [expr {$middle * $px}] [expr {$middle * $py}]]
     return $result

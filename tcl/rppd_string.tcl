@@ -317,28 +317,11 @@ proc bedtrim::rppd_links {plan} {
 
 # Centroid of each group in um, with the array's centre
 proc bedtrim::rppd_centroids {plan {pitch {}}} {
-    variable rppd_width
-    variable rppd_length
     if {$pitch eq {}} {
         set pitch [dict get $plan pitch]
     }
     lassign $pitch px py
-    set sums [dict create]
-    foreach site [dict get $plan sites] {
-        lassign $site row col group
-        dict update sums $group entry {
-            if {![info exists entry]} {
-                set entry {0 0 0}
-            }
-            lassign $entry count sx sy
-            set entry [list [incr count] [expr {$sx + $col * $px}] [expr {$sy + $row * $py}]]
-        }
-    }
-    set result [dict create]
-    dict for {group entry} $sums {
-        lassign $entry count sx sy
-        dict set result $group [list $count [expr {double($sx) / $count}] [expr {double($sy) / $count}]]
-    }
+    set result [group_centroids [dict get $plan sites] $px $py]
     set cx [expr {([dict get $plan columns] - 1) / 2.0 * $px}]
     set cy [expr {([dict get $plan rows] - 1) / 2.0 * $py}]
     dict set result centre [list 0 $cx $cy]
