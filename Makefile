@@ -47,12 +47,9 @@ report:
 	tclsh analysis/run.tcl --rst doc/hand_analysis.rst
 
 # Layout checker over every primitive cell
-# Leave out the rppd strings, because the checker takes each of their segments for a group of its own
-CHECK_CELLS := $(filter-out rppd_string_%,$(CELLS))
-
 .PHONY: check-layout
 check-layout: $(GDS)
-	tclsh check/run.tcl $(CHECK_CELLS)
+	tclsh check/run.tcl $(CELLS)
 
 signoff: all
 	signoff run signoff/primitives.toml

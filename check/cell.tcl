@@ -58,8 +58,8 @@ proc checker::check_steps {cell ext mag spice} {
     # Read the three inputs
     set extraction [read_ext $ext]
     set schematic [read_spice $spice $cell]
-    set layout [read_mag $mag]
     set scale [dict get $extraction scale]
+    set layout [read_mag $mag $scale]
     set devices [dict get $extraction devices]
     if {![llength $devices]} {
         fail "the extraction of $cell holds no devices, so there is nothing to check"
@@ -95,14 +95,19 @@ proc checker::check_steps {cell ext mag spice} {
     }
 
     # Compare group sizes with the schematic
-    set groups [group_devices $known]
-    set wanted [group_devices $schematic]
+    set groups [group_devices [not_resistors $known]]
+    set wanted [group_devices [not_resistors $schematic]]
     foreach key [lsort -unique [concat [dict keys $groups] [dict keys $wanted]]] {
         set have [expr {[dict exists $groups $key] ? [llength [dict get $groups $key]] : 0}]
         set need [expr {[dict exists $wanted $key] ? [llength [dict get $wanted $key]] : 0}]
         if {$have != $need} {
             fail "group $key has [count $have unit] in the layout and $need in the schematic"
         }
+    }
+
+    # Resistors form groups by series chain, matched with the schematic by their ends
+    dict for {key members} [check_chains $known $schematic $scale] {
+        dict set groups $key $members
     }
 
     # Centroid of every matched group against the common centre of its model
@@ -125,7 +130,7 @@ proc checker::check_steps {cell ext mag spice} {
         if {[llength $units]} {
             dict set centres $model [centroid $units]
             lassign [dict get $centres $model] cx cy
-            say "common centre of the $model groups [at $cx $cy $scale] over [count [llength $units] unit]"
+            say "common centre of the $model groups [at $cx $cy $scale] over [count [llength $units] [noun [lindex $units 0]]]"
         }
     }
     set worst 0
@@ -136,14 +141,16 @@ proc checker::check_steps {cell ext mag spice} {
         lassign [centroid $members] x y
         set distance [expr {[offset [list $x $y] $centre] * $scale}]
         set role [expr {$key in $switched_keys ? "switched" : "fixed"}]
-        say "group $key ($role): [count [llength $members] unit], centroid [at $x $y $scale], offset [format %.4f $distance] um"
+        set first [lindex $members 0]
+        set size [expr {[dict get $first kind] eq "resistor" ? " of [join [segment_sizes $members] {, }] um" : ""}]
+        say "[label $first] $key ($role): [count [llength $members] [noun $first]]$size, centroid [at $x $y $scale], offset [format %.4f $distance] um"
         if {$role eq "fixed"} {
             if {$distance > $worst || $worst_key eq ""} {
                 set worst $distance
                 set worst_key $key
             }
             if {$distance > $fixed_limit + 1e-9} {
-                fail "group $key is [format %.4f $distance] um off the common centre, over $fixed_limit um"
+                fail "[label $first] $key is [format %.4f $distance] um off the common centre, over $fixed_limit um"
             }
         }
     }
@@ -153,7 +160,8 @@ proc checker::check_steps {cell ext mag spice} {
         say "no matched groups, every device is a dummy"
     }
     foreach key [lsort [dict keys $dummies]] {
-        say "dummy group $key: [count [llength [dict get $dummies $key]] unit]"
+        set first [lindex [dict get $dummies $key] 0]
+        say "dummy group $key: [count [llength [dict get $dummies $key]] [noun $first]]"
     }
 
     # Centroid of Q2's enabled units at every TC code, code c enabling s1 to sc
@@ -183,6 +191,96 @@ proc checker::check_steps {cell ext mag spice} {
 
     check_dummies $complete $schematic $scale
     check_guard_rings $complete $layout $scale
+}
+
+# Every device of a list but the resistors
+proc checker::not_resistors {devices} {
+    set result {}
+    foreach device $devices {
+        if {[dict get $device kind] ne "resistor"} {
+            lappend result $device
+        }
+    }
+    return $result
+}
+
+# Word for one device of a group, and for the group
+proc checker::noun {device} {
+    return [expr {[dict get $device kind] eq "resistor" ? "segment" : "unit"}]
+}
+
+proc checker::label {device} {
+    return [expr {[dict get $device kind] eq "resistor" ? "chain" : "group"}]
+}
+
+# Series chains of the layout against those of the schematic, returned as groups
+proc checker::check_chains {devices schematic scale} {
+    variable dummy_net
+    set have [resistor_chains $devices]
+    set need [resistor_chains $schematic]
+
+    # Shorted segments
+    foreach device [dict get $have shorted] {
+        fail "the [dict get $device model] segment at [at [dict get $device x] [dict get $device y] $scale] has both ends on [dict get $device nets 1], so it is shorted"
+    }
+    foreach device [dict get $need shorted] {
+        fail "the schematic's [dict get $device model] [dict get $device name] has both ends on [dict get $device nets 1]"
+    }
+
+    # Segment count and size of every chain
+    set layout [dict create]
+    set wanted [dict create]
+    foreach {side found} [list layout [dict get $have chains] wanted [dict get $need chains]] {
+        foreach chain $found {
+            dict lappend $side [dict get $chain key] $chain
+        }
+    }
+    set groups [dict create]
+    foreach key [lsort -dictionary -unique [concat [dict keys $layout] [dict keys $wanted]]] {
+        set counts {}
+        set sizes {}
+        foreach side {layout wanted} {
+            set chains [expr {[dict exists [set $side] $key] ? [dict get [set $side] $key] : {}}]
+            set members {}
+            foreach chain $chains {
+                lappend members {*}[dict get $chain devices]
+            }
+            lappend counts [lsort -integer [lmap chain $chains {llength [dict get $chain devices]}]]
+            lappend sizes [segment_sizes $members]
+            if {$side eq "layout" && [llength $members]} {
+                dict set groups $key $members
+            }
+        }
+        lassign $counts layout_counts schematic_counts
+        if {$layout_counts ne $schematic_counts} {
+            fail "chain $key has [chain_counts $layout_counts] in the layout and [chain_counts $schematic_counts] in the schematic"
+        } elseif {[lindex $sizes 0] ne [lindex $sizes 1]} {
+            fail "chain $key has segments of [join [lindex $sizes 0] {, }] um in the layout and of [join [lindex $sizes 1] {, }] um in the schematic"
+        }
+    }
+
+    # Dummy segments, one group for each model
+    set models [lsort -unique [concat [dict keys [dict get $have dummies]] [dict keys [dict get $need dummies]]]]
+    foreach model $models {
+        set found [expr {[dict exists $have dummies $model] ? [dict get $have dummies $model] : {}}]
+        set count [expr {[dict exists $need dummies $model] ? [llength [dict get $need dummies $model]] : 0}]
+        if {[llength $found] != $count} {
+            fail "the $model dummies (both ends on $dummy_net) are [count [llength $found] segment] in the layout and $count in the schematic"
+        }
+        if {[llength $found]} {
+            dict set groups "$model dummies" $found
+        }
+    }
+    return $groups
+}
+
+# Segment counts of the chains that share a name
+proc checker::chain_counts {counts} {
+    switch -- [llength $counts] {
+        0 {return "no segments"}
+        1 {return [count [lindex $counts 0] segment]}
+    }
+    return "[llength $counts] chains of [join $counts {, }] segments"
 }
 
 # Only the npn devices of a list

@@ -35,12 +35,26 @@ proc flat_extract {cell gds} {
     }
 }
 
+# Make sure that Magic's lambda is the one that the layout reader takes for the kit
+proc check_lambda {} {
+    set internal [::magic::cif scale out]
+    lassign [::magic::tech lambda] lambda_units internal_units
+    set lambda [expr {round($internal * $internal_units / $lambda_units * 1e7) / 1e7}]
+    set tech [::magic::tech name]
+    if {![dict exists $checker::lambda $tech]} {
+        error "Magic runs the technology '$tech', and the checker reads [join [dict keys $checker::lambda] {, }] only"
+    }
+    if {abs($lambda - [dict get $checker::lambda $tech]) > 1e-9} {
+        error "Magic gives lambda $lambda um for $tech, and the checker takes [dict get $checker::lambda $tech] um"
+    }
+}
+
 proc run_checker {cell gds spice report} {
     set start [::tcl::clock::milliseconds]
     set out [open $report w]
     puts $out "$cell: checking $gds against $spice"
     flush $out
-    if {[catch {flat_extract $cell $gds} message]} {
+    if {[catch {flat_extract $cell $gds; check_lambda} message]} {
         puts $out "  FAIL the checker could not run: $message"
         puts $out "$cell: FAIL (1 failure)"
         close $out

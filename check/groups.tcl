@@ -10,7 +10,7 @@ namespace eval checker {
     variable signal_terminals {npn {C B E} mos {D G S} resistor {1 2} capacitor {1 2}}
 }
 
-# Key that groups a device with its matched partners
+# Key that groups a device other than a resistor with its matched partners
 proc checker::group_key {device} {
     set nets [dict get $device nets]
     set model [dict get $device model]
@@ -21,10 +21,6 @@ proc checker::group_key {device} {
         mos {
             set sides [lsort [list [dict get $nets D] [dict get $nets S]]]
             return "$model G=[dict get $nets G] D/S=[join $sides ,] bulk=[dict get $nets sub]"
-        }
-        resistor {
-            set ends [lsort [list [dict get $nets 1] [dict get $nets 2]]]
-            return "$model ends=[join $ends ,] body=[dict get $nets sub]"
         }
         capacitor {
             return "$model top=[dict get $nets 1] bottom=[dict get $nets 2]"
@@ -179,4 +175,136 @@ proc checker::device_grid {devices} {
     }
     return [dict create origin [list $origin(x) $origin(y)] pitch [list $step(x) $step(y)] \
         size [list $size(x) $size(y)] places $places strays $strays]
+}
+
+# Series chains of resistor segments. A node joins two segments of a chain when it holds exactly
+# their two terminals and no other device terminal, whether it is labelled or not. Segments with
+# both ends on the dummy net are dummies, and a segment with both ends on one other net is shorted.
+proc checker::resistor_chains {devices} {
+    variable dummy_net
+    set segments {}
+    set dummies [dict create]
+    set shorted {}
+    set ends [dict create]
+    set others [dict create]
+
+    # Count the terminals on every net
+    foreach device $devices {
+        set nets [dict get $device nets]
+        if {[dict get $device kind] ne "resistor"} {
+            dict for {name net} $nets {
+                dict incr others $net
+            }
+            continue
+        }
+        dict incr others [dict get $nets sub]
+        set a [dict get $nets 1]
+        set b [dict get $nets 2]
+        if {$a eq $dummy_net && $b eq $dummy_net} {
+            dict lappend dummies [dict get $device model] $device
+            dict incr others $a 2
+        } elseif {$a eq $b} {
+            lappend shorted $device
+        } else {
+            set index [llength $segments]
+            lappend segments $device
+            dict lappend ends $a [list $index 1]
+            dict lappend ends $b [list $index 2]
+        }
+    }
+
+    # Walk from every node that ends a chain
+    set seen [dict create]
+    set chains {}
+    foreach node [lsort -dictionary [dict keys $ends]] {
+        if {[chain_node $ends $others $segments $node]} {
+            continue
+        }
+        foreach terminal [dict get $ends $node] {
+            lassign $terminal index side
+            if {[dict exists $seen $index]} {
+                continue
+            }
+            lassign [chain_walk $ends $others $segments $index $side seen] members last
+            lappend chains [chain_entry $segments $members [list $node $last] 0]
+        }
+    }
+
+    # What is left forms closed loops
+    for {set index 0} {$index < [llength $segments]} {incr index} {
+        if {[dict exists $seen $index]} {
+            continue
+        }
+        lassign [chain_walk $ends $others $segments $index 1 seen] members last
+        lappend chains [chain_entry $segments $members {} 1]
+    }
+    return [dict create chains $chains dummies $dummies shorted $shorted]
+}
+
+# Tell whether a node joins exactly two segments of one model and nothing else
+proc checker::chain_node {ends others segments node} {
+    if {[dict exists $others $node]} {
+        return 0
+    }
+    set terminals [dict get $ends $node]
+    if {[llength $terminals] != 2} {
+        return 0
+    }
+    lassign $terminals first second
+    return [expr {[dict get [lindex $segments [lindex $first 0]] model] eq [dict get [lindex $segments [lindex $second 0]] model]}]
+}
+
+# Follow a chain from one terminal of a segment through its inner nodes
+proc checker::chain_walk {ends others segments index side seenName} {
+    upvar 1 $seenName seen
+    set start $index
+    set members {}
+    while {1} {
+        dict set seen $index 1
+        lappend members $index
+        set far [expr {$side == 1 ? 2 : 1}]
+        set node [dict get [lindex $segments $index] nets $far]
+        if {![chain_node $ends $others $segments $node]} {
+            return [list $members $node]
+        }
+        set next {}
+        foreach terminal [dict get $ends $node] {
+            if {$terminal ne [list $index $far]} {
+                set next $terminal
+            }
+        }
+        lassign $next index side
+        if {$index == $start || [dict exists $seen $index]} {
+            return [list $members $node]
+        }
+    }
+}
+
+# Describe one chain, its name taken from its ends or, for a loop, from one of its nodes
+proc checker::chain_entry {segments members ends loop} {
+    set devices [lmap index $members {lindex $segments $index}]
+    set model [dict get [lindex $devices 0] model]
+    if {$loop} {
+        set nodes {}
+        foreach device $devices {
+            lappend nodes [dict get $device nets 1] [dict get $device nets 2]
+        }
+        set nodes [lsort -dictionary -unique $nodes]
+        set named [lsearch -all -inline -not -regexp $nodes {^a_n?[0-9]+_n?[0-9]+#$}]
+        set node [lindex [expr {[llength $named] ? $named : $nodes}] 0]
+        set key "$model loop through $node"
+    } else {
+        set ends [lsort -dictionary $ends]
+        set key "$model [lindex $ends 0] to [lindex $ends 1]"
+    }
+    return [dict create key $key model $model ends $ends loop $loop devices $devices]
+}
+
+# Distinct segment sizes of a chain, width by length in um
+proc checker::segment_sizes {devices} {
+    set sizes {}
+    foreach device $devices {
+        lappend sizes "[format %.3f [dict get $device w]] x [format %.3f [dict get $device l]]"
+    }
+    return [lsort -unique $sizes]
 }

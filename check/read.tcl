@@ -17,6 +17,10 @@ namespace eval checker {
     }
     # device class that Magic writes for each kind
     variable ext_classes {npn msubckt mos msubckt resistor rsubckt capacitor csubckt}
+    # lambda in um of each kit that the checker reads
+    variable lambda {ihp-sg13g2 0.01}
+    # SPICE scale suffixes, longest first
+    variable suffixes {meg 1e6 mil 25.4e-6 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
 }
 
 # Tell a device's kind from its model name
@@ -107,9 +111,12 @@ proc checker::read_ext {path} {
                     }
                 }
 
-                # Skip the parameters, then read the substrate and the terminal triples
+                # Keep the parameters, then read the substrate and the terminal triples
                 set rest [lrange $fields 7 end]
+                set parameters [dict create]
                 while {[llength $rest] && [string match *=* [lindex $rest 0]]} {
+                    regexp {^([^=]*)=(.*)$} [lindex $rest 0] -> name value
+                    dict set parameters [string tolower $name] $value
                     set rest [lrange $rest 1 end]
                 }
                 set names [dict get $ext_terminals $kind]
@@ -121,8 +128,23 @@ proc checker::read_ext {path} {
                 foreach name $names {i} {1 4 7} {
                     dict set nets $name [lindex $rest $i]
                 }
-                lappend devices [dict create model [string tolower $model] kind $kind \
+                set device [dict create model [string tolower $model] kind $kind \
                     x [lindex $corner 0] y [lindex $corner 1] nets $nets line $number]
+
+                # Resistor segments carry their width and length in extraction units
+                if {$kind eq "resistor"} {
+                    foreach name {w l} {
+                        if {![dict exists $parameters $name]} {
+                            error "$path line $number: a $model device needs $name=, and the line has none"
+                        }
+                        set value [dict get $parameters $name]
+                        if {![string is integer -strict $value] || $value <= 0} {
+                            error "$path line $number: cannot read $name=$value of a $model device"
+                        }
+                        dict set device $name $value
+                    }
+                }
+                lappend devices $device
             }
         }
     }
@@ -132,7 +154,35 @@ proc checker::read_ext {path} {
     if {$tech ne "ihp-sg13g2"} {
         error "$path: the extraction is for the technology '$tech', and the checker reads ihp-sg13g2 only"
     }
-    return [dict create scale [expr {$scale / 100.0}] tech $tech devices $devices]
+    set scale [expr {$scale / 100.0}]
+    set scaled {}
+    foreach device $devices {
+        if {[dict get $device kind] eq "resistor"} {
+            foreach name {w l} {
+                dict set device $name [expr {[dict get $device $name] * $scale}]
+            }
+        }
+        lappend scaled $device
+    }
+    return [dict create scale $scale tech $tech devices $scaled]
+}
+
+# Read a SPICE number with its scale suffix
+proc checker::spice_number {text} {
+    variable suffixes
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} $text -> number unit]} {
+        error "cannot read the number '$text'"
+    }
+    set unit [string tolower $unit]
+    if {$unit eq ""} {
+        return [expr {double($number)}]
+    }
+    foreach {suffix factor} $suffixes {
+        if {[string match $suffix* $unit]} {
+            return [expr {$number * $factor}]
+        }
+    }
+    error "cannot read the scale '$unit' of the number '$text'"
 }
 
 # Read the devices of one subcircuit of a SPICE netlist
@@ -178,10 +228,13 @@ proc checker::read_spice {path cell} {
             error "$path line $number: the checker reads subcircuit devices (X lines) only"
         }
 
-        # Drop the parameters, and the model is the last word
+        # Set the parameters apart, and the model is the last word
         set words {}
+        set parameters [dict create]
         foreach word [lrange $fields 1 end] {
-            if {![string match *=* $word]} {
+            if {[regexp {^([^=]*)=(.*)$} $word -> name value]} {
+                dict set parameters [string tolower $name] $value
+            } else {
                 lappend words $word
             }
         }
@@ -198,7 +251,21 @@ proc checker::read_spice {path cell} {
         foreach name $names net $pins {
             dict set nets $name $net
         }
-        lappend devices [dict create name [lindex $fields 0] model [string tolower $model] kind $kind nets $nets]
+        set device [dict create name [lindex $fields 0] model [string tolower $model] kind $kind nets $nets]
+
+        # Take each resistor segment's width and length in um
+        if {$kind eq "resistor"} {
+            foreach name {w l} {
+                if {![dict exists $parameters $name]} {
+                    error "$path line $number: a $model device needs $name=, and the line has none"
+                }
+                if {[catch {spice_number [dict get $parameters $name]} value] || $value <= 0} {
+                    error "$path line $number: cannot read $name=[dict get $parameters $name] of a $model device"
+                }
+                dict set device $name [expr {$value * 1e6}]
+            }
+        }
+        lappend devices $device
     }
     if {!$found} {
         error "$path: no subcircuit named $cell"
@@ -206,8 +273,11 @@ proc checker::read_spice {path cell} {
     return $devices
 }
 
-# Read the rectangles of a flat .mag file, layer by layer
-proc checker::read_mag {path} {
+# Read the rectangles of a flat .mag file, layer by layer, in units of scale um.
+# When every coordinate is even, Magic writes the file in lambda with no magscale
+# line, so the file's unit is taken from magscale and the kit's lambda.
+proc checker::read_mag {path scale} {
+    variable lambda
     set text [slurp $path layout]
     if {![string match "magic\n*" $text]} {
         error "$path: not a Magic layout file"
@@ -215,6 +285,8 @@ proc checker::read_mag {path} {
     if {![regexp -line {^<< end >>$} $text]} {
         error "$path: no end line, so the layout file is truncated"
     }
+    set tech {}
+    set magscale {1 1}
     set layer {}
     set rects [dict create]
     set number 0
@@ -226,6 +298,17 @@ proc checker::read_mag {path} {
         }
         set fields [split $line]
         switch -- [lindex $fields 0] {
+            tech {
+                set tech [lindex $fields 1]
+            }
+            magscale {
+                set magscale [lrange $fields 1 end]
+                if {[llength $magscale] != 2 || ![string is integer -strict [lindex $magscale 0]]
+                        || ![string is integer -strict [lindex $magscale 1]]
+                        || [lindex $magscale 0] <= 0 || [lindex $magscale 1] <= 0} {
+                    error "$path line $number: cannot read the scale in '$line'"
+                }
+            }
             use {
                 error "$path line $number: the layout holds a subcell, and the checker needs a flat cell"
             }
@@ -240,6 +323,22 @@ proc checker::read_mag {path} {
                 }
                 dict lappend rects $layer [lrange $fields 1 4]
             }
+        }
+    }
+
+    # Bring every coordinate to the extraction's unit
+    if {![dict exists $lambda $tech]} {
+        error "$path: the layout is for the technology '$tech', and the checker reads [join [dict keys $lambda] {, }] only"
+    }
+    lassign $magscale numerator denominator
+    set ratio [expr {double($numerator) / $denominator * [dict get $lambda $tech] / $scale}]
+    set factor [expr {round($ratio)}]
+    if {$factor < 1 || abs($ratio - $factor) > 1e-6} {
+        error "$path: a layout unit of [expr {double($numerator) / $denominator}] lambda is [format %g $ratio] extraction units of $scale um, not a whole number"
+    }
+    if {$factor != 1} {
+        dict for {layer list} $rects {
+            dict set rects $layer [lmap rect $list {lmap value $rect {expr {$value * $factor}}}]
         }
     }
     return $rects

@@ -56,7 +56,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - LVS merges series resistors and compares within 1 %, so one shorted segment of hundreds passes LVS.
      - major
      - Fault segment_shorted in the rppd_string primitive is caught by row rppd_taps. The weakness at bandgap level stays listed until the checker counts segments.
-     - Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. A short inside the bandgap's string stays within 0.1 %, so the bandgap-level weakness stays on pending as todo:check:segment_count.
+     - Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. A short inside the bandgap's string stays within 0.1 % and passes LVS, so the layout checker counts the segments of every chain against the schematic. The fault segment_count (one R1 segment of rppd_string_bandgap shorted) fails ``make check-layout``.
    * - R10
      - Three benches needed series access inside the flat extracted netlist.
      - major

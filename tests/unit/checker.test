@@ -26,9 +26,16 @@ proc spill {path text} {
     close $handle
 }
 
-# Write a flat .mag with a guard ring around a box given in um
+# Write a flat .mag with a guard ring around a box given in um, in units of scale um
+# with the magscale line that says so, or in lambda (0.01 um) without one
 proc ring_mag {path box scale args} {
-    set options [dict merge {gap {} metal_gap {} bare {} contacts 1} $args]
+    set options [dict merge {gap {} metal_gap {} bare {} contacts 1 lambda 0} $args]
+    if {[dict get $options lambda]} {
+        set scale 0.01
+        set header ""
+    } else {
+        set header "magscale 1 [expr {round(0.01 / $scale)}]\n"
+    }
     set u [expr {1.0 / $scale}]
     lassign [lmap value $box {expr {round($value * $u)}}] ix0 iy0 ix1 iy1
     set w [expr {round(0.4 * $u)}]
@@ -122,7 +129,7 @@ proc ring_mag {path box scale args} {
             [list [expr {$x + $s - $r}] [expr {$y - $s + $r}] [expr {$x + $s}] [expr {$y + $s - $r}]]
     }
 
-    set text "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n"
+    set text "magic\ntech ihp-sg13g2\n${header}timestamp 0\n"
     foreach layer {psubdiff psubdiffcont metal1} {
         if {![dict exists $layers $layer] || ![llength [dict get $layers $layer]]} {
             continue
@@ -329,10 +336,10 @@ test checker-no-devices {a cell with no devices fails} {
 } {FAIL {{FAIL the extraction of empty holds no devices, so there is nothing to check}}}
 
 # MOS devices and resistors
-test checker-mos-groups {MOS devices group by gate and the unordered drain and source, resistors by their ends} {
+test checker-mos-groups {MOS devices group by gate and the unordered drain and source, two parallel resistors form a loop} {
     set result [run_case mos]
-    concat [verdict $result] [lines_with $result "group*"] [lines_with $result "dummy group*"]
-} {PASS {group rppd ends=N1,N2 body=VSS (fixed): 2 units, centroid (0.750, 2.500) um, offset 0.0000 um} {group sg13_lv_nmos G=GA D/S=DA,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {group sg13_lv_nmos G=GB D/S=DB,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {dummy group sg13_lv_nmos G=VSS D/S=VSS,VSS bulk=VSS: 2 units}}
+    concat [verdict $result] [lines_with $result "chain*"] [lines_with $result "group*"] [lines_with $result "dummy group*"]
+} {PASS {chain rppd loop through N1 (fixed): 2 segments of 1.000 x 4.000 um, centroid (0.750, 2.500) um, offset 0.0000 um} {group sg13_lv_nmos G=GA D/S=DA,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {group sg13_lv_nmos G=GB D/S=DB,S bulk=VSS (fixed): 2 units, centroid (0.750, 0.000) um, offset 0.0000 um} {dummy group sg13_lv_nmos G=VSS D/S=VSS,VSS bulk=VSS: 2 units}}
 
 test checker-mim-groups {cap_cmim units group by their plates and need no guard ring} {
     set path [file join $scratch empty.mag]
@@ -340,6 +347,122 @@ test checker-mim-groups {cap_cmim units group by their plates and need no guard 
     set result [run_case mim mag $path]
     concat [verdict $result] [lines_with $result "group*"] [lines_with $result "no guard ring*"]
 } {PASS {group cap_cmim top=TOP bottom=BOT (fixed): 4 units, centroid (-10.300, -63.400) um, offset 0.0000 um} {no guard ring, and the cell holds no npn13g2 that needs one}}
+
+# Resistor chains
+set string_ext [slurp [file join $cases string.ext]]
+set string_spice [slurp [file join $cases string.spice]]
+
+test checker-string-clean {a string of two chains about one centre passes, with its dummies in one group} {
+    set result [run_case string]
+    concat [verdict $result] [lines_with $result "common centre*"] [lines_with $result "chain*"] [lines_with $result "dummy group*"]
+} {PASS {common centre of the rppd groups (13.050, 0.000) um over 8 segments} {chain rppd A_0 to A_2 (fixed): 2 segments of 2.000 x 1.000 um, centroid (13.050, 0.000) um, offset 0.0000 um} {chain rppd B_0 to B_6 (fixed): 6 segments of 2.000 x 1.000 um, centroid (13.050, 0.000) um, offset 0.0000 um} {dummy group rppd dummies: 2 segments}}
+
+test checker-chain-tap {a labelled tap that joins two segments does not end the chain} {
+    set result [run_case string]
+    list [llength [lines_with $result "chain*B_3*"]] [llength [lines_with $result "chain rppd B_0 to B_6 (fixed): 6 segments*"]]
+} {0 1}
+
+test checker-chain-tap-device {a tap that also reaches another device ends the chain there, so both halves sit off the centre} {
+    set path [file join $scratch tap_device.ext]
+    spill $path "[string map {"parameters rppd w=w l=l" "parameters rppd w=w l=l\nparameters sg13_lv_nmos l=l w=w a1=as p1=ps a2=ad p2=pd"} $string_ext]device msubckt sg13_lv_nmos 0 900 1 901 l=26 w=200 \"VSS\" \"B_3\" 52 0 \"VSS\" 200 13600,536 \"VSS\" 200 13600,536\n"
+    set spice [file join $scratch tap_device.spice]
+    spill $spice [string map {".ends string" "XM VSS B_3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1\n.ends string"} $string_spice]
+    set result [run_case string ext $path spice $spice]
+    concat [verdict $result] [lines_with $result "chain*B_*"]
+} {FAIL {chain rppd B_0 to B_3 (fixed): 3 segments of 2.000 x 1.000 um, centroid (5.800, 0.000) um, offset 7.2500 um} {chain rppd B_3 to B_6 (fixed): 3 segments of 2.000 x 1.000 um, centroid (20.300, 0.000) um, offset 7.2500 um}}
+
+foreach {name short long} {chains_ab A_0 B_0 chains_ba B_0 A_0} {
+    test checker-$name "a chain of one segment beside a chain of three is judged alike in $name" {
+        set result [run_case $name]
+        list [verdict $result] [lines_with $result "FAIL*"] [lines_with $result "*worst fixed group*"]
+    } [list FAIL [list "FAIL chain rppd $short to [string index $short 0]_1 is 0.0150 um off the common centre, over 0.01 um"] \
+               [list "worst fixed group rppd $short to [string index $short 0]_1 at 0.0150 um (limit 0.01 um)"]]
+}
+
+test checker-chain-one-short {a shorted segment leaves its chain one segment short, which moves the common centre off both chains} {
+    set path [file join $scratch string_short.ext]
+    spill $path [string map {a_4640_n86# a_4060_n86#} $string_ext]
+    set result [run_case string ext $path]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL the rppd segment at (20.300, 0.000) um has both ends on a_4060_n86#, so it is shorted} {FAIL chain rppd B_0 to B_6 has 5 segments in the layout and 6 segments in the schematic} {FAIL chain rppd A_0 to A_2 is 1.0357 um off the common centre, over 0.01 um} {FAIL chain rppd B_0 to B_6 is 0.4143 um off the common centre, over 0.01 um}}}
+
+test checker-chain-open {a missing segment splits its chain, and neither part is in the schematic} {
+    set path [file join $scratch string_open.ext]
+    set lines [split [string trimright $string_ext \n] \n]
+    spill $path "[join [lsearch -all -inline -not -glob $lines "device rsubckt rppd 1160 0 *"] \n]\n"
+    set result [run_case string ext $path]
+    list [verdict $result] [lines_with $result "FAIL*segment*"]
+} {FAIL {{FAIL chain rppd a_1160_n86# to B_0 has 1 segment in the layout and no segments in the schematic} {FAIL chain rppd a_1740_n86# to B_6 has 4 segments in the layout and no segments in the schematic} {FAIL chain rppd B_0 to B_6 has no segments in the layout and 6 segments in the schematic}}}
+
+test checker-chain-size {one segment drawn 5 nm long fails its chain} {
+    set path [file join $scratch string_long.ext]
+    spill $path [string map {"rppd 4060 0 4061 1 w=400 l=200" "rppd 4060 0 4061 1 w=400 l=201"} $string_ext]
+    set result [run_case string ext $path]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL chain rppd B_0 to B_6 has segments of 2.000 x 1.000, 2.000 x 1.005 um in the layout and of 2.000 x 1.000 um in the schematic}}}
+
+test checker-chain-dummy-missing {a missing dummy segment fails} {
+    set path [file join $scratch string_dummy.ext]
+    set lines [split [string trimright $string_ext \n] \n]
+    spill $path "[join [lsearch -all -inline -not -glob $lines "device rsubckt rppd 0 0 *"] \n]\n"
+    set result [run_case string ext $path]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} {FAIL {{FAIL the rppd dummies (both ends on VSS) are 1 segment in the layout and 2 in the schematic}}}
+
+test checker-garbled-resistor-ext {an extracted rppd line with an unreadable length is refused with its line number} {
+    set path [file join $scratch garbled_rppd.ext]
+    spill $path [string map {"rppd 1160 0 1161 1 w=400 l=200" "rppd 1160 0 1161 1 w=400 l=2O0"} $string_ext]
+    set result [run_case string ext $path mag [file join $scratch array.mag]]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch garbled_rppd.ext] line 10: cannot read l=2O0 of a rppd device"]
+
+test checker-garbled-resistor-spice {a schematic rppd line that lost a net is refused with its line number} {
+    set path [file join $scratch garbled_rppd.spice]
+    spill $path [string map {"XB_2 B_1 B_2 VSS rppd" "XB_2 B_1 VSS rppd"} $string_spice]
+    set result [run_case string spice $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch garbled_rppd.spice] line 6: a rppd device needs 3 nets, and the line has 2"]
+
+test checker-negative-resistor-spice {a schematic rppd segment of negative width is refused} {
+    set path [file join $scratch negative_rppd.spice]
+    spill $path [string map {"XB_2 B_1 B_2 VSS rppd w=2e-6" "XB_2 B_1 B_2 VSS rppd w=-2e-6"} $string_spice]
+    set result [run_case string spice $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch negative_rppd.spice] line 6: cannot read w=-2e-6 of a rppd device"]
+
+test checker-unknown-suffix-spice {a schematic rppd length with an unknown scale is refused} {
+    set path [file join $scratch suffix_rppd.spice]
+    spill $path [string map {"XB_2 B_1 B_2 VSS rppd w=2e-6 l=1e-6" "XB_2 B_1 B_2 VSS rppd w=2e-6 l=1x"} $string_spice]
+    set result [run_case string spice $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch suffix_rppd.spice] line 6: cannot read l=1x of a rppd device"]
+
+# Layout scale
+test checker-mag-lambda {a layout written in lambda without a magscale line gives the ring at its drawn size} {
+    set box [device_box [file join $cases string.ext]]
+    set half [file join $scratch string_half.mag]
+    set whole [file join $scratch string_lambda.mag]
+    ring_mag $half $box 0.005
+    ring_mag $whole $box 0.005 lambda 1
+    set first [run_case string mag $half]
+    set second [run_case string mag $whole]
+    list [string match "*magscale*" [slurp $whole]] [verdict $second] [lines_with $second "guard ring 1:*"] \
+        [expr {[lines_with $first "guard ring 1:*"] eq [lines_with $second "guard ring 1:*"]}]
+} {0 PASS {{guard ring 1: box (-2.400, -2.400) um to (28.500, 2.400) um, sides 0.400 0.400 0.400 0.400 um (left right bottom top), 10 devices inside}} 1}
+
+test checker-mag-unknown-kit {a layout for the made-up kit nokit is refused} {
+    set path [file join $scratch nokit.mag]
+    spill $path [string map {"tech ihp-sg13g2" "tech nokit"} [slurp [file join $scratch array.mag]]]
+    set result [run_case array mag $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch nokit.mag]: the layout is for the technology 'nokit', and the checker reads ihp-sg13g2 only"]
+
+test checker-mag-garbled-scale {a layout with an unreadable magscale line is refused} {
+    set path [file join $scratch garbled_scale.mag]
+    spill $path [string map {"magscale 1 2" "magscale 1 two"} [slurp [file join $scratch array.mag]]]
+    set result [run_case array mag $path]
+    lines_with $result "FAIL*"
+} [list "FAIL the checker could not run: [file join $scratch garbled_scale.mag] line 3: cannot read the scale in 'magscale 1 two'"]
 
 # Guard rings
 set array_points {}
@@ -398,6 +521,22 @@ cd $here
 puts "checking npn_array_1x8 in Magic"
 set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] -gds $gds -work [file join $scratch work] npn_array_1x8} output]
 set output [split $output \n]
+
+# Let Magic write one cell with even coordinates and one with an odd coordinate
+puts "writing two small layouts with Magic"
+set scale_folder [file join $scratch magic_scale]
+file mkdir $scale_folder
+spill [file join $scale_folder scale.tcl] "load even\nbox 0um 0um 2um 1um\npaint metal1\nsave even\nload odd\nbox 0.005um 0um 2um 1um\npaint metal1\nsave odd\nquit -noprompt\n"
+cd $scale_folder
+set scale_written [catch {exec magic -dnull -noconsole -rcfile $rcfile scale.tcl </dev/null >& scale.log}]
+cd $here
+
+test checker-kit-mag-scale {a layout that Magic writes in lambda reads at the same scale as one in half lambda} {
+    set even [file join $scale_folder even.mag]
+    set odd [file join $scale_folder odd.mag]
+    list $scale_written [string match "*magscale*" [slurp $even]] [string match "*magscale 1 2*" [slurp $odd]] \
+        [dict get [checker::read_mag $even 0.005] metal1] [dict get [checker::read_mag $odd 0.005] metal1]
+} {0 0 1 {{0 0 400 200}} {{1 0 400 200}}}
 
 test checker-kit-built {Magic builds the 1:8 array of the kit's npn13G2} {
     list $built [file exists [file join $gds npn_array_1x8.gds]]

@@ -149,3 +149,53 @@ write mim.ext $l
 write mim.spice [list "* mim" ".subckt mim TOP BOT" \
     "XC_0_0 TOP BOT cap_cmim w=20e-6 l=20e-6" "XC_0_1 TOP BOT cap_cmim w=20e-6 l=20e-6" \
     "XC_1_0 TOP BOT cap_cmim w=20e-6 l=20e-6" "XC_1_1 TOP BOT cap_cmim w=20e-6 l=20e-6" ".ends mim"]
+
+# One rppd segment of 2 x 1 um, ends in Magic's order
+proc rppd {x y a b {l 200}} {
+    set body "a_[string map {- n} $x]_[string map {- n} $y]#"
+    return "device rsubckt rppd $x $y [expr {$x + 1}] [expr {$y + 1}] w=400 l=$l \"VSS\" \"$body\" 0 0 \"$a\" 400 34400,972 \"$b\" 400 34400,972"
+}
+
+# Write a string with chain A of 2 segments inside chain B of 6, whose halves meet at the labelled tap B_3, and a dummy at each end
+set l [header 0.5 rppd]
+set s [list "* string" ".subckt string A_0 A_2 B_0 B_3 B_6 VSS"]
+set sites {
+    VSS VSS - VSS VSS
+    B_0 a_1160_n86# B B_1 XB_1
+    a_1160_n86# a_1740_n86# B B_2 XB_2
+    a_1740_n86# B_3 B B_3 XB_3
+    A_0 a_2900_n86# A A_1 XA_1
+    a_2900_n86# A_2 A A_2 XA_2
+    B_3 a_4060_n86# B B_4 XB_4
+    a_4060_n86# a_4640_n86# B B_5 XB_5
+    a_4640_n86# B_6 B B_6 XB_6
+    VSS VSS - VSS VSS
+}
+set col 0
+set previous [dict create A A_0 B B_0]
+foreach {a b group node name} $sites {
+    lappend l [rppd [expr {$col * 580}] 0 $a $b]
+    if {$group eq "-"} {
+        lappend s "XD_$col VSS VSS VSS rppd w=2e-6 l=1e-6 b=0"
+    } else {
+        lappend s "$name [dict get $previous $group] $node VSS rppd w=2e-6 l=1e-6 b=0"
+        dict set previous $group $node
+    }
+    incr col
+}
+lappend s ".ends string"
+write string.ext $l
+write string.spice $s
+
+# Write unequal chains, one segment 4 steps off the middle of three, in both orders.
+# The second lists its segments backwards with their ends swapped.
+set l [header 0.5 rppd]
+lappend l [rppd 104 0 A_0 A_1] [rppd 0 0 B_0 a_100_n86#] [rppd 100 0 a_100_n86# a_200_n86#] [rppd 200 0 a_200_n86# B_3]
+write chains_ab.ext $l
+write chains_ab.spice [list "* chains_ab" ".subckt chains_ab A_0 A_1 B_0 B_3 VSS" "XA_1 A_0 A_1 VSS rppd w=2u l=1u" \
+    "XB_1 B_0 B_1 VSS rppd w=2u l=1u" "XB_2 B_1 B_2 VSS rppd w=2u l=1u" "XB_3 B_2 B_3 VSS rppd w=2u l=1u" ".ends chains_ab"]
+set l [header 0.5 rppd]
+lappend l [rppd 104 0 B_1 B_0] [rppd 200 0 A_3 a_200_n86#] [rppd 100 0 a_200_n86# a_100_n86#] [rppd 0 0 a_100_n86# A_0]
+write chains_ba.ext $l
+write chains_ba.spice [list "* chains_ba" ".subckt chains_ba A_0 A_3 B_0 B_1 VSS" "XA_1 A_0 A_1 VSS rppd w=2u l=1u" \
+    "XA_2 A_1 A_2 VSS rppd w=2u l=1u" "XA_3 A_2 A_3 VSS rppd w=2u l=1u" "XB_1 B_0 B_1 VSS rppd w=2u l=1u" ".ends chains_ba"]

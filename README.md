@@ -66,7 +66,7 @@ The recipes for the cells are in layout/cells.tcl. schematic/netlist.tcl types o
 
 ## Layout checker
 
-`make check-layout` runs check/checker.tcl in Magic on every built cell. For each cell it reports every matched group's centroid and its offset from the common centre (at every TC code for the switched groups), every missing dummy, whether each guard ring is closed, and two rule margins: LU.b (the farthest N+ from a contacted substrate tie, against 20 um) and the wide-metal spacing rules. The checker fails on a centroid offset over 0.01 um, a missing dummy, a ring gap or a negative margin. Signoff's DRC remains the judge of the rules. npn units are grouped by collector and base, because Magic extracts each npn13G2 emitter as a node of its own, and the emitter is taken from the schematic.
+`make check-layout` runs check/checker.tcl in Magic on every built cell. For each cell it reports every matched group's centroid and its offset from the common centre (at every TC code for the switched groups), every missing dummy, whether each guard ring is closed, and two rule margins: LU.b (the farthest N+ from a contacted substrate tie, against 20 um) and the wide-metal spacing rules. The checker fails on a centroid offset over 0.01 um, a missing dummy, a ring gap or a negative margin. Signoff's DRC remains the judge of the rules. npn units are grouped by collector and base, because Magic extracts each npn13G2 emitter as a node of its own, and the emitter is taken from the schematic. Resistors are grouped into series chains, which run through every node that joins exactly two segments and nothing else (a labelled tap does not break a chain). Each chain is matched to the schematic's by its end nets, and its segment count and segment size must equal the schematic's, so a shorted segment fails even where LVS, which merges series resistors and compares them within 1 %, passes it.
 
 ## Tools
 
