@@ -16,7 +16,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - With only the output source cascoded, the loop moves PG to cancel the core sources' channel-length modulation, and the output source takes that shift uncancelled. PSR at DC was -28 to -38 dB against -55 dB.
      - critical
      - All three sources are cascoded alike from one VDD-referred cascode bias.
-     - ``hand::psr_dc`` at every corner in ``make analysis``, compared with ``.ac`` in tests/unit/analysis_sim.test. Row psr_dc is *planned*.
+     - ``hand::psr_dc`` at every corner in ``make analysis``, compared at every corner with ``.ac`` of an ideal-amplifier core whose gain is the hand analysis's amplifier gain (tests/unit/analysis_sim.test). Row psr_dc is *planned*.
    * - R2
      - The first resistor estimate gave +980 to +1,060 ppm/C and VREF 0.81 V.
      - major
@@ -31,7 +31,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - The noise budget left out the three PMOS sources, which sit outside every chopper.
      - critical
      - The sources are an item of ``hand::noise_sum`` with their weights at VREF.
-     - ``make analysis``, compared with ``.noise`` in tests/unit/analysis_sim.test. Row noise is *planned*.
+     - ``make analysis``. tests/unit/analysis_sim.test compares the sum of every item but the amplifier's with ``.noise`` of an ideal-amplifier core at tt and ss_cold_low. Row noise is *planned*.
    * - R5
      - The CI budget could not close at the plan's first counts.
      - critical
