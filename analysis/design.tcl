@@ -1,7 +1,9 @@
 # Bandgap design numbers
 
 namespace eval hand {
-    # Chosen values, in SI units (A, ohm, F, m, Hz)
+    # Chosen values, in SI units (A, ohm, F, m, Hz). The cascode bias holds every main source at
+    # main_vsd, so that main device and cascode share the margin at ss_cold_low. The switches take
+    # 0.5 um, because at 0.13 um the gates at the trim taps lose their drive at ss_cold_low.
     variable design [dict create \
         m 12 \
         n 11 \

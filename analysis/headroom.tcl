@@ -1,15 +1,6 @@
 # Operating points and headroom of the sources, the amplifier and the switches
 
 namespace eval hand {
-    # The VDD-referred cascode bias holds every main source at this VSD, chosen so that
-    # the main device and its cascode share the margin at ss_cold_low
-    variable main_vsd 0.22
-
-    # Transmission gates of the chopper quads and the trim tree, when the design gives
-    # no switch_w and switch_l. At the minimum length of 0.13 um the gates at the trim taps
-    # lose their drive at ss_cold_low, so 0.5 um is taken.
-    variable switch_size {w 1e-6 l 0.5e-6}
-
     # Probe current and VDS at which a switch's threshold is read
     variable switch_probe {id 1e-7 vds 0.05}
 }
@@ -25,7 +16,7 @@ proc hand::chosen_design {design} {
 # Refuse a design whose sizes or currents are not positive
 proc hand::check_design {caller design} {
     foreach key {r1 r2 r3 i_branch i_tail filter_r filter_c source_w source_l cascode_w cascode_l
-                 pair_w pair_l load_w load_l tail_w tail_l} {
+                 pair_w pair_l load_w load_l tail_w tail_l main_vsd switch_w switch_l} {
         if {![dict exists $design $key]} {
             error "$caller: the design has no $key"
         }
@@ -39,10 +30,10 @@ proc hand::check_design {caller design} {
 # Node voltages and currents of the core and the sources at one corner
 proc hand::operating_point {corner {design {}} {vdd {}}} {
     variable kit
-    variable main_vsd
     model_folder $kit
     set design [chosen_design $design]
     check_design operating_point $design
+    set main_vsd [dict get $design main_vsd]
     set c [corner $corner]
     if {$vdd eq {}} {
         set vdd [dict get $c vdd]
@@ -92,22 +83,14 @@ proc hand::amplifier_point {corner {design {}} {vdd {}}} {
 
 # Switch size of a design, or the default
 proc hand::switch_of {design} {
-    variable switch_size
-    if {[dict exists $design switch_w] && [dict exists $design switch_l]} {
-        return [dict create w [dict get $design switch_w] l [dict get $design switch_l]]
-    }
-    return $switch_size
+    return [dict create w [dict get $design switch_w] l [dict get $design switch_l]]
 }
 
 # Gate drive of a transmission gate passing a signal level: the better device's VGS - VTH
-proc hand::switch_drive {corner vdd level {size {}}} {
-    variable switch_size
+proc hand::switch_drive {corner vdd level size} {
     variable switch_probe
     if {![string is double -strict $level] || $level <= 0 || $level >= $vdd} {
         error "switch_drive: the signal level must lie between 0 and VDD ($vdd V), not '$level'"
-    }
-    if {$size eq {}} {
-        set size $switch_size
     }
     set w [dict get $size w]
     set l [dict get $size l]
@@ -118,6 +101,16 @@ proc hand::switch_drive {corner vdd level {size {}}} {
     set n_drive [expr {$vdd - $level - [dict get $n vth]}]
     set p_drive [expr {$level - [dict get $p vth]}]
     return [dict create nmos $n_drive pmos $p_drive drive [expr {max($n_drive, $p_drive)}]]
+}
+
+# Figures of the core and output cascodes at their operating point, each above a main device
+proc hand::cascodes {corner design point} {
+    set result {}
+    foreach side {core_cascode_vsd output_cascode_vsd} {
+        lappend result [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] [dict get $point i] \
+            [positive_or_floor [dict get $point $side]] $corner [dict get $point main_vsd]]
+    }
+    return $result
 }
 
 # Margins in V at one corner, each positive when it holds, and the names of those that fail
@@ -132,10 +125,7 @@ proc hand::headroom {corner {design {}} {vdd {}}} {
     set pair [dict get $amp pair]
 
     # Sources and their cascodes against VDSsat
-    set core_cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] $i \
-        [positive_or_floor [dict get $point core_cascode_vsd]] $corner $main_vsd]
-    set output_cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] $i \
-        [positive_or_floor [dict get $point output_cascode_vsd]] $corner $main_vsd]
+    lassign [cascodes $corner $design $point] core_cascode output_cascode
     set margins [dict create]
     dict set margins main_source [expr {$main_vsd - [dict get $source vdsat]}]
     dict set margins core_cascode [expr {[dict get $point core_cascode_vsd] - [dict get $core_cascode vdsat]}]

@@ -46,13 +46,22 @@ proc hand::model_lines {name} {
     return $lines
 }
 
+# Value of a script, computed once for each kit folder and key
+proc hand::remembered {key script} {
+    variable memo
+    set full [list [model_folder] {*}$key]
+    if {![info exists memo] || ![dict exists $memo $full]} {
+        dict set memo $full [uplevel 1 $script]
+    }
+    return [dict get $memo $full]
+}
+
 # Parameters of one block (.model NAME, .subckt NAME or .LIB NAME) as a dict of raw strings
 proc hand::block_parameters {file kind name} {
-    variable block_cache
-    set cache_key [list [model_folder] $file $kind $name]
-    if {[info exists block_cache] && [dict exists $block_cache $cache_key]} {
-        return [dict get $block_cache $cache_key]
-    }
+    return [remembered [list block $file $kind $name] [list hand::read_block $file $kind $name]]
+}
+
+proc hand::read_block {file kind name} {
     set result [dict create]
     set inside 0
     foreach line [model_lines $file] {
@@ -76,7 +85,6 @@ proc hand::block_parameters {file kind name} {
     if {!$inside} {
         error "block_parameters: no .$kind $name in $file"
     }
-    dict set block_cache $cache_key $result
     return $result
 }
 
@@ -94,11 +102,10 @@ proc hand::model_value {expression bindings} {
 
 # npn13G2 unit at one hbt corner
 proc hand::npn_parameters {{hbt typ}} {
-    variable npn_cache
-    set cache_key [list [model_folder] $hbt]
-    if {[info exists npn_cache] && [dict exists $npn_cache $cache_key]} {
-        return [dict get $npn_cache $cache_key]
-    }
+    return [remembered [list npn $hbt] [list hand::read_npn $hbt]]
+}
+
+proc hand::read_npn {hbt} {
     set corners {typ hbt_typ wcs hbt_wcs bcs hbt_bcs}
     if {![dict exists $corners $hbt]} {
         error "npn_parameters: unknown hbt corner '$hbt'"
@@ -113,17 +120,15 @@ proc hand::npn_parameters {{hbt typ}} {
     foreach key {is nf ea xis tnf ver pe me tnom ibei nei} {
         dict set result $key [model_value [dict get $model $key] $bindings]
     }
-    dict set npn_cache $cache_key $result
     return $result
 }
 
 # rppd body at one resistor corner
 proc hand::rppd_parameters {{res typ}} {
-    variable rppd_cache
-    set cache_key [list [model_folder] $res]
-    if {[info exists rppd_cache] && [dict exists $rppd_cache $cache_key]} {
-        return [dict get $rppd_cache $cache_key]
-    }
+    return [remembered [list rppd $res] [list hand::read_rppd $res]]
+}
+
+proc hand::read_rppd {res} {
     set corners {typ res_typ wcs res_wcs bcs res_bcs}
     if {![dict exists $corners $res]} {
         error "rppd_parameters: unknown res corner '$res'"
@@ -131,7 +136,7 @@ proc hand::rppd_parameters {{res typ}} {
     set scale [block_parameters cornerRES.lib lib [dict get $corners $res]]
     set sub [block_parameters resistors_mod.lib subckt rppd]
     set model [block_parameters resistors_mod.lib model res_rppd]
-    dict set rppd_cache $cache_key [dict create \
+    return [dict create \
         rsh [dict get $scale rsh_rppd] \
         tc1 [model_value [dict get $model tc1] {}] \
         tc2 [model_value [dict get $model tc2] {}] \
@@ -139,7 +144,6 @@ proc hand::rppd_parameters {{res typ}} {
         rzspec [model_value [dict get $sub rzspec] {}] \
         xw [expr {[model_value [dict get $model xw] {}] * 1e-6}] \
         smm_rsh [expr {[model_value [dict get $model smm_rsh] {}] / 100.0}]]
-    return [dict get $rppd_cache $cache_key]
 }
 
 # MOS mismatch coefficients, per device, in V um and um

@@ -66,8 +66,7 @@ proc hand::noise_sources {{corner tt} {design {}}} {
         [expr {[dict get $main sfl] * $sources_weight}] [dict get $main ef]]
 
     # Cascodes, whose drain noise is divided by the main device's output resistance
-    set cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] [dict get $point i] \
-        [positive_or_floor [dict get $point core_cascode_vsd]] $corner [dict get $point main_vsd]]
+    set cascode [lindex [cascodes $corner $design $point] 0]
     set fraction [expr {[dict get $main gds] / ([dict get $main gds] + [dict get $cascode gm] + [dict get $cascode gmb])}]
     set weight [expr {$sources_weight * $fraction * $fraction}]
     lappend list cascodes [list [expr {[dict get $cascode sid] * $weight}] \

@@ -28,12 +28,8 @@ proc hand::psr_detail {corner {design {}} {vdd {}}} {
     set amp [amplifier_point $corner $design $vdd]
     set point [dict get $amp point]
     set i [dict get $point i]
-    set main_vsd [dict get $point main_vsd]
     set main [dict get $amp source]
-    set core_cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] $i \
-        [positive_or_floor [dict get $point core_cascode_vsd]] $corner $main_vsd]
-    set output_cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] $i \
-        [positive_or_floor [dict get $point output_cascode_vsd]] $corner $main_vsd]
+    lassign [cascodes $corner $design $point] core_cascode output_cascode
     set core_side [cascoded_source $main $core_cascode]
     set output_side [cascoded_source $main $output_cascode]
 

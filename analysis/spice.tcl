@@ -235,8 +235,7 @@ proc hand::spice_core_params {design corner {code {}} {overrides {}} {start {}}}
     # Rest the amplifier at the sources' VSG, and bias the cascodes for the main VSD of the hand analysis
     set amp [amplifier_point $corner $design]
     set point [dict get $amp point]
-    set cascode [mos pmos [dict get $design cascode_w] [dict get $design cascode_l] [dict get $point i] \
-        [positive_or_floor [dict get $point core_cascode_vsd]] $corner [dict get $point main_vsd]]
+    set cascode [lindex [cascodes $corner $design $point] 0]
     dict set params vsg_rest [dict get $amp source vgs]
     dict set params vcas [expr {[dict get $point main_vsd] + [dict get $cascode vgs]}]
     foreach key {r1 r2 r3} {

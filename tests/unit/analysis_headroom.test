@@ -125,7 +125,7 @@ test headroom-negative-vdd {a negative VDD is refused} -body {
 } -returnCodes error -result {operating_point: VDD must be a positive number, not '-1.14'}
 
 test headroom-switch-level {a signal level above VDD is refused} -body {
-    hand::switch_drive tt 1.2 1.3
+    hand::switch_drive tt 1.2 1.3 {w 1e-6 l 0.5e-6}
 } -returnCodes error -result {switch_drive: the signal level must lie between 0 and VDD (1.2 V), not '1.3'}
 
 cleanupTests
