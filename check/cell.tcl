@@ -95,8 +95,8 @@ proc checker::check_steps {cell ext mag spice} {
     }
 
     # Compare group sizes with the schematic
-    set groups [group_devices [not_resistors $known]]
-    set wanted [group_devices [not_resistors $schematic]]
+    set groups [group_devices [of_kind $known resistor not]]
+    set wanted [group_devices [of_kind $schematic resistor not]]
     foreach key [lsort -unique [concat [dict keys $groups] [dict keys $wanted]]] {
         set have [expr {[dict exists $groups $key] ? [llength [dict get $groups $key]] : 0}]
         set need [expr {[dict exists $wanted $key] ? [llength [dict get $wanted $key]] : 0}]
@@ -193,11 +193,11 @@ proc checker::check_steps {cell ext mag spice} {
     check_guard_rings $complete $layout $scale
 }
 
-# Every device of a list but the resistors
-proc checker::not_resistors {devices} {
+# Devices of a list whose kind is, or with "not" is not, the given kind
+proc checker::of_kind {devices kind {sense is}} {
     set result {}
     foreach device $devices {
-        if {[dict get $device kind] ne "resistor"} {
+        if {([dict get $device kind] eq $kind) == ($sense eq "is")} {
             lappend result $device
         }
     }
@@ -283,22 +283,11 @@ proc checker::chain_counts {counts} {
     return "[llength $counts] chains of [join $counts {, }] segments"
 }
 
-# Only the npn devices of a list
-proc checker::npn_only {devices} {
-    set result {}
-    foreach device $devices {
-        if {[dict get $device kind] eq "npn"} {
-            lappend result $device
-        }
-    }
-    return $result
-}
-
 # Every position of the npn grid's outer ring must hold a dummy with all terminals on the dummy net
 proc checker::check_dummies {devices schematic scale} {
     variable dummy_net
-    set units [npn_only $devices]
-    set wanted [npn_only $schematic]
+    set units [of_kind $devices npn]
+    set wanted [of_kind $schematic npn]
     set dummy_count 0
     foreach device $wanted {
         if {[is_dummy $device]} {
@@ -385,7 +374,7 @@ proc checker::check_guard_rings {devices layout scale} {
 
     # The npn13G2 has no substrate contact of its own, so a cell that holds one needs a ring
     if {![llength $rings]} {
-        if {[llength [npn_only $devices]]} {
+        if {[llength [of_kind $devices npn]]} {
             fail "no guard ring of contacted tap diffusion encloses the npn13g2 units"
         } else {
             say "no guard ring, and the cell holds no npn13g2 that needs one"
