@@ -104,3 +104,24 @@ proc bedtrim::group_centroids {places px py} {
     }
     return $result
 }
+
+# Of groups given as name, places wanted and places had, the first that lags furthest behind
+# its share, so that dealing places one at a time spreads every group evenly
+proc bedtrim::most_behind {shares} {
+    set best {}
+    set best_key {}
+    foreach {name wanted had} $shares {
+        if {$had >= $wanted} {
+            continue
+        }
+        set key [expr {($had + 0.5) / $wanted}]
+        if {$best eq {} || $key < $best_key - 1e-12} {
+            set best $name
+            set best_key $key
+        }
+    }
+    if {$best eq {}} {
+        error "most_behind: every group has its places already"
+    }
+    return $best
+}

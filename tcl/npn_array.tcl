@@ -114,20 +114,11 @@ proc bedtrim::npn_plan {m n {switched {}}} {
     }
     foreach pair $pairs {
         lassign $pair - - row col mrow mcol
-        set best {}
-        set best_key {}
+        set shares {}
         foreach {name size} $groups {
-            set wanted [dict get $need $name]
-            set given [dict get $have $name]
-            if {$given >= $wanted} {
-                continue
-            }
-            set key [expr {($given + 0.5) / $wanted}]
-            if {$best eq {} || $key < $best_key - 1e-12} {
-                set best $name
-                set best_key $key
-            }
+            lappend shares $name [dict get $need $name] [dict get $have $name]
         }
+        set best [most_behind $shares]
         dict incr have $best
         dict set owner $row,$col $best
         dict set owner $mrow,$mcol $best

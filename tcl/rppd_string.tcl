@@ -176,21 +176,11 @@ proc bedtrim::rppd_plan {groups taps {kit ihp-sg13g2}} {
         dict set given $name {}
     }
     for {set p [expr {$left - 1}]} {$p >= 0} {incr p -1} {
-        set best {}
-        set best_key {}
+        set shares {}
         foreach {name count} $groups {
-            set wanted [dict get $shape groups $name columns]
-            set have [llength [dict get $given $name]]
-            if {$have >= $wanted} {
-                continue
-            }
-            set key [expr {($have + 0.5) / $wanted}]
-            if {$best eq {} || $key < $best_key - 1e-12} {
-                set best $name
-                set best_key $key
-            }
+            lappend shares $name [dict get $shape groups $name columns] [llength [dict get $given $name]]
         }
-        dict lappend given $best $p
+        dict lappend given [most_behind $shares] $p
     }
 
     # Fill each column with one run, the rest with dummies

@@ -137,6 +137,19 @@ test plan-odd-q1-centre {an odd Q1 takes the centre unit} {
     lsearch -inline [dict get $plan units] {2 2 *}
 } {2 2 q1}
 
+# Dealing places
+test plan-most-behind-order {the group furthest behind its share is chosen, in both orders} {
+    list [bedtrim::most_behind {a 4 2 b 2 0}] [bedtrim::most_behind {b 2 0 a 4 2}]
+} {b b}
+
+test plan-most-behind-full {a group that has all its places is passed over} {
+    bedtrim::most_behind {a 4 4 b 2 1}
+} b
+
+test plan-most-behind-none {dealing when every group is full is refused} -body {
+    bedtrim::most_behind {a 4 4 b 2 2}
+} -returnCodes error -result {most_behind: every group has its places already}
+
 # Ports and nets
 test plan-ports-9x72 {the 9:72 array has one base port for each switched group} {
     bedtrim::npn_ports [bedtrim::npn_plan 9 8 {2 2 2 2 2 2 2}]
