@@ -16,7 +16,7 @@ proc hand::supply_current {design} {
 # Filter time constant and the time to settle within 1 percent, at one corner
 proc hand::filter_settling {design corner} {
     set c [corner $corner]
-    set r [resistance [dict get $design filter_r] [dict get $c temp] [dict get $c res]]
+    set r [resistance [dict get $design filter_r] [dict get $c temp] [dict get $c res] [filter_segment $design]]
     set capacitance [expr {[dict get $design filter_c] * [cmim_density [dict get $c cap]] / [cmim_density typ]}]
     set tau [expr {$r * $capacitance}]
     return [dict create tau $tau t99 [expr {$tau * log(100.0)}]]
@@ -35,7 +35,7 @@ proc hand::amplifier_offset {design load_ratio} {
 
 # Ripple at VREF from the chopped offset, with no credit for the loop's attenuation
 proc hand::ripple {design offset} {
-    set gain [expr {[dict get $design k] * [dict get $design r3] / [dict get $design r1]}]
+    set gain [offset_gain $design]
     set corner [expr {1.0 / (2.0 * acos(-1) * [dict get $design filter_r] * [dict get $design filter_c])}]
     set filter [expr {1.0 / hypot(1.0, [dict get $design chopper_hz] / $corner)}]
 
@@ -55,13 +55,16 @@ proc hand::areas {design} {
     set npn [expr {1.2 * ($core + 2) ** 2 * [lindex $npn_pitch 0] * [lindex $npn_pitch 1]}]
     set segments [expr {([dict get $design r1] + 2.0 * [dict get $design r2] + 1.07 * [dict get $design r3]) / [dict get $unit ohms]}]
     set resistor [expr {$segments * ([dict get $design rppd_w] * 1e6 + 0.6) * ([dict get $design rppd_l] * 1e6 + 1.8)}]
+    set filter_unit [filter_segment $design]
+    set count [expr {ceil([dict get $design filter_r] / [dict get [segment $filter_unit] ohms])}]
+    set filter_r [expr {$count * ([dict get $design filter_w] * 1e6 + 0.6) * ([dict get $design filter_l] * 1e6 + 1.8)}]
     set source [expr {1.5 * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
     set amplifier [expr {1.5 * 2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) * 1e12 + 1.5 * [dict get $design tail_w] * [dict get $design tail_l] * 1e12}]
     set side [expr {[dict get $design mim_side] * 1e6}]
     set plate [expr {$side * $side * [cmim_density typ] + 4.0 * $side * 0.19e-15}]
     set filter [expr {ceil([dict get $design filter_c] / $plate) * ($side + 1.8) ** 2}]
     set pg [expr {[dict get $design pg_c] / [cmim_density typ]}]
-    set parts [dict create filter $filter pg_cap $pg npn $npn resistors $resistor sources $source amplifier $amplifier]
+    set parts [dict create filter $filter filter_r $filter_r pg_cap $pg npn $npn resistors $resistor sources $source amplifier $amplifier]
     dict set parts total [tcl::mathop::+ {*}[dict values $parts]]
     return $parts
 }
@@ -71,18 +74,22 @@ namespace eval hand {
     variable npn_pitch {7.2 7.6}
 }
 
-# Source resistance at VREF with FAST closed, and what a tester's load costs
+# Source resistance at VREF with FAST closed, and what a tester's load costs. The tap's own
+# resistance is R3, and the tree's levels and the FAST switch add their on-resistance at the
+# slowest corner, where the trim still has to settle.
 proc hand::vref_load {design load_ohms load_farads {lsb_fraction 0.25}} {
     if {$load_ohms <= 0 || $load_farads < 0} {
         error "vref_load: the load must be a positive resistance and a capacitance of zero or more"
     }
     set tap [dict get $design r3]
-    set error [expr {$tap / ($tap + $load_ohms)}]
+    set switch [switch_resistance ss_cold_low $design tgate 0.600]
+    set source [expr {$tap + ([dict get $design trim_bits] + 1) * $switch}]
+    set error [expr {$source / ($source + $load_ohms)}]
 
     # Settle within a quarter LSB of the magnitude trim before each SAR decision
     set lsb [expr {[dict get [segment $design] ohms] / $tap}]
-    set tau [expr {$tap * ([dict get $design filter_c] + $load_farads)}]
+    set tau [expr {$source * ([dict get $design filter_c] + $load_farads)}]
     set wait [expr {$tau * log(1.0 / ($lsb * $lsb_fraction))}]
-    set least [expr {$tap * (1.0 / ($lsb * $lsb_fraction) - 1.0)}]
-    return [dict create source $tap error $error tau $tau wait $wait least_load $least]
+    set least [expr {$source * (1.0 / ($lsb * $lsb_fraction) - 1.0)}]
+    return [dict create tap $tap switch $switch source $source error $error tau $tau wait $wait least_load $least]
 }

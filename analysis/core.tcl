@@ -12,11 +12,11 @@ namespace eval hand {
     variable t_max 125.0
 }
 
-# One corner's settings
-proc hand::corner {name} {
+# One corner's settings, or an error that names the caller
+proc hand::corner {name {caller corner}} {
     variable corners
     if {![dict exists $corners $name]} {
-        error "corner: unknown corner '$name', known are [join [dict keys $corners] {, }]"
+        error "$caller: unknown corner '$name', known are [join [dict keys $corners] {, }]"
     }
     return [dict get $corners $name]
 }
@@ -80,15 +80,21 @@ proc hand::vbe {current celsius {hbt typ}} {
     error "vbe: no convergence at $current A and $celsius C"
 }
 
-# Resistance of a value given at 27 C, at another temperature and res corner
-proc hand::resistance {nominal celsius {res typ}} {
+# Resistance at a temperature and res corner of a resistor whose value at 27 C typical is given,
+# built of the design's rppd segments, so that its heads keep their own TC
+proc hand::resistance {nominal celsius {res typ} {design {}}} {
     if {![string is double -strict $nominal] || $nominal <= 0} {
         error "resistance: '$nominal' is not a positive resistance"
     }
-    set p [rppd_parameters $res]
-    set typical [rppd_parameters typ]
-    set dt [expr {$celsius - 27.0}]
-    return [expr {$nominal * [dict get $p rsh] / [dict get $typical rsh] * (1.0 + [dict get $p tc1] * $dt + [dict get $p tc2] * $dt * $dt)}]
+    if {$design eq {}} {
+        variable design
+    }
+    set key [list [dict get $design rppd_w] [dict get $design rppd_l] $celsius $res]
+    variable segment_ratio
+    if {![info exists segment_ratio] || ![dict exists $segment_ratio $key]} {
+        dict set segment_ratio $key [expr {[dict get [segment $design $celsius $res] ohms] / [dict get [segment $design] ohms]}]
+    }
+    return [expr {$nominal * [dict get $segment_ratio $key]}]
 }
 
 # Q2 units switched on at a TC code, thermometer coded
@@ -118,18 +124,28 @@ proc hand::core {design celsius {corner tt} {code {}} {offset 0.0}} {
     }
     set m [dict get $design m]
     set q2 [q2_units $design $code]
-    set r1 [resistance [dict get $design r1] $celsius $res]
-    set r2 [resistance [dict get $design r2] $celsius $res]
-    set r3 [resistance [dict get $design r3] $celsius $res]
+    set r1 [resistance [dict get $design r1] $celsius $res $design]
+    set r2 [resistance [dict get $design r2] $celsius $res $design]
+    set r3 [resistance [dict get $design r3] $celsius $res $design]
 
-    # A PTAT error scales delta VBE, and the offset adds to the voltage across R1
+    # A PTAT error scales delta VBE. The offset is the amplifier's input offset V(B) - V(A), which adds
+    # to R1's voltage and to R2B's current, and so moves Q1's current by offset / R2. Q1's area scales
+    # its units, and a leak current into node A flows through Q1 alone.
     set scale 1.0
     if {[dict exists $design ptat_error]} {
         set scale [expr {1.0 + [dict get $design ptat_error]}]
     }
+    set area 1.0
+    if {[dict exists $design q1_area]} {
+        set area [dict get $design q1_area]
+    }
+    set leak 0.0
+    if {[dict exists $design leak_a]} {
+        set leak [dict get $design leak_a]
+    }
     set ic [expr {[thermal_voltage $celsius] * log(double($q2) / $m) / $r1}]
     for {set step 0} {$step < 100} {incr step} {
-        set vbe1 [vbe [expr {$ic / $m}] $celsius $hbt]
+        set vbe1 [vbe [expr {($ic + $offset / $r2 + $leak) / ($m * $area)}] $celsius $hbt]
         set vbe2 [vbe [expr {$ic / $q2}] $celsius $hbt]
         set next [expr {(($vbe1 - $vbe2) * $scale + $offset) / $r1}]
         if {abs($next - $ic) < 1e-15} {
@@ -137,7 +153,7 @@ proc hand::core {design celsius {corner tt} {code {}} {offset 0.0}} {
         }
         set ic $next
     }
-    set current [expr {$vbe1 / $r2 + $ic}]
+    set current [expr {($vbe1 + $offset) / $r2 + $ic}]
     return [dict create temp $celsius ic $ic vbe1 $vbe1 vbe2 $vbe2 dvbe [expr {$vbe1 - $vbe2}] \
         i $current vref [expr {[dict get $design k] * $current * $r3}] \
         vbg [expr {$current * $r2}] r1 $r1 r2 $r2 r3 $r3 q2 $q2]
@@ -158,16 +174,45 @@ proc hand::vref_curve {design {corner tt} {code {}} {step 5.0} {offset 0.0}} {
 
 # TC by equation (2.1): (Vmax - Vmin) / (Vmean ... ) over the range, in ppm/C
 proc hand::tc {design {corner tt} {code {}} {offset 0.0}} {
-    variable t_min
-    variable t_max
+    set temps {}
     set values {}
     foreach {t v} [vref_curve $design $corner $code 5.0 $offset] {
+        lappend temps $t
         lappend values $v
+    }
+    return [curve_tc $temps $values]
+}
+
+# TC by equation (2.1) of a sampled curve, in ppm/C
+proc hand::curve_tc {temps values} {
+    if {[llength $temps] != [llength $values] || [llength $values] < 2} {
+        error "curve_tc: [llength $temps] temperatures and [llength $values] values do not make a curve"
     }
     set high [tcl::mathfunc::max {*}$values]
     set low [tcl::mathfunc::min {*}$values]
-    set mean [expr {([tcl::mathop::+ {*}$values]) / [llength $values]}]
-    return [expr {1e6 * ($high - $low) / ($mean * ($t_max - $t_min))}]
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set span [expr {[lindex $temps end] - [lindex $temps 0]}]
+    if {$span <= 0 || $mean <= 0} {
+        error "curve_tc: the curve must rise in temperature and have a positive mean"
+    }
+    return [expr {1e6 * ($high - $low) / ($mean * $span)}]
+}
+
+# Temperature of a sampled curve's highest point, refined by a parabola through its neighbours
+proc hand::curve_peak {temps values} {
+    set best 0
+    for {set index 1} {$index < [llength $values]} {incr index} {
+        if {[lindex $values $index] > [lindex $values $best]} {
+            set best $index
+        }
+    }
+    if {$best == 0 || $best == [llength $values] - 1} {
+        return [lindex $temps $best]
+    }
+    lassign [lrange $values [expr {$best - 1}] [expr {$best + 1}]] left middle right
+    set step [expr {[lindex $temps [expr {$best + 1}]] - [lindex $temps $best]}]
+    set shift [expr {0.5 * ($left - $right) / ($left - 2.0 * $middle + $right)}]
+    return [expr {[lindex $temps $best] + $shift * $step}]
 }
 
 # Tpeak found where dVREF/dT changes sign, refined by bisection
@@ -187,7 +232,7 @@ proc hand::tpeak_numeric {design {corner tt} {code {}}} {
 }
 
 # Tpeak by equation (2.23) redone for this core. The thesis's form (EA - VBE1) / Tp = (k/q) ((R2/R1) ln N - (XTI - 1))
-# gains, from the kit's VBIC model: nf(T) = nf a(T) with a = 1 + tnf dT, IS(T) on the nominal nf, R1's TC in
+# gains, from the kit's VBIC model: nf(T) = nf a(T) with a = 1 + tnf dT, IS(T) on the nominal nf, the segment's TC in
 # Q1's PTAT current, and the forward base charge q1 = 1 + qje/VER, which scales dVBE/dT by 1 / (1 - a beta)
 # with beta = nf VT dln(q1)/dVBE and adds c = delta VBE - nf VT ln N to the PTAT term, whose slope is
 # c/T + a (beta1 dVBE1/dT - beta2 dVBE2/dT). Tp is the root of
@@ -197,13 +242,12 @@ proc hand::tpeak_closed {design {corner tt} {code {}}} {
     variable kelvin
     set c [corner $corner]
     set p [npn_parameters [dict get $c hbt]]
-    set r [rppd_parameters [dict get $c res]]
     if {$code eq {}} {
         set code [dict get $design code_default]
     }
     set ln_n [expr {log(double([q2_units $design $code]) / [dict get $design m])}]
     set ratio [expr {double([dict get $design r2]) / [dict get $design r1]}]
-    set residual [list apply {{design corner code p r ratio ln_n tp} {
+    set residual [list apply {{design corner code p ratio ln_n tp} {
         set kt [expr {$::hand::boltzmann / $::hand::charge}]
         set celsius [expr {$tp - $::hand::kelvin}]
         set vt [expr {$kt * $tp}]
@@ -213,8 +257,7 @@ proc hand::tpeak_closed {design {corner tt} {code {}}} {
         set point [hand::core $design $celsius $corner $code]
         set vbe1 [dict get $point vbe1]
         set w [expr {$vbe1 / $a}]
-        set dr [expr {$celsius - 27.0}]
-        set tcr [expr {([dict get $r tc1] + 2.0 * [dict get $r tc2] * $dr) / (1.0 + [dict get $r tc1] * $dr + [dict get $r tc2] * $dr * $dr)}]
+        set tcr [dict get [hand::segment $design $celsius [dict get [hand::corner $corner] res]] tc]
         set x [expr {-([dict get $p xis] - $nf) * $kt + $nf * $vt * ($tnf / $a - $tcr)}]
         set pe [dict get $p pe]
         set q1 [expr {1.0 + [hand::depletion_charge $vbe1 $pe [dict get $p me]] / [dict get $p ver]}]
@@ -229,7 +272,7 @@ proc hand::tpeak_closed {design {corner tt} {code {}}} {
         set ptat [expr {$nf * $kt * $ln_n * ($a + $tnf * $tp) + $extra / $tp}]
         set ptat [expr {$ptat + $a * ($beta * $slope1 - $beta2 * ($slope1 - $ptat))}]
         expr {$slope1 + $ratio * $ptat}
-    }} $design $corner $code $p $r $ratio $ln_n]
+    }} $design $corner $code $p $ratio $ln_n]
 
     # Bisect, because the plain fixed-point iteration diverges
     return [expr {[bisect tpeak_closed $residual 150.0 600.0] - $kelvin}]

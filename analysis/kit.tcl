@@ -33,7 +33,8 @@ proc hand::model_lines {name} {
     close $handle
     set lines {}
     foreach line [split $text \n] {
-        set line [string trim $line]
+        # Drop end-of-line comments before joining, so that a comment cannot swallow the lines after it
+        set line [string trim [regsub {;.*$} $line {}]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
@@ -76,8 +77,7 @@ proc hand::read_block {file kind name} {
         } elseif {$head in {.model .subckt .ends .endl .lib}} {
             break
         }
-        # Drop end-of-line comments, then take every name = value pair
-        regsub {;.*$} $line {} line
+        # Take every name = value pair
         foreach {- key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|[^\s']+)} $line] {
             dict set result [string tolower $key] [string trim $value ']
         }
@@ -136,14 +136,19 @@ proc hand::read_rppd {res} {
     set scale [block_parameters cornerRES.lib lib [dict get $corners $res]]
     set sub [block_parameters resistors_mod.lib subckt rppd]
     set model [block_parameters resistors_mod.lib model res_rppd]
+
+    # The subcircuit widens the body before the model adds xw, so take both
+    set widening [model_value [dict get $sub weff] {w 0}]
     return [dict create \
         rsh [dict get $scale rsh_rppd] \
         tc1 [model_value [dict get $model tc1] {}] \
         tc2 [model_value [dict get $model tc2] {}] \
         tc1rc [model_value [dict get $model tc1rc] {}] \
         rzspec [model_value [dict get $sub rzspec] {}] \
-        xw [expr {[model_value [dict get $model xw] {}] * 1e-6}] \
-        smm_rsh [expr {[model_value [dict get $model smm_rsh] {}] / 100.0}]]
+        xw [expr {$widening + [model_value [dict get $model xw] {}] * 1e-6}] \
+        smm_rsh [expr {[model_value [dict get $model smm_rsh] {}] / 100.0}] \
+        smm_w [model_value [dict get $model smm_w] {}] \
+        smm_l [model_value [dict get $model smm_l] {}]]
 }
 
 # MOS mismatch coefficients, per device, in V um and um

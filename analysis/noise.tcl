@@ -92,7 +92,7 @@ proc hand::noise_sources {{corner tt} {design {}}} {
     lappend list r3 [list [expr {$kt4 * $r3}] 0.0 1.0]
 
     # Filter resistor, at the res corner
-    set filter_r [resistance [dict get $design filter_r] [dict get $weights temp] [dict get [corner $corner] res]]
+    set filter_r [resistance [dict get $design filter_r] [dict get $weights temp] [dict get [corner $corner] res] [filter_segment $design]]
     lappend list filter [list [expr {$kt4 * $filter_r}] 0.0 1.0]
 
     # Collector shot noise of Q1 at A and of Q2 at C, which R1 divides

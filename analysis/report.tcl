@@ -32,32 +32,56 @@ proc write_report {path tables} {
 Bandgap hand analysis
 =====================
 
-This report fixes the bandgap's design numbers before any netlist is drawn. Every figure below was made by ``make analysis``, which runs analysis/run.tcl on the kit's model files and on single-device ngspice runs (analysis/mos.tcl). ``make test`` checks the figures against ngspice runs of the core with the kit's npn13G2, rppd and sg13_lv_pmos devices and an ideal amplifier (tests/unit/analysis_sim.test).
+This report fixes the bandgap's design numbers before any netlist is drawn. Every figure below was made by ``make report``, which runs analysis/run.tcl on the kit's model files, on single-device ngspice runs (analysis/mos.tcl and analysis/switch.tcl) and on ngspice runs of the core with an ideal amplifier (analysis/spice.tcl, in build/analysis). ``make test`` checks the hand figures against further runs of that core (tests/unit/analysis_sim.test).
 
 The core is the current-mode (Banba) core of the plan. Q1 is M npn13G2 units and Q2 is M N units, of which seven groups are switched by the TC code. Each of the three cascoded PMOS sources carries the branch current, and the output source (K = 1) drives the R3 string, whose tap is VREF_RAW. R1, R2A, R2B and R3 are whole numbers of one rppd segment, so that they can be interleaved in one string.
 
 Design numbers
 --------------
 
-The bandgap netlist uses these numbers. R1 and R2 are found by ``hand::size_core`` for zero TC at 42.5 C and a branch current of 7.5 uA at 27 C, then rounded to whole segments with R2/R1 kept. R3 gives 0.600 V at TC code 4 and magnitude code 32.
+The bandgap netlist uses these numbers. ``hand::size_core`` finds R2/R1 for zero TC at tzero (42.5 C, the middle of the range) and R1 for a branch current of 7.5 uA at 27 C. ``hand::round_to_segments`` then rounds both to whole segments. Of R1 within three segments of its value and the even R2 on either side of the ratio, it keeps the pair whose VREF is flattest at tzero. R2A and R2B are even, and R1 and the R3 string are not both odd, because the string can centre only one group of odd count. R3 gives 0.600 V at TC code 4 and magnitude code 32.
 }
     puts $out [dict get $text "Design numbers"]
+    puts $out {
+Resistor segments
+-----------------
+
+Each resistor is modelled as the string draws it, a chain of equal segments. ``hand::segment`` takes the kit's rppd model as the model files give it. The body is rsh l / (w + 0.012 um) with TC1 = 170 ppm/K and TC2 = 0.4 ppm/K^2, and the two heads are 2 rzspec / w (35 ohm at w = 2 um) with TC1 = -950 ppm/K. The heads do not follow the res corner. A segment of 2 x 1 um is therefore 21 % head and falls by 58 ppm/K over the range, while a long rppd rises by 180 ppm/K. The old analysis took every resistor for a long rppd, and a core built of segments as drawn peaked near 64 C instead of 42 C. tests/unit/analysis_sim.test holds ``hand::segment`` to an ngspice run of one drawn segment at -40, 27 and 125 C within 0.05 %, and the comparison decks build every resistor from drawn segments (``hand::spice_chains``).
+
+The segment's sigma takes the model's three mismatch terms: rsh over the area, and the absolute errors of l and w. For a given resistance the three lengths below match alike, because the area per ohm hardly changes and the heads add no mismatch in the model. The length sets three other things. The heads' share sets the segment's TC, which enters Q1's current through R1. The segment is the magnitude LSB at R3. The area per ohm falls with length, because each segment carries its heads and contacts.
+
+The segment is 2 x 2 um. It keeps the magnitude LSB at 0.37 %, well inside the 0.5 % that the trimmed VREF may miss by. It saves about 4,000 um2 of resistors against the 1 um segment, which pays for the larger npn array that the TC budget needs (see below). TC after trim barely depends on the length, because R1, R2 and R3 share one segment and so keep their ratios at every temperature. For the same reason the R3 tap region keeps the segment of the ratio groups. A shorter segment there would give R3 a TC of its own against R2, which no trim removes. At 12 % the heads' share is also small enough that their TC, the least certain term of the model, moves the core's current little.
+}
+    puts $out [dict get $text "Segment choice (w 2 um, resized for each length)"]
     puts $out {
 Core
 ----
 
-Tpeak is found two ways. The numeric value is where the slope of VREF changes sign in the hand model of the core (``hand::core``), which solves Ic R1 = VBE(Ic/M) - VBE(Ic/Q2) with the kit's VBIC transport current, its temperature law and the forward base charge. Equation (2.23) of the thesis "Design of the reference source and temperature detection module in an RF receiver" (section 2.2) is redone for this core in ``hand::tpeak_closed``. The thesis's form assumes a fixed emission coefficient and an ideal PTAT current. The kit's npn13G2 has nf = 1.018 with tnf = 1.5e-4 per K, rppd has a TC1 of 170 ppm/K, which enters Q1's current through R1, and the base charge (VER = 5.3 V) adds about 0.5 % to delta VBE. All three are kept. TC is computed by equation (2.1) over -40 to 125 C at the default TC code, before any trim.
+Tpeak is found two ways. The numeric value is where the slope of VREF changes sign in the hand model of the core (``hand::core``), which solves Ic R1 = VBE(Ic/M) - VBE(Ic/Q2) with the kit's VBIC transport current, its temperature law and the forward base charge. Equation (2.23) of the thesis "Design of the reference source and temperature detection module in an RF receiver" (section 2.2) is redone for this core in ``hand::tpeak_closed``. The thesis's form assumes a fixed emission coefficient and an ideal PTAT current. The kit's npn13G2 has nf = 1.018 with tnf = 1.5e-4 per K, the segment's own TC enters Q1's current through R1, and the base charge (VER = 5.3 V) adds about 0.5 % to delta VBE. All three are kept. TC is computed by equation (2.1) over -40 to 125 C at the default TC code, before any trim.
 }
     puts $out [dict get $text "Core"]
+    puts $out {
+TC after trim, case by case
+---------------------------
+
+The part is trimmed once at 27 C. The engine sets the TC code one bit at a time from the MSB and keeps a bit while VREF stays below VTC (``hand::sar_code``), and VTC sits half a TC step above VREF at the default code, so the rule rounds to the nearest code. The table runs that trim for every corner with Q1 at 0.9, 1.0 and 1.1 of its area, and gives the code and the TC by equation (2.1) that follows. The magnitude trim scales VREF and leaves TC in ppm/C unchanged. Each case is computed twice. The hand columns come from ``hand::trim_cases``. The ngspice columns come from ``hand::spice_trim_cases``, which runs bench/analysis/trim.sp on the ideal-amplifier core with the kit's npn13G2, rppd segments as drawn and sg13_lv_pmos sources, lets the deck pick the code by the same rule, and sweeps -40 to 125 C. These figures were made by the ``make report`` run that wrote this file.
+
+The ngspice runs carry what the hand model leaves out, above all the npn13G2's leakage at the hot end. The last column gives Q2's current per unit at 125 C, about 26 nA at tt, or 0.23 uA/um2 of the unit's 0.115 um2 emitter. At this density the kit's leakage terms start to count, and at fs_high the simulated VREF turns up above about 110 C. The TC budget takes the larger of the two figures, so the leakage is part of it.
+
+The TC code was redesigned to close this budget. With 12 and 132 units and seven groups of 4, Q1 at 0.9 or 1.1 of its area pushed the trim past code 0 or 7 at the corners, and the worst case came to 21.5 ppm/C. Q1 is now 16 units, Q2 176 units and each group 6 units (three mirror pairs), which widens the code's span by half. A part then lands inside the code's range at every corner, and the worst case over Q1 areas from 0.90 to 1.10 in steps of 0.01 stays near 16 ppm/C.
+}
+    puts $out [dict get $text "TC after trim by case (ppm/C)"]
     puts $out {
 Budgets
 -------
 
-A margin is positive where the budget closes. TC after trim adds, as a worst case, the curvature left at the worst corner after an ideal TC trim, half the largest TC step, 3 sigma of the output source's mismatch against the core sources (K) and of R3 against R2, the drift of K's threshold part with gm/ID (from single-device runs at -40 and 125 C), and the plan's 2 ppm/C for the cascodes. The TC trim mistakes a gain error for a PTAT error, so a gain error e costs e / 300 K of TC. The TC target VTC sits half a TC step above VREF at the default code, so that a trim engine that keeps a bit while VREF is below the target rounds to the nearest code.
+A margin is positive where the budget closes. TC after trim adds, as a worst case, the worst trim case of the section above (over Q1 areas from 0.90 to 1.10 in steps of 0.01 by hand, and the twelve cases in ngspice), 3 sigma of the output source's mismatch against the core sources (K) and of R3 against R2, the drift of K's threshold part with gm/ID (from single-device runs at -40 and 125 C), the plan's 2 ppm/C for the cascodes, and two errors that the chopper never sees. The TC trim mistakes a gain error for a PTAT error, so a gain error e costs e / 300 K of TC.
+
+The first unchopped error is the load mirror's offset (``hand::load_error``). A plain mirror keeps its diode side in both phases, and its 3 sigma offset times the core's gain costs about 7 ppm/C after trim. The design alternates the load's diode side with the phase through a third quad, so that share is chopped and counts as nil here. The second is the start-up leg's leakage at 125 C (``hand::leg_error``), which flows into node A and which the amplifier must cancel from an input error. It is nil at 27 C, so the trim does not see it. The leg's off device is a 1 x 5 um sg13_lv_pmos with its gate at its source, which leaks about 0.25 nA at ff and 125 C in a single-device run (a 1 x 0.5 um sg13_lv_nmos leaks about 6 nA there with its source at node A, and about 32 nA with its source at ground).
 
 The TC code reach is the range of codes needed at every corner with 3 sigma of npn unit mismatch (the kit's 10 % sigma of unit area), as a continuous code. A reach within half a code of 0 and 7 is covered. The untrimmed spread is VREF at 27 C before either trim, and the spread after the TC trim is what the magnitude trim must correct.
 
-The tester's load and the SAR wait are figures for the datasheet. With FAST closed, VREF is driven by the tap of R3, so a load must stay above the least load given for an error of a quarter LSB, and each SAR step must wait for the filter capacitor and the load capacitance to settle.
+The tester's load and the SAR wait are figures for the datasheet. With FAST closed, VREF is driven from the tap of R3 through the six levels of the trim tree and the FAST switch, each a transmission gate whose on-resistance at 0.6 V comes from a single-device run at ss_cold_low. A load must stay above the least load given for an error of a quarter LSB, and each SAR step must wait for the filter capacitor and the load capacitance to settle.
 
 PSR at DC includes the loop's shift of PG, with all three sources cascoded alike. Headroom gives the least margin at each corner of every item in ``hand::headroom``: the main sources and cascodes against VDSsat, the input pair's common-mode range and the switches' gate drive.
 }
@@ -73,7 +97,7 @@ The noise sum redoes equation (2.31) of the thesis for this core from 100 Hz to 
 Area
 ----
 
-The area of each part is its drawn area times a spacing factor. The npn array uses the pitch of the npn_array primitive, and the resistors the rppd segment with its heads.
+The area of each part is its drawn area times a spacing factor. The npn array uses the pitch of the npn_array primitive, and the resistors the rppd segment with its heads. The filter resistor is drawn of its own narrow segments (0.5 x 2 um), because it matches nothing.
 }
     puts $out [dict get $text "Area"]
     close $out

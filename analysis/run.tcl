@@ -44,12 +44,16 @@ foreach corner {ss_cold_low ff_hot_low} {
     lappend range [dict get [hand::mos pmos [dict get $design source_w] [dict get $design source_l] [dict get $design i_branch] [dict get $design main_vsd] $corner] gm_id]
 }
 set trim [hand::tc_trim $design [dict get $source gm_id] $range]
+set hand_cases [hand::trim_cases $design [dict get $trim vtc]]
+set sim_cases [hand::spice_trim_cases $design [dict get $trim vtc]]
 set magnitude [hand::magnitude_trim $design $trim]
 set current [hand::supply_current $design]
 set half [expr {[dict get $design i_tail] / 2.0}]
 set pair [hand::mos nmos [dict get $design pair_w] [dict get $design pair_l] $half 0.3 tt 0.3]
 set load [hand::mos pmos [dict get $design load_w] [dict get $design load_l] $half 0.3 tt]
-set offset [hand::amplifier_offset $design [expr {[dict get $load gm] / [dict get $pair gm]}]]
+set load_ratio [expr {[dict get $load gm] / [dict get $pair gm]}]
+set offset [hand::amplifier_offset $design $load_ratio]
+set budget [hand::tc_budget $design $trim $load_ratio $sim_cases]
 set ripple [hand::ripple $design $offset]
 set areas [hand::areas $design]
 set noise [hand::noise_sum tt $design]
@@ -77,7 +81,7 @@ table "Design numbers" {quantity value note} $rows
 
 # Core figures
 set rows {}
-lappend rows [list "R2/R1" [format "%.3f" [expr {[dict get $design r2] / [dict get $design r1]}]] "zero TC at 42.5 C before rounding"]
+lappend rows [list "R2/R1" [format "%.3f" [expr {[dict get $design r2] / [dict get $design r1]}]] [format "zero TC at %.1f C before rounding" [dict get $design tzero]]]
 lappend rows [list "Tpeak, numeric" [format "%.1f C" [hand::tpeak_numeric $design]] "dVREF/dT = 0"]
 lappend rows [list "Tpeak, equation (2.23)" [format "%.1f C" [hand::tpeak_closed $design]] "with nf(T), R1 TC and the base charge"]
 foreach corner {tt ss_cold_low ff_hot_low fs_high} {
@@ -86,11 +90,43 @@ foreach corner {tt ss_cold_low ff_hot_low fs_high} {
 lappend rows [list "PTAT share of VREF" [format "%.1f %%" [expr {100.0 * [dict get $trim share]}]] "27 C, tt"]
 table "Core" {figure value note} $rows
 
+# Trim case by case
+set rows {}
+foreach hand_case $hand_cases sim_case $sim_cases {
+    lappend rows [list [dict get $hand_case corner] [format "%.1f" [dict get $hand_case area]] \
+        [dict get $hand_case code] [format "%.1f" [dict get $hand_case tc]] \
+        [dict get $sim_case code] [format "%.1f" [dict get $sim_case tc]] [format "%.0f C" [dict get $sim_case peak]] \
+        [format "%.1f nA" [expr {[dict get $sim_case q2_unit_hot] * 1e9}]]]
+}
+table "TC after trim by case (ppm/C)" {corner "Q1 area" "code, hand" "TC, hand" "code, ngspice" "TC, ngspice" "peak, ngspice" "Q2 unit at 125 C"} $rows
+
+# Segment choice
+set rows {}
+foreach length {1e-6 2e-6 4e-6} {
+    set choice $hand::design
+    dict set choice rppd_l $length
+    set choice [hand::size_core $choice [dict get $choice tzero]]
+    set unit [hand::segment $choice]
+    set choice_trim [hand::tc_trim $choice [dict get $source gm_id] $range]
+    set choice_worst [hand::tc_budget $choice $choice_trim $load_ratio]
+    lappend rows [list [format "%.0f um" [expr {$length * 1e6}]] [format "%.1f ohm" [dict get $unit ohms]] \
+        [format "%.0f %%" [expr {100.0 * [dict get $unit heads] / [dict get $unit ohms]}]] \
+        [format "%+.0f ppm/K" [expr {1e6 * [dict get $unit tc]}]] \
+        [format "%.3f %%" [expr {100.0 * [dict get $unit sigma] * sqrt([dict get $unit ohms] / 100e3)}]] \
+        [format "%.3f %%" [expr {100.0 * [dict get $unit ohms] / [dict get $choice r3]}]] \
+        [format "%.0f um2" [dict get [hand::areas $choice] resistors]] \
+        [format "%.1f ppm/C" [dict get $choice_worst worst]]]
+}
+table "Segment choice (w 2 um, resized for each length)" {length segment heads "TC at 27 C" "sigma of 100 kohm" "magnitude LSB" "core resistors" "TC after trim, worst case"} $rows
+
 # Budgets
 set rows {}
-set tc_total [expr {[dict get $trim curvature] + [dict get $trim quantisation] + [dict get $trim mismatch] + [dict get $trim drift] + 2.0}]
+set tc_total [dict get $budget total]
+set worst [dict get $budget hand_worst]
 lappend rows [list "TC after trim" [format "%.1f ppm/C" $tc_total] "40 ppm/C" [format "%.1f" [expr {40.0 - $tc_total}]] \
-    [format "curvature %.1f, quantisation %.1f, K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated)" [dict get $trim curvature] [dict get $trim quantisation] [dict get $trim mismatch] [dict get $trim drift]]]
+    [format "worst trim case %.1f (%s, Q1 area %.2f, code %d), K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated), load %.1f (%.1f unchopped), start-up leg %.1f (%.2f nA at 125 C)" \
+        [dict get $budget worst] [dict get $worst corner] [dict get $worst area] [dict get $worst code] [dict get $budget mismatch] [dict get $budget drift] \
+        [dict get $budget load tc] [dict get $budget load unchopped_tc] [dict get $budget leg tc] [expr {[dict get $budget leg leak] * 1e9}]]]
 lappend rows [list "TC code reach" [format "codes %.2f to %.2f" [dict get $trim code_low] [dict get $trim code_high]] "0 to 7" \
     [format "%.2f" [expr {min([dict get $trim code_low] + 0.5, 7.5 - [dict get $trim code_high])}]] "corners and 3 sigma of npn mismatch"]
 lappend rows [list "untrimmed spread" [format "%.2f %% to +%.2f %%" [dict get $magnitude untrimmed_low_pct] [dict get $magnitude untrimmed_high_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \
@@ -108,7 +144,8 @@ lappend rows [list "ripple" [format "%.3f mVpp" [expr {[dict get $ripple vref_pp
 set tester [hand::vref_load $design 10e6 100e-12]
 set quarter [hand::vref_load $design 1e12 100e-12]
 lappend rows [list "VREF load during trim" [format "at least %.0f Mohm" [expr {[dict get $quarter least_load] / 1e6}]] "quarter LSB" "" \
-    [format "source %.0f kohm with FAST closed, so 10 Mohm costs %.2f %%" [expr {[dict get $tester source] / 1e3}] [expr {100.0 * [dict get $tester error]}]]]
+    [format "source %.0f kohm with FAST closed (tap %.0f kohm, 7 gates of %.1f kohm at ss_cold_low), so 10 Mohm costs %.2f %%" \
+        [expr {[dict get $tester source] / 1e3}] [expr {[dict get $tester tap] / 1e3}] [expr {[dict get $tester switch] / 1e3}] [expr {100.0 * [dict get $tester error]}]]]
 lappend rows [list "SAR wait, 100 pF load" [format "%.0f us" [expr {[dict get $quarter wait] * 1e6}]] "per step" "" \
     [format "tau %.1f us, settled to a quarter LSB" [expr {[dict get $quarter tau] * 1e6}]]]
 lappend rows [list "area" [format "%.0f um2" [dict get $areas total]] "100000 um2" [format "%.0f um2" [expr {1e5 - [dict get $areas total]}]] ""]

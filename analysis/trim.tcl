@@ -90,18 +90,38 @@ proc hand::tc_from_drift {error {change {}}} {
     return [expr {1e6 * abs($error * $change) / ($t_max - $t_min)}]
 }
 
-# Unit segment of the resistor string: resistance at 27 C typical and relative sigma
-proc hand::segment {design} {
-    set p [rppd_parameters typ]
+# One rppd segment as drawn: body and heads, each with its own TC, at a temperature and res
+# corner, and the relative sigma of its value from the kit's mismatch terms for rsh, w and l
+proc hand::segment {design {celsius 27.0} {res typ}} {
     set w [dict get $design rppd_w]
     set l [dict get $design rppd_l]
     if {$w <= 0 || $l <= 0} {
         error "segment: the rppd segment must have a positive size, not $w x $l"
     }
-    set ends [expr {2.0 * [dict get $p rzspec] / $w}]
-    set ohms [expr {[dict get $p rsh] * $l / ($w + [dict get $p xw]) + $ends}]
-    set sigma [expr {[dict get $p smm_rsh] / sqrt($w * $l * 1e12)}]
-    return [dict create ohms $ohms sigma $sigma]
+    set p [rppd_parameters $res]
+    set dt [expr {$celsius - 27.0}]
+    set body_27 [expr {[dict get $p rsh] * $l / ($w + [dict get $p xw])}]
+    set heads_27 [expr {2.0 * [dict get $p rzspec] / $w}]
+    set body [expr {$body_27 * (1.0 + [dict get $p tc1] * $dt + [dict get $p tc2] * $dt * $dt)}]
+    set heads [expr {$heads_27 * (1.0 + [dict get $p tc1rc] * $dt)}]
+
+    # Mismatch terms of the body, in um as the model takes them
+    set l_um [expr {$l * 1e6}]
+    set w_um [expr {$w * 1e6}]
+    set sheet [expr {[dict get $p smm_rsh] / sqrt($l_um * $w_um)}]
+    set length [expr {[dict get $p smm_l] / sqrt($w_um) / $l_um}]
+    set width [expr {[dict get $p smm_w] / sqrt($l_um) / ($w_um + [dict get $p xw] * 1e6)}]
+    set sigma [expr {sqrt($sheet ** 2 + $length ** 2 + $width ** 2) * $body_27 / ($body_27 + $heads_27)}]
+
+    set slope [expr {($body_27 * ([dict get $p tc1] + 2.0 * [dict get $p tc2] * $dt) + $heads_27 * [dict get $p tc1rc]) / ($body + $heads)}]
+    return [dict create ohms [expr {$body + $heads}] body $body heads $heads sigma $sigma tc $slope]
+}
+
+# The design with the filter resistor's segment in place of the core's
+proc hand::filter_segment {design} {
+    dict set design rppd_w [dict get $design filter_w]
+    dict set design rppd_l [dict get $design filter_l]
+    return $design
 }
 
 # Relative standard deviation of R3 against R2 from the segments' mismatch
@@ -219,6 +239,117 @@ proc hand::magnitude_trim {design trim} {
 # Magnitude trim reach below and above code 32, as fractions of R3
 proc hand::trim_span {design} {
     set lsb [expr {[dict get [segment $design] ohms] / [dict get $design r3]}]
+    lassign [trim_codes $design] below above
+    return [list [expr {$below * $lsb}] [expr {$above * $lsb}]]
+}
+
+# Magnitude codes below and above code 32: taps below the code-32 tap, and segments of the string above it
+proc hand::trim_codes {design} {
     set half [expr {1 << ([dict get $design trim_bits] - 1)}]
-    return [list [expr {$half * $lsb}] [expr {($half - 1) * $lsb}]]
+    return [list $half [expr {$half - 1}]]
+}
+
+# TC code that the trim engine picks at 27 C: one bit a step from the MSB, kept while VREF stays below VTC
+proc hand::sar_code {design corner vtc} {
+    set bits [llength [dict get $design switched]]
+    if {$bits != 7} {
+        error "sar_code: the engine takes 3 bits, so 7 switched groups, not $bits"
+    }
+    set code 0
+    foreach bit {4 2 1} {
+        set trial [expr {$code | $bit}]
+        if {[vref_27 $design $corner $trial] < $vtc} {
+            set code $trial
+        }
+    }
+    return $code
+}
+
+# The single-temperature trim run case by case: every corner with Q1 at each of the given areas,
+# the code that the engine picks against VTC and the TC left after trim
+proc hand::trim_cases {design vtc {areas {0.9 1.0 1.1}}} {
+    variable corners
+    set cases {}
+    foreach corner [dict keys $corners] {
+        foreach area $areas {
+            set case $design
+            dict set case q1_area $area
+            set code [sar_code $case $corner $vtc]
+            lappend cases [dict create corner $corner area $area code $code tc [tc $case $corner $code]]
+        }
+    }
+    return $cases
+}
+
+# Case of the largest TC after trim
+proc hand::worst_case {cases} {
+    set worst {}
+    foreach case $cases {
+        if {$worst eq {} || [dict get $case tc] > [dict get $worst tc]} {
+            set worst $case
+        }
+    }
+    if {$worst eq {}} {
+        error "worst_case: no cases"
+    }
+    return $worst
+}
+
+# VREF error at 125 C, ff_hot_low, from the start-up leg's off leakage into node A, as TC in ppm/C.
+# The leak is nil at 27 C, so the trim cannot see it, and the chopper never does.
+proc hand::leg_error {design} {
+    variable t_min
+    variable t_max
+    set corner ff_hot_low
+    set c [corner $corner]
+    set clean [core $design $t_max $corner]
+    set vds [expr {[dict get $c vdd] - [dict get $clean vbe1]}]
+    set leak [leakage [dict get $design leg_type] [dict get $design leg_w] [dict get $design leg_l] $corner $vds $t_max]
+    set leaky $design
+    dict set leaky leak_a $leak
+    set shift [expr {[dict get [core $leaky $t_max $corner] vref] - [dict get $clean vref]}]
+    return [dict create leak $leak vds $vds shift $shift \
+        tc [expr {1e6 * abs($shift) / ([dict get $clean vref] * ($t_max - $t_min))}]]
+}
+
+# Unchopped offset of the load mirror, 3 sigma at the amplifier's input, and its TC after trim.
+# A load whose diode side alternates with the phase is chopped, so its share is nil.
+proc hand::load_error {design load_ratio} {
+    set p [mos_mismatch pmos]
+    set area [expr {[dict get $design load_w] * [dict get $design load_l] * 1e12}]
+    set offset [expr {3.0 * sqrt(2.0) * [dict get $p avt] / sqrt($area) * $load_ratio}]
+    set gain [offset_gain $design]
+    set tc [tc_from_gain_error $design [expr {$offset * $gain / 0.600}]]
+    set chopped [dict get $design load_chopped]
+    return [dict create offset $offset gain $gain unchopped_tc $tc tc [expr {$chopped ? 0.0 : $tc}] chopped $chopped]
+}
+
+# VREF moved by one volt of amplifier offset, at 27 C tt
+proc hand::offset_gain {design} {
+    set step 1e-4
+    set up [dict get [core $design 27.0 tt {} $step] vref]
+    set down [dict get [core $design 27.0 tt {} -$step] vref]
+    return [expr {($up - $down) / (2.0 * $step)}]
+}
+
+# TC after trim: the worst trim case by hand over Q1 areas 0.90 to 1.10 and, where given, by
+# simulation, with K's mismatch and drift, the cascode's allocation, the load and the leg on top
+proc hand::tc_budget {design trim load_ratio {simulated {}}} {
+    set areas {}
+    for {set index 0} {$index <= 20} {incr index} {
+        lappend areas [expr {0.90 + 0.01 * $index}]
+    }
+    set hand_worst [worst_case [trim_cases $design [dict get $trim vtc] $areas]]
+    set worst [dict get $hand_worst tc]
+    set sim_worst {}
+    if {[llength $simulated]} {
+        set sim_worst [worst_case $simulated]
+        set worst [expr {max($worst, [dict get $sim_worst tc])}]
+    }
+    set load [load_error $design $load_ratio]
+    set leg [leg_error $design]
+    set cascode 2.0
+    set total [expr {$worst + [dict get $trim mismatch] + [dict get $trim drift] + $cascode + [dict get $load tc] + [dict get $leg tc]}]
+    return [dict create hand_worst $hand_worst sim_worst $sim_worst worst $worst mismatch [dict get $trim mismatch] \
+        drift [dict get $trim drift] cascode $cascode load $load leg $leg total $total]
 }

@@ -20,8 +20,8 @@ The plan was reviewed once before any design work. This table keeps each finding
    * - R2
      - The first resistor estimate gave +980 to +1,060 ppm/C and VREF 0.81 V.
      - major
-     - R1, R2 and R3 are derived by ``hand::size_core`` for zero TC at 42.5 C and then rounded to whole rppd segments.
-     - tests/unit/analysis_sim.test compares Tpeak and TC with a ``.dc temp`` sweep of an ideal-amplifier core.
+     - R1, R2 and R3 are derived by ``hand::size_core`` for zero TC at 42.5 C with every resistor built of drawn segments, and then rounded to whole rppd segments.
+     - tests/unit/analysis_sim.test compares Tpeak and TC with a ``.dc temp`` sweep of an ideal-amplifier core whose resistors are chains of drawn segments.
    * - R3
      - One npn13G2 unit has a 10 % sigma of emitter area. With the TC code fixed at characterisation, TC fails on parts.
      - critical
@@ -55,8 +55,8 @@ The plan was reviewed once before any design work. This table keeps each finding
    * - R9
      - LVS merges series resistors and compares within 1 %, so one shorted segment of hundreds passes LVS.
      - major
-     - Fault segment_shorted in the rppd_string primitive is caught by row rppd_taps. The weakness at bandgap level stays listed until the checker counts segments.
-     - Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. A short inside the bandgap's string stays within 0.1 % and passes LVS, so the layout checker counts the segments of every chain against the schematic. The fault segment_count (one R1 segment of rppd_string_bandgap shorted) fails ``make check-layout``.
+     - Fault segment_shorted in the rppd_string primitive is caught by row rppd_taps, and the layout checker counts the segments of every chain against the schematic.
+     - Covered. Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. With 2 um segments R1 has 67 segments, so one short in R1 (1.5 %) now fails LVS as well. A short in R2A, R2B or R3 stays within LVS's 1 %, and the fault segment_count (one R2A segment of rppd_string_bandgap shorted) fails ``make check-layout``.
    * - R10
      - Three benches needed series access inside the flat extracted netlist.
      - major
@@ -77,6 +77,52 @@ The plan was reviewed once before any design work. This table keeps each finding
      - minor
      - ``hand::q2_units`` and the comparison decks keep a disabled unit's collector on node C.
      - tests/unit/analysis_sim.test (code sweep).
+
+   * - R14
+     - A chopped .tran needs about 75 points a clock period, so a trim of nine SAR steps and a start-up past 200 us overrun the CI budget by far.
+     - critical
+     - The budget is counted in clock periods measured on the extracted netlist. The SAR waits per bit from that bit's own step to a quarter LSB, the datasheet bounds the trim load's capacitance, and the slow ramp, the dip and the start-up samples run at one corner.
+     - The wait per step and the least load are in the hand analysis (``hand::vref_load``). The recount of the CI budget is *planned* with the first chopped .tran.
+   * - R15
+     - Fault chopper_crossed re-runs tc_mc, and each bandgap layout fault re-extracts about 4,000 devices, which together overrun the faults budget.
+     - major
+     - Each layout fault is priced at one extraction. chopper_crossed is caught on every run by the chopper bench's phase split, and its tc_mc entry is release = true.
+     - The chopper bench and the fault are *planned*.
+   * - R16
+     - A plain mirror load keeps its diode side in both phases, so the load's offset is never chopped. It costs about 7 ppm/C after trim, which breaks the TC budget.
+     - major
+     - The load's diode side alternates with the phase through a third quad. ``hand::load_error`` gives the unchopped figure and counts the chopped share as nil.
+     - The TC budget in ``make report`` shows both figures. The netlist and the chopper bench are *planned*.
+   * - R17
+     - A start-up leg that sinks PG to VSS draws its current from VDD through the amplifier, so leg_na at VDD_START reads zero. Its leakage at 125 C is also an unchopped input error, up to 26 ppm/C for a 1 x 0.5 um sg13_lv_nmos.
+     - major
+     - The leg takes every current from VDD_START and injects into the core. Its off device is a 1 x 5 um sg13_lv_pmos, and ``hand::leg_error`` budgets its leakage at ff and 125 C as an unchopped error.
+     - The TC budget in ``make report`` (0.1 ppm/C). The netlist and leg_na are *planned*.
+   * - R18
+     - A 3 sigma estimated from 40 samples has a standard error of about 11 %, so a Monte Carlo row whose max equals the hand figure fails a correct layout about half the time.
+     - major
+     - The max of such a row is the hand figure times 1.27, the 99 % bound of a 3 sigma estimated from 40 samples.
+     - The mirror and pair Monte Carlo rows are *planned*.
+   * - R19
+     - The six levels of the trim tree and the FAST switch add about 11 kohm each to the 80 kohm tap, which doubles the trim's time constant and the least tester load.
+     - minor
+     - The switches' on-resistance from single-device runs enters the source resistance at VREF.
+     - ``hand::vref_load`` takes ``hand::switch_resistance`` at ss_cold_low (12.5 kohm a gate, 166 kohm in all) in ``make report``. tests/unit/analysis_switch.test holds the switch figure to the device's gds.
+   * - R20
+     - The extracted netlist renumbers devices and splits each source into units, so the noise bench cannot print one device's density for the ripple bench.
+     - minor
+     - The densities come from a schematic run or from single-device decks.
+     - The noise and ripple benches are *planned*.
+   * - R21
+     - Re-pointing one phase-2 path does not stop a quad swapping, so such a fault would not show.
+     - minor
+     - The fault chopper_crossed re-points both phase-2 paths of each quad.
+     - The fault is *planned*.
+   * - R22
+     - The hand analysis and its comparison decks took each resistor for one long rppd, whose TC is the body's (+180 ppm/K). The string draws 2 x 1 um segments whose heads have their own TC (-950 ppm/K), so a segment falls by 58 ppm/K. A core built of segments as drawn peaked at 64 C instead of 41.8 C and missed the reported TC by up to 9 ppm/C. The comparison could not see this, because its deck made the same assumption.
+     - major
+     - ``hand::segment`` models body and heads with their own TCs, and the decks build every resistor from drawn segments. The segment was chosen again (2 x 2 um), R1, R2 and R3 were resized, and the TC budget now runs the single-temperature trim case by case. The worst case then no longer closed, so Q1 became 16 units, Q2 176 and each TC group 6 units.
+     - tests/unit/analysis_sim.test holds ``hand::segment`` to ngspice at -40, 27 and 125 C within 0.05 % (a long-resistor TC misses by over 1 %), and compares Tpeak and TC with sweeps of the segment-built core at every corner. The trim cases are run in ngspice by ``make report``.
 
 Second review
 -------------
@@ -104,10 +150,10 @@ A second reading of the plan and the specification raised five cases. Each case 
      - The block takes stored codes from the level above through a load input, used whenever no trim runs. FAST is asserted from power-up until the core has settled and released after it, and a power cycle after trim is tested.
      - Not built yet. Listed as miss:tests:review_trim_reload.
    * - 4
-     - With FAST closed, VREF is driven by the R3 tap, about 80 kohm. A tester input of 10 Mohm pulls VREF 0.79 % low (``hand::vref_load``), and the engine trims that error in. A load capacitance of 100 pF raises the settling time constant to 12.8 us.
-     - The datasheet gives the least load resistance (155 Mohm for a quarter LSB) and the largest load capacitance for trim and service. The trim bench carries the tester's load, and the SAR wait follows the time constant (97 us a step for 100 pF).
+     - With FAST closed, VREF is driven by the R3 tap (79 kohm) through the trim tree and the FAST switch, 166 kohm in all at ss_cold_low. A tester input of 10 Mohm pulls VREF 1.64 % low (``hand::vref_load``), and the engine trims that error in. A load capacitance of 100 pF raises the settling time constant to 26.6 us.
+     - The datasheet gives the least load resistance (179 Mohm for a quarter LSB) and the largest load capacitance for trim and service. The trim bench carries the tester's load, and the SAR wait follows the time constant (186 us a step for 100 pF).
      - Figures in the hand analysis. The bench and datasheet are not built yet, listed as miss:tests:review_tester_load.
    * - 5
      - The TC trim takes a gain error of the output source (K) for a PTAT error, and the threshold part of K's error drifts with gm/ID, in the same sense. At the first source size (200 by 10 um) the two gave 11.5 and 6.2 ppm/C at 3 sigma and the TC budget did not close.
-     - K's error and drift are budgeted from the kit's mismatch model and single-device runs (``hand::tc_trim``). Larger sources alone help little in weak inversion, so the design takes 400 by 10 um sources together with M = 12 and N = 11, which brings the TC after trim to the figure in the hand analysis report.
+     - K's error and drift are budgeted from the kit's mismatch model and single-device runs (``hand::tc_trim``). Larger sources alone help little in weak inversion, so the design takes 400 by 10 um sources. With the resistors modelled as drawn, the single-temperature trim run case by case (R22) needed M = 16, N = 11 and TC groups of 6 units, which brings the TC after trim to the figure in the hand analysis report.
      - Fixed in the design numbers. Rows tc and tc_mc on the extracted bandgap will show it.

@@ -12,7 +12,7 @@ import pya
 
 # Keep w and l equal to rppd_width and rppd_length in tcl/rppd_string.tcl
 WIDTH = "2.0u"
-LENGTH = "1.0u"
+LENGTH = "2.0u"
 NAME = "rppd_unit"
 
 try:
@@ -38,7 +38,7 @@ layout.delete_cell(cell.cell_index())
 metal1 = layout.find_layer(8, 0)
 pads = sorted((box.bottom, box.top, box.left, box.right)
               for box in (shape.bbox() for shape in unit.shapes(metal1).each()))
-expected = [(-430, -130, 20, 1980), (1130, 1430, 20, 1980)]
+expected = [(-430, -130, 20, 1980), (2130, 2430, 20, 1980)]
 if pads != expected:
     sys.stderr.write("rppd_unit.py: Metal1 pads %s, expected %s\n" % (pads, expected))
     sys.exit(1)

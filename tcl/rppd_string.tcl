@@ -5,14 +5,14 @@ namespace eval bedtrim {
     variable rppd_kit ihp-sg13g2
     variable rppd_cell rppd_unit
     variable rppd_width 2.0
-    variable rppd_length 1.0
+    variable rppd_length 2.0
     variable rppd_bottom_pad {0.02 -0.43 1.98 -0.13}
-    variable rppd_top_pad {0.02 1.13 1.98 1.43}
-    variable rppd_extent {-0.20 -0.61 2.20 1.61}
+    variable rppd_top_pad {0.02 2.13 1.98 2.43}
+    variable rppd_extent {-0.20 -0.61 2.20 2.61}
 
     # 0.5 um between SalBlock edges side by side (Sal.b is 0.42), and EXTBlock
     # abutting from row to row, because a gap under 0.31 um breaks EXTB.b
-    variable rppd_pitch {2.90 2.22}
+    variable rppd_pitch {2.90 3.22}
 
     # groups in string order, and the one that carries the trim taps
     variable rppd_groups {R1 R2A R2B R3}

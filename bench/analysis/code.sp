@@ -2,6 +2,9 @@ Bandgap core VREF and I R2 against the TC code at 27 C, ideal amplifier
 
 * Each step sets every switch, so the code that params.sp gives does not matter.
 .include core.sp
+
+* The default solver can stall for minutes in gmin stepping on the segment chains, KLU does not
+.options klu
 .options temp=27
 .csparam switch_on = {switch_on}
 .csparam switch_off = {switch_off}

@@ -1,6 +1,9 @@
 Bandgap core PSR at DC from VDD to VREF, ideal amplifier of finite gain
 
 .include core.sp
+
+* The default solver can stall for minutes in gmin stepping on the segment chains, KLU does not
+.options klu
 .options temp={temp_c}
 
 .control

@@ -1,14 +1,15 @@
 rppd values of R1, R2 and R3 at 27 C
 
-* Each resistor of the core, at its drawn length, fed 1 uA
+* Each resistor of the core as a chain of drawn segments, fed 1 uA
 .include params.sp
-.options temp=27
+.include chains.sp
+.options temp=27 klu
 I1 0 n1 1u
-XR1 n1 0 0 rppd w={rppd_w} l={r1_l} b=0
+XR1 n1 0 chain_r1
 I2 0 n2 1u
-XR2 n2 0 0 rppd w={rppd_w} l={r2_l} b=0
+XR2 n2 0 chain_r2
 I3 0 n3 1u
-XR3 n3 0 0 rppd w={rppd_w} l={r3_l} b=0
+XR3 n3 0 chain_r3
 
 .control
 set num_threads=1

@@ -2,6 +2,9 @@ Bandgap core VREF against temperature, ideal amplifier
 
 .include core.sp
 
+* The default solver can stall for minutes in gmin stepping on the segment chains, KLU does not
+.options klu
+
 .control
 set num_threads=1
 dc temp -40 125 5

@@ -14,14 +14,14 @@ X2 0 b16 b16 b56 b56 b90 b91 b92 b93 b94 b95
 + b132 b133 b134 b135 b136 b137 b138 b139 b140 b141 b142 b143
 + b144 b145 b146 b147 b148 b149 b150 b151 b152 b153 0 rppd_string_64
 
-V3 c2333 0 {vdd}
-X3 0 c124 c124 c970 c970 c1816 c1816 c2270 c2271 c2272 c2273
-+ c2274 c2275 c2276 c2277 c2278 c2279 c2280 c2281 c2282 c2283 c2284 c2285
-+ c2286 c2287 c2288 c2289 c2290 c2291 c2292 c2293 c2294 c2295 c2296 c2297
-+ c2298 c2299 c2300 c2301 c2302 c2303 c2304 c2305 c2306 c2307 c2308 c2309
-+ c2310 c2311 c2312 c2313 c2314 c2315 c2316 c2317 c2318 c2319 c2320 c2321
-+ c2322 c2323 c2324 c2325 c2326 c2327 c2328 c2329 c2330 c2331 c2332 c2333
-+ 0 rppd_string_bandgap
+V3 c1299 0 {vdd}
+X3 0 c67 c67 c533 c533 c999 c999 c1236 c1237 c1238 c1239 c1240 c1241
++ c1242 c1243 c1244 c1245 c1246 c1247 c1248 c1249 c1250 c1251 c1252
++ c1253 c1254 c1255 c1256 c1257 c1258 c1259 c1260 c1261 c1262 c1263
++ c1264 c1265 c1266 c1267 c1268 c1269 c1270 c1271 c1272 c1273 c1274
++ c1275 c1276 c1277 c1278 c1279 c1280 c1281 c1282 c1283 c1284 c1285
++ c1286 c1287 c1288 c1289 c1290 c1291 c1292 c1293 c1294 c1295 c1296
++ c1297 c1298 c1299 0 rppd_string_bandgap
 
 * Solve with KLU, because Sparse 1.3 took 521 s for the operating point of
 * the bandgap string with its extracted capacitances, and KLU 0.13 s
@@ -69,15 +69,15 @@ echo "tap_err_pct = $&worst"
 
 * rppd_string_bandgap
 let worst = 0
-foreach k 124 970 1816 2270
-  let e = 100 * abs(v(c$k) / v(c2333) * 2333 / $k - 1)
+foreach k 67 533 999 1236
+  let e = 100 * abs(v(c$k) / v(c1299) * 1299 / $k - 1)
   if e > worst
     let worst = e
   end
 end
-let k = 2271
-while k <= 2332
-  let e = 100 * abs(v(c$&k) / v(c2333) * 2333 / k - 1)
+let k = 1237
+while k <= 1298
+  let e = 100 * abs(v(c$&k) / v(c1299) * 1299 / k - 1)
   if e > worst
     let worst = e
   end

@@ -77,7 +77,7 @@ test core-code-below {a TC code of -1 is refused} -body {
 
 test core-code-range {codes 0 and 7 give the fixed part and every Q2 unit} {
     list [hand::q2_units $design 0] [hand::q2_units $design 7]
-} {104 132}
+} {134 176}
 
 # VBE against an ngspice run of one npn13G2 at 1 uA (0.7569, 0.6434 and 0.5221 V at -40, 42.5 and 125 C)
 test core-vbe-cold {VBE at 1 uA and -40 C is within 1 mV of ngspice} {
@@ -89,12 +89,33 @@ test core-vbe-hot {VBE at 1 uA and 125 C is within 1 mV of ngspice} {
 } 1
 
 # Core sizing
-test core-current {the sized core carries the branch current within 1 %} {
-    expr {abs([dict get [hand::core $design 27.0] i] / [dict get $design i_branch] - 1.0) < 0.01}
+test core-current {the sized core carries the branch current within 3 % (R1 is rounded by up to 3 segments of 1.5 %)} {
+    expr {abs([dict get [hand::core $design 27.0] i] / [dict get $design i_branch] - 1.0) < 0.03}
 } 1
 
-test core-vref {the sized core gives 0.600 V within 0.2 % at 27 C} {
-    expr {abs([dict get [hand::core $design 27.0] vref] / 0.600 - 1.0) < 0.002}
+test core-vref {the sized core gives 0.600 V within one and a half R3 segments at 27 C (half from rounding, one from parity)} {
+    set lsb [expr {[dict get [hand::segment $design] ohms] / [dict get $design r3]}]
+    expr {abs([dict get [hand::core $design 27.0] vref] / 0.600 - 1.0) < 1.5 * $lsb}
+} 1
+
+test core-rounding-parity {R2A and R2B are even, and R1 and the R3 string are not both odd} {
+    set string [expr {[dict get $design r3_segments] + [lindex [hand::trim_codes $design] 1]}]
+    list [expr {[dict get $design r2_segments] % 2}] [expr {[dict get $design r1_segments] % 2 && $string % 2}]
+} {0 0}
+
+test core-rounding-flattest {the rounded R1 and R2 keep VREF flatter at tzero than R1 one segment longer or shorter} {
+    set unit [dict get [hand::segment $design] ohms]
+    set here [expr {abs([hand::vref_slope $design [dict get $design tzero]])}]
+    set flatter 1
+    foreach change {-1 1} {
+        set other $design
+        set n1 [expr {[dict get $design r1_segments] + $change}]
+        set n2 [expr {2 * int(round([dict get $design r2] / [dict get $design r1] * $n1 / 2.0))}]
+        dict set other r1 [expr {$n1 * $unit}]
+        dict set other r2 [expr {$n2 * $unit}]
+        set flatter [expr {$flatter && $here <= abs([hand::vref_slope $other [dict get $design tzero]])}]
+    }
+    set flatter
 } 1
 
 test core-tpeak-agree {Tpeak by (2.23) lies within 5 C of the numeric Tpeak} {
@@ -182,6 +203,82 @@ test trim-segment-negative {a segment of negative length is refused} -body {
 
 test trim-magnitude-covered {the magnitude span covers the spread left after the TC trim} {
     dict get [hand::magnitude_trim $design $trim] covered
+} 1
+
+# Segments as drawn
+test segment-heads-sign {a 1 um segment falls with temperature and a 2 um segment rises, because the heads' TC is negative} {
+    set short $design
+    dict set short rppd_l 1e-6
+    list [expr {[dict get [hand::segment $short] tc] < 0}] [expr {[dict get [hand::segment $design] tc] > 0}]
+} {1 1}
+
+test segment-heads-corner {the heads keep their value at the res corners, so a segment moves less than rsh} {
+    set unit [dict get [hand::segment $design] ohms]
+    set slow [dict get [hand::segment $design 27.0 wcs] ohms]
+    set heads [dict get [hand::segment $design] heads]
+    format %.4f [expr {($slow - $heads) / ($unit - $heads)}]
+} [format %.4f [expr {286.0 / 260.0}]]
+
+test segment-resistance-chain {a resistor of n segments at 125 C is n segments at 125 C} {
+    set unit [hand::segment $design]
+    set hot [dict get [hand::segment $design 125.0] ohms]
+    format %.6f [expr {[hand::resistance [expr {10 * [dict get $unit ohms]}] 125.0 typ $design] / (10 * $hot)}]
+} 1.000000
+
+# Trim engine rule and cases
+test sar-code-just-past {VTC just above VREF at code 4 gives code 4, just below gives code 3} {
+    set here [hand::vref_27 $design tt 4]
+    list [hand::sar_code $design tt [expr {$here + 1e-9}]] [hand::sar_code $design tt [expr {$here - 1e-9}]]
+} {4 3}
+
+test sar-code-groups {a design with other than seven switched groups is refused} -body {
+    set bad $design
+    dict set bad switched {6 6 6}
+    hand::sar_code $bad tt 0.6
+} -returnCodes error -result {sar_code: the engine takes 3 bits, so 7 switched groups, not 3}
+
+test worst-case-orders {the worst case is the one of largest TC, whichever comes first} {
+    set low [dict create tc 5.0 corner a]
+    set high [dict create tc 9.0 corner b]
+    list [dict get [hand::worst_case [list $low $high]] corner] [dict get [hand::worst_case [list $high $low]] corner]
+} {b b}
+
+test worst-case-empty {no cases is refused} -body {
+    hand::worst_case {}
+} -returnCodes error -result {worst_case: no cases}
+
+test curve-tc-hand {a curve from 1.000 to 1.001 V over 100 C has a TC of 1e6 x 0.001 / (1.0005 x 100)} {
+    format %.3f [hand::curve_tc {0 50 100} {1.000 1.0005 1.001}]
+} [format %.3f [expr {1e6 * 0.001 / (1.0005 * 100)}]]
+
+test curve-tc-garbled {a curve with fewer values than temperatures is refused} -body {
+    hand::curve_tc {0 50 100} {1.0 1.0}
+} -returnCodes error -result {curve_tc: 3 temperatures and 2 values do not make a curve}
+
+test curve-peak-orders {the peak is found at the higher of two bumps in either order} {
+    list [hand::curve_peak {0 10 20 30 40} {1.0 1.2 1.0 1.1 1.0}] [hand::curve_peak {0 10 20 30 40} {1.0 1.1 1.0 1.2 1.0}]
+} {10.0 30.0}
+
+# TC budget
+set budget [hand::tc_budget $design $trim 1.0]
+
+test tc-budget-closes {TC after trim, with the worst trim case and every error on top, closes within 40 ppm/C} {
+    expr {[dict get $budget total] < 40.0}
+} 1
+
+test tc-budget-load {the load's share is nil when its diode side alternates, and counts in full when it does not} {
+    set plain $design
+    dict set plain load_chopped 0
+    set chopped [hand::load_error $design 1.0]
+    set unchopped [hand::load_error $plain 1.0]
+    list [dict get $chopped tc] [expr {[dict get $unchopped tc] == [dict get $chopped unchopped_tc] && [dict get $unchopped tc] > 1.0}]
+} {0.0 1}
+
+test tc-budget-leg {a 1 x 0.5 um nmos leg costs more TC than the long pmos leg} {
+    set short $design
+    dict set short leg_type nmos
+    dict set short leg_l 0.5e-6
+    expr {[dict get [hand::leg_error $short] tc] > 10.0 * [dict get [hand::leg_error $design] tc]}
 } 1
 
 # Budgets

@@ -11,12 +11,38 @@ source [file join $root analysis analysis.tcl]
 source [file join $root analysis spice.tcl]
 
 # The core runs below hold 136 DC points (34 temperatures at each of the four corners),
-# 8 code points, 4 AC points and 2 noise sweeps of 61 points, one ngspice at a time.
+# 8 code points, 4 AC points and 2 noise sweeps of 61 points, one thread each. Every resistor
+# is a chain of drawn segments, so a DC point takes about 0.4 s.
 # The first point at ff_hot_low needs gmin and source stepping. The bench values come
 # from the hand analysis's single-device runs, which it keeps in build/analysis/mos.
 set design [hand::sized]
 set runs [dict create]
 set corners {tt ss_cold_low ff_hot_low fs_high}
+
+# Start every core run at once, a thread each, so that the tests below read finished runs.
+# A run that fails here fails again, with its message, in the test that reads it.
+proc psr_gain {corner} {
+    if {[info commands ::hand::psr_detail] eq ""} {
+        return 1e4
+    }
+    return [dict get [hand::psr_detail $corner $::design] amplifier_gain]
+}
+set specs [list [hand::spice_core_run sim_code_tt code.sp $design tt 0] [hand::spice_core_run sim_rppd rppd.sp $design tt]]
+foreach corner $corners {
+    lappend specs [hand::spice_core_run sim_temp_$corner temp.sp $design $corner {} {} -40]
+    lappend specs [hand::spice_core_run sim_psr_$corner psr.sp $design $corner {} [list gain [psr_gain $corner]]]
+}
+foreach corner {tt ss_cold_low} {
+    lappend specs [hand::spice_core_run sim_noise_$corner noise.sp $design $corner]
+}
+set hot [dict get [hand::corner ff_hot_low] temp]
+foreach {name corner overrides} [list \
+        point_leak_0 ff_hot_low {leak_a 0.0} point_leak_100n ff_hot_low {leak_a 100e-9} \
+        point_vos_zero tt {vos 0.0} point_vos_up tt {vos 1e-3}] {
+    lappend specs [hand::spice_core_run sim_$name point.sp $design $corner {} $overrides]
+}
+puts "running [llength $specs] core decks, [hand::spice_jobs] at a time"
+catch {hand::spice_batch $specs}
 
 # Run a deck once and keep its figures, or its error, for every test that reads them
 proc run_once {key script} {
@@ -45,31 +71,6 @@ proc compare {name hand simulated difference tolerance unit} {
 # Relative difference of simulated against hand, in percent
 proc percent {hand simulated} {
     return [expr {100.0 * ($simulated - $hand) / abs($hand)}]
-}
-
-# TC by equation (2.1) over the sampled range, in ppm/C
-proc tc_of {temps values} {
-    set high [tcl::mathfunc::max {*}$values]
-    set low [tcl::mathfunc::min {*}$values]
-    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
-    return [expr {1e6 * ($high - $low) / ($mean * ([lindex $temps end] - [lindex $temps 0]))}]
-}
-
-# Temperature of the highest point, refined by a parabola through its neighbours
-proc peak_of {temps values} {
-    set best 0
-    for {set index 1} {$index < [llength $values]} {incr index} {
-        if {[lindex $values $index] > [lindex $values $best]} {
-            set best $index
-        }
-    }
-    if {$best == 0 || $best == [llength $values] - 1} {
-        return [lindex $temps $best]
-    }
-    lassign [lrange $values [expr {$best - 1}] [expr {$best + 1}]] left middle right
-    set step [expr {[lindex $temps [expr {$best + 1}]] - [lindex $temps $best]}]
-    set shift [expr {0.5 * ($left - $right) / ($left - 2.0 * $middle + $right)}]
-    return [expr {[lindex $temps $best] + $shift * $step}]
 }
 
 # Temperature sweep of the core at one corner, default code
@@ -145,6 +146,38 @@ test spice_run-no-ngspice {a missing ngspice fails} -setup {
     array unset ::auto_execs
 } -returnCodes error -result {spice_run: ngspice is not on the PATH}
 
+test spice_batch-one-fails {of two decks run together, the garbled one fails by name and the good one would have passed} -body {
+    hand::spice_batch [list \
+        [list batch_good "Good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"x = 1\"\n.endc\n.end\n" {} {}] \
+        [list batch_bad "Bad\nV1 a 0 1\nR1 a\nXq a b nothing\n.control\nop\necho \"x = 1\"\n.endc\n.end\n" {} {}]] 2
+} -returnCodes error -match glob -result {spice_run: ngspice * on batch_bad*}
+
+test spice_batch-reuse {a finished run with the same inputs is read back without running ngspice} -body {
+    set deck "Reuse\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"x = 2\"\n.endc\n.end\n"
+    hand::spice_run runner_reuse $deck {}
+    set saved $::env(PATH)
+    set ::env(PATH) [join [list [file join [temporaryDirectory] no_tools] $saved] :]
+    set log [file join $root build analysis runner_reuse ngspice.out]
+    set before [file mtime $log]
+    after 1100
+    set figures [hand::spice_run runner_reuse $deck {}]
+    list $figures [expr {[file mtime $log] == $before}]
+} -cleanup {
+    set ::env(PATH) $saved
+} -result {{x 2} 1}
+
+test spice_jobs-garbled {a job count that is not a whole number of at least 1 is refused, in both forms} -setup {
+    set saved [expr {[info exists ::env(BEDTRIM_JOBS)] ? $::env(BEDTRIM_JOBS) : {}}]
+} -body {
+    set ::env(BEDTRIM_JOBS) 0
+    set zero [catch {hand::spice_jobs} first]
+    set ::env(BEDTRIM_JOBS) two
+    set word [catch {hand::spice_jobs} second]
+    list $zero $first $word $second
+} -cleanup {
+    if {$saved eq {}} {unset ::env(BEDTRIM_JOBS)} else {set ::env(BEDTRIM_JOBS) $saved}
+} -result {1 {spice_jobs: '0' is not a count of runs} 1 {spice_jobs: 'two' is not a count of runs}}
+
 test spice_params-corner {an unknown corner fails} -body {
     hand::spice_params_text {corner nocorner}
 } -returnCodes error -match glob -result {corner: unknown corner 'nocorner'*}
@@ -153,14 +186,24 @@ test spice_params-value {a value that is not a number fails} -body {
     hand::spice_params_text {vdd high}
 } -returnCodes error -result {spice_params_text: parameter vdd is 'high', not a number}
 
-test rppd_length-negative {a negative resistance fails} -body {
-    hand::rppd_length -1e3
-} -returnCodes error -result {rppd_length: '-1e3' is not a positive resistance}
+test spice_chains-counts {each chain holds its resistor's drawn segment count, as one kit rppd a segment} {
+    set text [hand::spice_chains $design]
+    set sizes {segment 1 segment_10 10 segment_100 100}
+    set found {}
+    dict for {name count} [hand::segment_counts $design] {
+        set body [lindex [regexp -inline "\\.subckt chain_$name a b\n(.*?)\\.ends" $text] 1]
+        set total 0
+        foreach {- part} [regexp -all -inline -line {^X\d+ \S+ \S+ (\S+)$} $body] {
+            incr total [dict get $sizes $part]
+        }
+        lappend found [expr {$total == $count}]
+    }
+    list $found [regexp -all -line {^XR a b 0 rppd w=\{rppd_w\} l=\{rppd_l\} b=0$} $text] [regexp -all -line {m=} $text]
+} {{1 1 1 1} 1 0}
 
-test rppd_length-head {a value just below the head resistance fails, one just above passes} -body {
-    set head [expr {2.0 * [dict get [hand::rppd_parameters typ] rzspec] / 2e-6}]
-    list [catch {hand::rppd_length [expr {$head * 0.99}] 2e-6}] [expr {[hand::rppd_length [expr {$head * 1.01}] 2e-6] > 0}]
-} -result {1 1}
+test spice_chains-top {the string above the code-32 tap holds 31 segments} {
+    dict get [hand::segment_counts $design] r3_top
+} 31
 
 test spice_units-count {one npn line a unit, Q1 at A and the rest of the M N units at C} {
     set text [hand::spice_units $design]
@@ -171,6 +214,30 @@ test spice_units-count {one npn line a unit, Q1 at A and the rest of the M N uni
 } [list [dict get $design m] 1 0]
 
 # Resistors
+
+# One drawn segment at three temperatures, with the hand's segment printed beside it
+proc segment_run {} {
+    return [run_once segment [list hand::spice_run sim_segment [file join $::root bench analysis segment.sp] \
+        [dict create corner tt rppd_w [dict get $::design rppd_w] rppd_l [dict get $::design rppd_l]]]]
+}
+
+test segment-within-0.05pct {the hand's segment agrees with ngspice within 0.05 % at -40, 27 and 125 C} {
+    set figures [segment_run]
+    set inside 1
+    foreach celsius {-40 27 125} simulated [dict get $figures segment_ohms] {
+        set hand [dict get [hand::segment $design $celsius] ohms]
+        set inside [expr {[compare "segment at $celsius C (ohm)" $hand $simulated [percent $hand $simulated] 0.05% ohm] && $inside}]
+    }
+    set inside
+} 1
+
+test segment-long-tc-fails {a segment that takes the body's TC alone, as a long rppd does, misses ngspice by over 1 % at 125 C} {
+    set figures [segment_run]
+    set simulated [lindex [dict get $figures segment_ohms] 2]
+    set p [hand::rppd_parameters typ]
+    set long [expr {[dict get [hand::segment $design] ohms] * (1.0 + [dict get $p tc1] * 98.0 + [dict get $p tc2] * 98.0 * 98.0)}]
+    expr {abs([percent $long $simulated]) > 1.0}
+} 1
 
 test rppd-values-within-0.5pct {R1, R2 and R3 at 27 C tt are within 0.5 % of the design} {
     set figures [run_once rppd [list hand::spice_core sim_rppd rppd.sp $design tt]]
@@ -187,14 +254,14 @@ test rppd-values-within-0.5pct {R1, R2 and R3 at 27 C tt are within 0.5 % of the
 
 test tpeak-numeric-tt-within-10C {Tpeak found numerically agrees with the sweep's peak within 10 C} {
     set figures [sweep tt]
-    set simulated [peak_of [dict get $figures temp] [dict get $figures vref]]
+    set simulated [hand::curve_peak [dict get $figures temp] [dict get $figures vref]]
     set hand [hand::tpeak_numeric $design tt]
     compare "Tpeak numeric, tt" $hand $simulated [expr {$simulated - $hand}] 10 C
 } 1
 
 test tpeak-closed-tt-within-10C {Tpeak by (2.23) redone agrees with the sweep's peak within 10 C} {
     set figures [sweep tt]
-    set simulated [peak_of [dict get $figures temp] [dict get $figures vref]]
+    set simulated [hand::curve_peak [dict get $figures temp] [dict get $figures vref]]
     set hand [hand::tpeak_closed $design tt]
     compare "Tpeak closed form, tt" $hand $simulated [expr {$simulated - $hand}] 10 C
 } 1
@@ -202,7 +269,7 @@ test tpeak-closed-tt-within-10C {Tpeak by (2.23) redone agrees with the sweep's 
 foreach corner $corners {
     test tc-$corner-within-30pct "TC by (2.1) at $corner agrees with the sweep within 30 %" {
         set figures [sweep $corner]
-        set simulated [tc_of [dict get $figures temp] [dict get $figures vref]]
+        set simulated [hand::curve_tc [dict get $figures temp] [dict get $figures vref]]
         set hand [hand::tc $design $corner]
         compare "TC, $corner" $hand $simulated [percent $hand $simulated] 30% ppm/C
     } 1
@@ -263,16 +330,64 @@ foreach corner $corners {
         if {[info commands ::hand::psr_dc] eq ""} {
             error "hand::psr_dc does not exist yet, so PSR cannot be compared"
         }
-        set gain 1e4
-        if {[info commands ::hand::psr_detail] ne ""} {
-            set gain [dict get [hand::psr_detail $corner $design] amplifier_gain]
-        }
+        set gain [psr_gain $corner]
         set figures [run_once psr_$corner [list hand::spice_core sim_psr_$corner psr.sp $design $corner {} [list gain $gain]]]
         set hand [hand::psr_dc $corner $design]
         set simulated [dict get $figures psr_dc_db]
         compare "PSR at DC, $corner, amplifier gain [format %.1f $gain]" $hand $simulated [expr {$simulated - $hand}] 6 dB
     } -result 1
 }
+
+# Errors that the chopper never sees, against a shift of the simulated core
+
+test leak-shift-within-10pct {100 nA into node A at 125 C, ff_hot_low, moves VREF as the hand's core says within 10 %} {
+    set clean [dict get [run_once point_leak_0 [list hand::spice_core sim_point_leak_0 point.sp $design ff_hot_low {} {leak_a 0.0}]] vref]
+    set leaky [dict get [run_once point_leak_100n [list hand::spice_core sim_point_leak_100n point.sp $design ff_hot_low {} {leak_a 100e-9}]] vref]
+    set with $design
+    dict set with leak_a 100e-9
+    set hand [expr {[dict get [hand::core $with $hot ff_hot_low] vref] - [dict get [hand::core $design $hot ff_hot_low] vref]}]
+    set simulated [expr {$leaky - $clean}]
+    compare "VREF shift for 100 nA into node A" [expr {$hand * 1e3}] [expr {$simulated * 1e3}] [percent $hand $simulated] 10% mV
+} 1
+
+# A negative offset at the deck's first point can settle the core in its zero-current state,
+# so the simulated gain takes 0 and +1 mV
+test offset-gain-within-10pct {VREF per volt of amplifier offset at 27 C, tt, agrees within 10 %} {
+    set up [dict get [run_once point_vos_up [list hand::spice_core sim_point_vos_up point.sp $design tt {} {vos 1e-3}]] vref]
+    set zero [dict get [run_once point_vos_zero [list hand::spice_core sim_point_vos_zero point.sp $design tt {} {vos 0.0}]] vref]
+    set simulated [expr {($up - $zero) / 1e-3}]
+    set hand [hand::offset_gain $design]
+    compare "VREF per volt of offset" $hand $simulated [percent $hand $simulated] 10% V/V
+} 1
+
+# Trim case by case, against the same trim run in ngspice
+
+proc trim_pairs {} {
+    set vtc [dict get [hand::tc_trim $::design 16.1] vtc]
+    return [run_once trim [list apply {{design vtc} {
+        list [hand::trim_cases $design $vtc] [hand::spice_trim_cases $design $vtc]
+    }} $::design $vtc]]
+}
+
+test trim-codes-within-1 {the engine's rule picks the same TC code by hand and in ngspice within one code, in every case} {
+    lassign [trim_pairs] hand_cases sim_cases
+    set inside 1
+    foreach hand $hand_cases simulated $sim_cases {
+        set name "code, [dict get $hand corner], Q1 area [dict get $hand area]"
+        set inside [expr {[compare $name [dict get $hand code] [dict get $simulated code] [expr {[dict get $simulated code] - [dict get $hand code]}] 1 {}] && $inside}]
+    }
+    set inside
+} 1
+
+test trim-tc-within-40pct {TC after trim agrees within 40 % in every case, which catches a factor of 2} {
+    lassign [trim_pairs] hand_cases sim_cases
+    set inside 1
+    foreach hand $hand_cases simulated $sim_cases {
+        set name "TC after trim, [dict get $hand corner], Q1 area [dict get $hand area]"
+        set inside [expr {[compare $name [dict get $hand tc] [dict get $simulated tc] [percent [dict get $hand tc] [dict get $simulated tc]] 40% ppm/C] && $inside}]
+    }
+    set inside
+} 1
 
 # Noise, against the hand's sources, cascodes, resistors and npn shot noise
 

@@ -232,22 +232,22 @@ test rppd-bandgap-counts {the bandgap string has the hand analysis's segment cou
     list [expr {$groups eq $wanted}] $taps
 } {1 64}
 
-test rppd-bandgap-taps {the bandgap string's taps run from segment 454 to 517, with 486 at code 32} {
+test rppd-bandgap-taps {the bandgap string's taps run from segment 237 to 300, with 269 at code 32} {
     lassign [bedtrim::recipe rppd_string_bandgap] - groups taps
     set ports [dict get [bedtrim::rppd_plan $groups $taps] ports]
     set taps [lsearch -all -inline -regexp $ports {^R3_[1-9]}]
     list [llength $taps] [lindex $taps 0] [lindex $taps 32] [lindex $taps end]
-} {64 R3_454 R3_486 R3_517}
+} {64 R3_237 R3_269 R3_300}
 
 test rppd-bandgap-tap-places {every tap of the bandgap string lies on a row strap or a run end} {
     lassign [bedtrim::recipe rppd_string_bandgap] - groups taps
     set plan [bedtrim::rppd_plan $groups $taps]
     set kinds {}
-    for {set node 454} {$node <= 517} {incr node} {
+    for {set node 237} {$node <= 300} {incr node} {
         dict incr kinds [lindex [bedtrim::rppd_node $plan R3 $node] 0]
     }
     lsort -stride 2 $kinds
-} {end 2 strap 62}
+} {end 3 strap 61}
 
 # Unequal groups in both orders
 test rppd-unequal-small-first {groups of 6 and 20 segments keep their counts and centroids} {
@@ -446,7 +446,7 @@ foreach cell $library {
         }
         close $handle
         list [expr {[lsort -stride 2 $found] eq [lsort -stride 2 [segment_counts $plan]]}] [lsort -unique $sizes]
-    } {1 {{w=2e-6 l=1e-6 b=0}}}
+    } {1 {{w=2e-6 l=2e-6 b=0}}}
 }
 
 cleanupTests

@@ -29,6 +29,8 @@ make report         # writes doc/hand_analysis.rst from the same figures
 
 `make clean` removes build/.
 
+The hand analysis runs ngspice on the core with an ideal amplifier, its resistors built of the string's segments as drawn, to trim every corner case at 27 C and sweep it. These runs go in build/analysis, as many at once as the machine has processors (set BEDTRIM_JOBS to a smaller count), and a run whose inputs have not changed is read back instead of run again. On a fresh checkout the first `make report` or `make test` takes about a minute on 8 processors for them.
+
 ## Sign-off
 
 The sign-off is done by `signoff`, a tool that the project needs and that must be installed on the machine. bedtrim does not contain it. `make signoff` runs `signoff run signoff/primitives.toml`, which reads the locked specification in signoff/primitives.limits.toml and judges DRC, LVS, extraction and the specification rows at every corner.
@@ -49,14 +51,14 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
 | mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
 | rppd_string_16 | R1 of 8 and R3 of 24 segments, 16 taps, on 6 rows of 8 sites, 16 dummies | R1_0 R1_8 R3_0 R3_9 to R3_24 VSS |
-| rppd_string_64 | R1 of 16, R2A of 40 and R3 of 97 segments, 64 taps, on 13 rows of 17 sites, 68 dummies | R1_0 R1_16 R2A_0 R2A_40 R3_0 R3_34 to R3_97 VSS |
-| rppd_string_bandgap | the bandgap's R1 (124), R2A and R2B (846 each) and R3 (517) segments, 64 taps, on 47 rows of 53 sites, 158 dummies | R1_0 R1_124 R2A_0 R2A_846 R2B_0 R2B_846 R3_0 R3_454 to R3_517 VSS |
+| rppd_string_64 | R1 of 16, R2A of 40 and R3 of 97 segments, 64 taps, on 11 rows of 17 sites, 34 dummies | R1_0 R1_16 R2A_0 R2A_40 R3_0 R3_34 to R3_97 VSS |
+| rppd_string_bandgap | the bandgap's R1 (67), R2A and R2B (466 each) and R3 (300) segments, 64 taps, on 27 rows of 53 sites, 132 dummies | R1_0 R1_67 R2A_0 R2A_466 R2B_0 R2B_466 R3_0 R3_237 to R3_300 VSS |
 
 In an npn array, every group's centroid lies on the array's centre. Contacted substrate taps run between every pair of rows and join the guard ring, so that no collector is more than a few um from a tie (rule LU.b). The units of a switched group share the collector C2 of Q2 and have a base of their own (BS1 and so on), so the TC code can take them out of Q2 in mirror pairs. Dummies have every terminal on VSS, which is also the guard ring that encloses the array.
 
 The unit device is the kit's own npn13G2 cell, read from $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds at build time. It is never copied into the repository.
 
-An rppd string is built from equal segments of w 2 um and l 1 um (164.6 ohm). Each column of the array holds one run of a single group, and the runs are placed point-symmetrically about the centre, so every group's centroid lies on the centre. Within a run the segments are joined by Metal1 straps, and the runs of a group are joined in turn by Metal2 and Metal3 links in bands above and below the array. A port named R3_454 is the node 454 segments above R3_0. Trim taps are labelled on their straps, and group ends at the outer edge of a band. The first and last column are dummies, as are the sites that the groups leave free at the ends of their columns. Every dummy has both ends on VSS, which is also the guard ring around the string. The bandgap string's counts are the hand analysis's, and a unit test compares them.
+An rppd string is built from equal segments of w 2 um and l 2 um (293.4 ohm at 27 C, of which 35 ohm are the heads). Each column of the array holds one run of a single group, and the runs are placed point-symmetrically about the centre, so every group's centroid lies on the centre. Within a run the segments are joined by Metal1 straps, and the runs of a group are joined in turn by Metal2 and Metal3 links in bands above and below the array. A port named R3_237 is the node 237 segments above R3_0. Trim taps are labelled on their straps, and group ends at the outer edge of a band. The first and last column are dummies, as are the sites that the groups leave free at the ends of their columns. Every dummy has both ends on VSS, which is also the guard ring around the string. The bandgap string's counts are the hand analysis's, and a unit test compares them.
 
 The rppd segment is drawn by the kit's KLayout PCell (layout/rppd_unit.py, run by make into build/gds/rppd_unit.gds), because Magic's own rppd has no EXTBlock and LVS then finds no resistor. Magic reads that GDS read-only and places it like the npn13G2 cell.
 
