@@ -80,7 +80,7 @@ proc checker::check_steps {cell ext mag spice} {
     foreach device $devices {
         if {[dict get $device kind] eq "npn"} {
             set nets [dict get $device nets]
-            set pair [list [dict get $nets C] [dict get $nets B]]
+            set pair [list [net_name [dict get $nets C]] [net_name [dict get $nets B]]]
             if {[dict exists $emitters $pair]} {
                 dict set device nets E [dict get $emitters $pair]
             } else {
@@ -104,6 +104,9 @@ proc checker::check_steps {cell ext mag spice} {
             fail "group $key has [count $have unit] in the layout and $need in the schematic"
         }
     }
+
+    # Compare the MOS groups' finger sizes with the schematic
+    check_sizes $groups $wanted $scale
 
     # Resistors form groups by series chain, matched with the schematic by their ends
     dict for {key members} [check_chains $known $schematic $scale] {
@@ -283,9 +286,53 @@ proc checker::chain_counts {counts} {
     return "[llength $counts] chains of [join $counts {, }] segments"
 }
 
-# Every position of the npn grid's outer ring must hold a dummy with all terminals on the dummy net
+# Every MOS row needs a dummy at both ends, and every position of the npn grid's outer ring
+# needs one, a dummy having all its terminals on the dummy net
 proc checker::check_dummies {devices schematic scale} {
     variable dummy_net
+
+    # Check both ends of every MOS row. The bulk is left out, because a pmos body sits on its well.
+    set rows [device_rows [of_kind $devices mos]]
+    set spares 0
+    foreach device [of_kind $schematic mos] {
+        if {![llength [off_dummy $device {D G S}]]} {
+            incr spares
+        }
+    }
+    if {![llength $rows] && ![llength [of_kind $schematic mos]]} {
+        say "no MOS devices, so there are no MOS rows to check"
+    } elseif {!$spares} {
+        say "no MOS dummies in the schematic, so the ends of the MOS rows are not checked"
+    } else {
+        set complete 0
+        foreach row $rows {
+            set members [dict get $row devices]
+            set model [dict get $row model]
+            set y [dict get $row y]
+            set left [dict get [lindex $members 0] x]
+            set right [dict get [lindex $members end] x]
+            set missing 0
+            foreach side {left right} x [list $left $right] {
+                foreach device $members {
+                    if {[dict get $device x] != $x} {
+                        continue
+                    }
+                    set off [off_dummy $device {D G S}]
+                    if {[llength $off]} {
+                        incr missing
+                        fail "missing dummy at the $side end of the $model row at y = [um $y $scale] um: the device at [at $x $y $scale] has [join $off {, }], not all on $dummy_net"
+                    }
+                }
+            }
+            if {!$missing} {
+                incr complete
+            }
+            say "$model row at y = [um $y $scale] um: [count [llength $members] device] from x = [um $left $scale] to [um $right $scale] um, [expr {$missing ? "[count $missing end] without a dummy" : "a dummy at both ends"}]"
+        }
+        say "MOS rows: [llength $rows], of which $complete with a dummy at both ends ($spares MOS dummies in the schematic)"
+    }
+
+    # Check every position of the npn grid's outer ring
     set units [of_kind $devices npn]
     set wanted [of_kind $schematic npn]
     set dummy_count 0
@@ -341,13 +388,7 @@ proc checker::check_dummies {devices schematic scale} {
             if {!$outer} {
                 continue
             }
-            set nets [dict get [lindex $found 0] nets]
-            set off {}
-            foreach name {C B E sub} {
-                if {[dict get $nets $name] ne $dummy_net} {
-                    lappend off "$name=[dict get $nets $name]"
-                }
-            }
+            set off [off_dummy [lindex $found 0] {C B E sub}]
             if {[llength $off]} {
                 incr missing
                 incr wired
@@ -369,7 +410,7 @@ proc checker::check_guard_rings {devices layout scale} {
         say "[count [dict get $result bare] piece] of tap diffusion without contacts (the device cells' own rings) taken as no guard ring"
     }
     if {[dict get $result taps]} {
-        say "[count [dict get $result taps] contacted piece] of tap diffusion around no device taken as plain taps"
+        say "[count [dict get $result taps] "contacted piece"] of tap diffusion around no device taken as plain taps"
     }
 
     # The npn13G2 has no substrate contact of its own, so a cell that holds one needs a ring

@@ -37,9 +37,7 @@ proc flat_extract {cell gds} {
 
 # Make sure that Magic's lambda is the one that the layout reader takes for the kit
 proc check_lambda {} {
-    set internal [::magic::cif scale out]
-    lassign [::magic::tech lambda] lambda_units internal_units
-    set lambda [expr {round($internal * $internal_units / $lambda_units * 1e7) / 1e7}]
+    set lambda [expr {round([rules::magic_lambda] * 1e7) / 1e7}]
     set tech [::magic::tech name]
     if {![dict exists $checker::lambda $tech]} {
         error "Magic runs the technology '$tech', and the checker reads [join [dict keys $checker::lambda] {, }] only"
@@ -49,28 +47,51 @@ proc check_lambda {} {
     }
 }
 
+# Fail a layout of which Magic read no port label, naming the layers that it reads labels from
+proc check_ports {gds} {
+    ::magic::box values 0 0 0 0
+    set first [::magic::port first]
+    if {![string is integer -strict $first]} {
+        error "Magic gives '$first' as the first port of the flat cell"
+    }
+    if {$first >= 0} {
+        return {}
+    }
+    set text "no port label was read from $gds, so Magic named every net itself"
+    set style [regsub {\(.*\)$} [::magic::cif list istyle] {}]
+    if {[catch {checker::label_layers [::magic::tech filename] $style} layers]} {
+        return "$text, and the layers that Magic reads labels from cannot be listed ($layers)"
+    }
+    return "$text. Magic's GDS input style $style reads labels from these layers only: [join $layers {, }]"
+}
+
 proc run_checker {cell gds spice report} {
     set start [::tcl::clock::milliseconds]
     set out [open $report w]
     puts $out "$cell: checking $gds against $spice"
     flush $out
-    if {[catch {flat_extract $cell $gds; check_lambda} message]} {
+    if {[catch {flat_extract $cell $gds; check_lambda; check_ports $gds} message]} {
         puts $out "  FAIL the checker could not run: $message"
         puts $out "$cell: FAIL (1 failure)"
         close $out
         return 1
     }
     set extracted [elapsed $start]
+    set failures 0
+    if {$message ne ""} {
+        puts $out "  FAIL $message"
+        incr failures
+    }
 
     set result [checker::check_cell $cell checker_flat.ext checker_flat.mag $spice]
     set lines [dict get $result lines]
     foreach line [lrange $lines 0 end-1] {
         puts $out $line
     }
-    set failures [llength [dict get $result failures]]
+    incr failures [llength [dict get $result failures]]
 
-    # Rule margins on the same flat cell
-    if {![rules::report checker_flat 20.0 $out]} {
+    # Rule margins from the saved flat cell
+    if {![rules::report checker_flat {} $out checker_flat.mag]} {
         incr failures
     }
     puts $out "  run time [elapsed $start] s, of which $extracted s for reading, flattening and extracting"

@@ -8,11 +8,33 @@ namespace eval checker {
     variable dummy_net VSS
     variable switched_base {^BS([0-9]+)$}
     variable signal_terminals {npn {C B E} mos {D G S} resistor {1 2} capacitor {1 2}}
+    # Take MOS finger sizes within 1 nm as equal. The layout grid is 5 nm, so this passes
+    # a schematic value rounded to the nanometre and fails every drawn difference.
+    variable size_limit 0.001
+}
+
+# Spell a net name the one way that comparisons use. SPICE ignores case, so names are
+# compared in upper case, but Magic's own node names (ending in #) are kept as Magic wrote them.
+proc checker::net_name {name} {
+    if {[string index $name end] eq "#"} {
+        return $name
+    }
+    return [string toupper $name]
+}
+
+# Device with every net spelt the comparisons' way
+proc checker::spelt {device} {
+    set nets [dict create]
+    dict for {name net} [dict get $device nets] {
+        dict set nets $name [net_name $net]
+    }
+    dict set device nets $nets
+    return $device
 }
 
 # Key that groups a device other than a resistor with its matched partners
 proc checker::group_key {device} {
-    set nets [dict get $device nets]
+    set nets [dict get [spelt $device] nets]
     set model [dict get $device model]
     switch -- [dict get $device kind] {
         npn {
@@ -31,12 +53,25 @@ proc checker::group_key {device} {
 # Tell whether every signal terminal sits on one net
 proc checker::is_dummy {device} {
     variable signal_terminals
-    set nets [dict get $device nets]
+    set nets [dict get [spelt $device] nets]
     set seen {}
     foreach name [dict get $signal_terminals [dict get $device kind]] {
         lappend seen [dict get $nets $name]
     }
     return [expr {[llength [lsort -unique $seen]] == 1}]
+}
+
+# Terminals of a device that are off the dummy net, as name=net
+proc checker::off_dummy {device names} {
+    variable dummy_net
+    set off {}
+    foreach name $names {
+        set net [dict get $device nets $name]
+        if {[net_name $net] ne [net_name $dummy_net]} {
+            lappend off "$name=$net"
+        }
+    }
+    return $off
 }
 
 # Emitter net of each collector and base pair in the schematic
@@ -46,7 +81,7 @@ proc checker::emitter_table {schematic} {
         if {[dict get $device kind] ne "npn"} {
             continue
         }
-        set nets [dict get $device nets]
+        set nets [dict get [spelt $device] nets]
         set key [list [dict get $nets C] [dict get $nets B]]
         dict lappend table $key [dict get $nets E]
     }
@@ -93,7 +128,7 @@ proc checker::switched_groups {matched} {
     variable switched_base
     set switched [dict create]
     foreach {key devices} $matched {
-        set device [lindex $devices 0]
+        set device [spelt [lindex $devices 0]]
         if {[dict get $device kind] eq "npn" && [regexp $switched_base [dict get $device nets B] -> index]} {
             if {[dict exists $switched $index]} {
                 error "two switched groups on base [dict get $device nets B]"
@@ -117,7 +152,7 @@ proc checker::switched_groups {matched} {
     }
     set collectors {}
     foreach index $indices {
-        lappend collectors [dict get [lindex [dict get $matched [dict get $switched $index]] 0] nets C]
+        lappend collectors [net_name [dict get [lindex [dict get $matched [dict get $switched $index]] 0] nets C]]
     }
     set collectors [lsort -unique $collectors]
     if {[llength $collectors] != 1} {
@@ -126,7 +161,7 @@ proc checker::switched_groups {matched} {
     set collector [lindex $collectors 0]
     set fixed {}
     foreach {key devices} $matched {
-        set device [lindex $devices 0]
+        set device [spelt [lindex $devices 0]]
         if {[dict get $device kind] eq "npn" && [dict get $device nets C] eq $collector
                 && ![regexp $switched_base [dict get $device nets B]]} {
             lappend fixed $key
@@ -189,7 +224,9 @@ proc checker::resistor_chains {devices} {
     set others [dict create]
 
     # Count the terminals on every net
+    set dummy [net_name $dummy_net]
     foreach device $devices {
+        set device [spelt $device]
         set nets [dict get $device nets]
         if {[dict get $device kind] ne "resistor"} {
             dict for {name net} $nets {
@@ -200,7 +237,7 @@ proc checker::resistor_chains {devices} {
         dict incr others [dict get $nets sub]
         set a [dict get $nets 1]
         set b [dict get $nets 2]
-        if {$a eq $dummy_net && $b eq $dummy_net} {
+        if {$a eq $dummy && $b eq $dummy} {
             dict lappend dummies [dict get $device model] $device
             dict incr others $a 2
         } elseif {$a eq $b} {
@@ -307,4 +344,80 @@ proc checker::segment_sizes {devices} {
         lappend sizes "[format %.3f [dict get $device w]] x [format %.3f [dict get $device l]]"
     }
     return [lsort -unique $sizes]
+}
+
+# MOS rows, each the devices of one model at one height in order of x
+proc checker::device_rows {devices} {
+    set rows [dict create]
+    foreach device $devices {
+        dict lappend rows [list [dict get $device model] [dict get $device y]] $device
+    }
+    set result {}
+    foreach key [lsort -index 0 [lsort -integer -index 1 [dict keys $rows]]] {
+        lassign $key model y
+        set placed [lmap device [dict get $rows $key] {list [dict get $device x] $device}]
+        set members [lmap pair [lsort -integer -index 0 $placed] {lindex $pair 1}]
+        lappend result [dict create model $model y $y devices $members]
+    }
+    return $result
+}
+
+# Finger sizes of MOS devices as width and length in um, smallest width first
+proc checker::finger_sizes {devices} {
+    set sizes [lmap device $devices {list [dict get $device w] [dict get $device l]}]
+    return [lsort -real -index 0 [lsort -real -index 1 $sizes]]
+}
+
+# Describe finger sizes, with the count of each where they differ
+proc checker::size_text {sizes} {
+    set counts [dict create]
+    foreach size $sizes {
+        dict incr counts [format "%.4f x %.4f" {*}$size]
+    }
+    if {[dict size $counts] == 1} {
+        return "[lindex [dict keys $counts] 0] um"
+    }
+    return [join [lmap {size count} $counts {string cat "$count of $size um"}] ", "]
+}
+
+# Finger sizes of every MOS group against the schematic's
+proc checker::check_sizes {groups wanted scale} {
+    variable size_limit
+    foreach key [lsort [dict keys $groups]] {
+        set members [dict get $groups $key]
+        if {[dict get [lindex $members 0] kind] ne "mos" || ![dict exists $wanted $key]} {
+            continue
+        }
+        set bare {}
+        foreach device $members {
+            if {![dict exists $device w] || ![dict exists $device l]} {
+                lappend bare $device
+            }
+        }
+        if {[llength $bare]} {
+            set device [lindex $bare 0]
+            fail "the layout gives no W and L for the [dict get $device model] at [at [dict get $device x] [dict get $device y] $scale], so the fingers of group $key cannot be compared with the schematic"
+            continue
+        }
+
+        # Pair the sizes in order, and leave unequal counts to the count check
+        set need [dict get $wanted $key]
+        if {[llength $members] != [llength $need]} {
+            say "fingers of $key not compared, because the layout and the schematic have different counts"
+            continue
+        }
+        set have [finger_sizes $members]
+        set want [finger_sizes $need]
+        set apart 0
+        foreach drawn $have given $want {
+            foreach a $drawn b $given {
+                set apart [expr {max($apart, abs($a - $b))}]
+            }
+        }
+        if {$apart > $size_limit + 1e-9} {
+            fail "group $key has fingers of [size_text $have] in the layout and of [size_text $want] in the schematic (W x L), [format %.4f $apart] um apart, over $size_limit um"
+        } else {
+            say "fingers of $key: [size_text $have] (W x L), as in the schematic"
+        }
+    }
 }

@@ -131,8 +131,8 @@ proc checker::read_ext {path} {
                 set device [dict create model [string tolower $model] kind $kind \
                     x [lindex $corner 0] y [lindex $corner 1] nets $nets line $number]
 
-                # Resistor segments carry their width and length in extraction units
-                if {$kind eq "resistor"} {
+                # Resistor segments and MOS fingers carry their width and length in extraction units
+                if {$kind in {resistor mos}} {
                     foreach name {w l} {
                         if {![dict exists $parameters $name]} {
                             error "$path line $number: a $model device needs $name=, and the line has none"
@@ -157,7 +157,7 @@ proc checker::read_ext {path} {
     set scale [expr {$scale / 100.0}]
     set scaled {}
     foreach device $devices {
-        if {[dict get $device kind] eq "resistor"} {
+        if {[dict get $device kind] in {resistor mos}} {
             foreach name {w l} {
                 dict set device $name [expr {[dict get $device $name] * $scale}]
             }
@@ -185,7 +185,7 @@ proc checker::spice_number {text} {
     error "cannot read the scale '$unit' of the number '$text'"
 }
 
-# Read the devices of one subcircuit of a SPICE netlist
+# Read the devices of one subcircuit of a SPICE netlist, one entry for every unit
 proc checker::read_spice {path cell} {
     variable spice_terminals
     set text [slurp $path schematic]
@@ -209,11 +209,17 @@ proc checker::read_spice {path cell} {
         lassign $entry number line
         set fields [words $line]
         set first [string tolower [lindex $fields 0]]
+
+        # xschem comments out the frame of a top-level cell, so take **.subckt and **.ends as the frame
+        regexp {^\*\*(\.subckt|\.ends)$} $first -> first
         if {$first eq "" || [string index $first 0] eq "*"} {
             continue
         }
         if {$first eq ".subckt"} {
-            set inside [string equal [lindex $fields 1] $cell]
+            set inside [string equal -nocase [lindex $fields 1] $cell]
+            if {$inside && $found} {
+                error "$path line $number: a second subcircuit named $cell (SPICE names ignore case)"
+            }
             set found [expr {$found || $inside}]
             continue
         }
@@ -224,8 +230,9 @@ proc checker::read_spice {path cell} {
         if {!$inside || [string index $first 0] eq "."} {
             continue
         }
-        if {[string index $first 0] ne "x"} {
-            error "$path line $number: the checker reads subcircuit devices (X lines) only"
+        set letter [string index $first 0]
+        if {$letter ni {x m}} {
+            error "$path line $number: the checker reads subcircuit devices (X lines) and MOS devices (M lines) only"
         }
 
         # Set the parameters apart, and the model is the last word
@@ -242,6 +249,9 @@ proc checker::read_spice {path cell} {
         if {[catch {device_kind $model} kind]} {
             error "$path line $number: $kind"
         }
+        if {$letter eq "m" && $kind ne "mos"} {
+            error "$path line $number: an M line holds a MOS device, and $model is not one"
+        }
         set names [dict get $spice_terminals $kind]
         set pins [lrange $words 0 end-1]
         if {[llength $pins] != [llength $names]} {
@@ -249,12 +259,36 @@ proc checker::read_spice {path cell} {
         }
         set nets [dict create]
         foreach name $names net $pins {
-            dict set nets $name $net
+            dict set nets $name [net_name $net]
         }
         set device [dict create name [lindex $fields 0] model [string tolower $model] kind $kind nets $nets]
 
-        # Take each resistor segment's width and length in um
-        if {$kind eq "resistor"} {
+        # Read the multiplicity and the fingers as whole numbers
+        set counts [dict create m 1]
+        foreach name {m ng nf} {
+            if {![dict exists $parameters $name]} {
+                continue
+            }
+            set given [dict get $parameters $name]
+            if {[catch {spice_number $given} value] || $value < 1 || $value != round($value)} {
+                error "$path line $number: cannot read $name=$given of a $model device as a whole number of 1 or more"
+            }
+            dict set counts $name [expr {round($value)}]
+        }
+        set fingers 1
+        if {$kind eq "mos"} {
+            if {[dict exists $counts ng] && [dict exists $counts nf] && [dict get $counts ng] != [dict get $counts nf]} {
+                error "$path line $number: a $model device with ng=[dict get $counts ng] and nf=[dict get $counts nf] has two finger counts"
+            }
+            foreach name {nf ng} {
+                if {[dict exists $counts $name]} {
+                    set fingers [dict get $counts $name]
+                }
+            }
+        }
+
+        # Take sizes in um, each MOS unit with its own finger's share of the width
+        if {$kind in {resistor mos}} {
             foreach name {w l} {
                 if {![dict exists $parameters $name]} {
                     error "$path line $number: a $model device needs $name=, and the line has none"
@@ -264,8 +298,13 @@ proc checker::read_spice {path cell} {
                 }
                 dict set device $name [expr {$value * 1e6}]
             }
+            dict set device w [expr {[dict get $device w] / $fingers}]
         }
-        lappend devices $device
+
+        # Enter one device for each unit, as Magic extracts every finger as a device of its own
+        for {set unit 0} {$unit < [dict get $counts m] * $fingers} {incr unit} {
+            lappend devices $device
+        }
     }
     if {!$found} {
         error "$path: no subcircuit named $cell"
@@ -273,73 +312,160 @@ proc checker::read_spice {path cell} {
     return $devices
 }
 
-# Read the rectangles of a flat .mag file, layer by layer, in units of scale um.
-# When every coordinate is even, Magic writes the file in lambda with no magscale
-# line, so the file's unit is taken from magscale and the kit's lambda.
-proc checker::read_mag {path scale} {
-    variable lambda
+# Read a flat Magic layout file into its technology, scale, rectangles and triangles
+proc checker::read_layout {path} {
     set text [slurp $path layout]
     if {![string match "magic\n*" $text]} {
         error "$path: not a Magic layout file"
     }
     if {![regexp -line {^<< end >>$} $text]} {
-        error "$path: no end line, so the layout file is truncated"
+        set empty [expr {[regexp -line {^(rect|tri) } $text] ? "" : " and holds no shapes"}]
+        error "$path: no end line, so the layout file is truncated$empty"
     }
     set tech {}
     set magscale {1 1}
-    set layer {}
     set rects [dict create]
+    set triangles [dict create]
+    set section {}
+    set paint 0
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [string trimright $text \n] \n] {
         incr number
-        if {[regexp {^<< (\S+) >>$} $line -> name]} {
-            set layer $name
+        if {[string match "<< * >>" $line]} {
+            set section [string range $line 3 end-3]
+            set paint [expr {$section ni {labels properties end}}]
             continue
         }
-        set fields [split $line]
-        switch -- [lindex $fields 0] {
-            tech {
+
+        # Take paint first, as nearly every line is a rectangle
+        if {$paint && [scan $line "rect %d %d %d %d%s" x0 y0 x1 y1 extra] == 4} {
+            dict lappend rects $section [list $x0 $y0 $x1 $y1]
+            continue
+        }
+        if {$paint && [scan $line "tri %d %d %d %d %s%s" x0 y0 x1 y1 direction extra] == 5} {
+            dict lappend triangles $section [list $x0 $y0 $x1 $y1]
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- $section/[lindex $fields 0] {
+            / - /magic - /timestamp - labels/rlabel - labels/flabel - labels/port - properties/string {
+            }
+            /tech {
                 set tech [lindex $fields 1]
             }
-            magscale {
+            /magscale {
                 set magscale [lrange $fields 1 end]
-                if {[llength $magscale] != 2 || ![string is integer -strict [lindex $magscale 0]]
-                        || ![string is integer -strict [lindex $magscale 1]]
-                        || [lindex $magscale 0] <= 0 || [lindex $magscale 1] <= 0} {
+                if {![regexp {^[1-9][0-9]* [1-9][0-9]*$} $magscale]} {
                     error "$path line $number: cannot read the scale in '$line'"
                 }
             }
-            use {
-                error "$path line $number: the layout holds a subcell, and the checker needs a flat cell"
-            }
-            rect {
-                if {[llength $fields] != 5} {
-                    error "$path line $number: cannot read '$line'"
+            default {
+                if {[lindex $fields 0] eq "use"} {
+                    error "$path line $number: the layout holds instances, and the checker needs a flat cell"
                 }
-                foreach value [lrange $fields 1 4] {
-                    if {![string is integer -strict $value]} {
-                        error "$path line $number: cannot read '$line'"
-                    }
+                if {[llength $fields]} {
+                    error "$path: unparsed line $number '$line'"
                 }
-                dict lappend rects $layer [lrange $fields 1 4]
             }
         }
     }
+    return [dict create tech $tech magscale $magscale rects $rects triangles $triangles]
+}
 
-    # Bring every coordinate to the extraction's unit
+# Read the rectangles of a flat Magic layout file, layer by layer, in units of scale um.
+# When every coordinate is even, Magic writes the file in lambda with no magscale
+# line, so the file's unit is taken from magscale and the kit's lambda.
+proc checker::read_mag {path scale} {
+    variable lambda
+    set layout [read_layout $path]
+    set tech [dict get $layout tech]
     if {![dict exists $lambda $tech]} {
         error "$path: the layout is for the technology '$tech', and the checker reads [join [dict keys $lambda] {, }] only"
     }
-    lassign $magscale numerator denominator
+
+    # Bring every coordinate to the extraction's unit
+    lassign [dict get $layout magscale] numerator denominator
     set ratio [expr {double($numerator) / $denominator * [dict get $lambda $tech] / $scale}]
     set factor [expr {round($ratio)}]
     if {$factor < 1 || abs($ratio - $factor) > 1e-6} {
         error "$path: a layout unit of [expr {double($numerator) / $denominator}] lambda is [format %g $ratio] extraction units of $scale um, not a whole number"
     }
+    set rects [dict get $layout rects]
     if {$factor != 1} {
         dict for {layer list} $rects {
             dict set rects $layer [lmap rect $list {lmap value $rect {expr {$value * $factor}}}]
         }
     }
     return $rects
+}
+
+# Lines of a Magic tech file with its included files in place
+proc checker::tech_lines {path} {
+    set lines {}
+    foreach line [split [slurp $path "Magic tech"] \n] {
+        if {![regexp {^\s*include\s+(\S+)} $line -> name]} {
+            lappend lines $line
+            continue
+        }
+        set folder [file dirname $path]
+        set included {}
+        foreach candidate [list [file join $folder $name] [file join $folder $name.tech]] {
+            if {$included eq "" && [file isfile $candidate]} {
+                set included $candidate
+            }
+        }
+        if {$included eq ""} {
+            error "$path includes $name, which is not in $folder"
+        }
+        lappend lines {*}[tech_lines $included]
+    }
+    return $lines
+}
+
+# Layers that an input style of a Magic tech file reads labels from, each with its GDS layer and datatype
+proc checker::label_layers {techfile style} {
+    set inside 0
+    set current {}
+    set styles {}
+    set names {}
+    set numbers [dict create]
+    foreach line [tech_lines $techfile] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            cifinput {
+                set inside 1
+            }
+            end {
+                set inside 0
+                set current {}
+            }
+            style {
+                if {$inside} {
+                    set current [lindex $fields 1]
+                    lappend styles $current
+                }
+            }
+            labels {
+                if {$inside && $current eq $style} {
+                    foreach name [split [lindex $fields 1] ,] {
+                        if {$name ni $names} {
+                            lappend names $name
+                        }
+                    }
+                }
+            }
+            calma {
+                if {$inside && $current eq $style} {
+                    dict set numbers [lindex $fields 1] [join [lrange $fields 2 3] /]
+                }
+            }
+        }
+    }
+    if {$style ni $styles} {
+        error "$techfile has no GDS input style $style"
+    }
+    if {![llength $names]} {
+        error "the GDS input style $style of $techfile reads labels from no layer"
+    }
+    return [lmap name $names {expr {[dict exists $numbers $name] ? "$name [dict get $numbers $name]" : $name}}]
 }

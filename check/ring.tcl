@@ -1,250 +1,62 @@
 # Guard ring closure
 
-namespace eval checker {
-    # Magic layer names after flattening, tap diffusion with its contacts, and what lies on metal1
-    variable tap_contacts {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
-    variable tap_layers {psubdiff ptapdiff hvpsubdiff hvptapdiff psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
-    variable metal1_layers {metal1 via1 psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont
-        nsubdiffcont ntapdiffcont ndiffc pdiffc hvndiffc hvpdiffc pbasec nemitterc gemitterc hvnemitterc polycont}
+foreach part {layers shapes} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 
-# Rectangles of a set of layers
-proc checker::rects_on {rects layers} {
-    set result {}
-    foreach layer $layers {
-        if {[dict exists $rects $layer]} {
-            lappend result {*}[dict get $rects $layer]
-        }
-    }
-    return $result
-}
-
-# Swap x and y of every rectangle
-proc checker::transpose {rects} {
-    set result {}
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        lappend result [list $y0 $x0 $y1 $x1]
-    }
-    return $result
-}
-
-# Bounding box of rectangles
-proc checker::bounds {rects} {
-    lassign [lindex $rects 0] bx0 by0 bx1 by1
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        set bx0 [expr {min($bx0, $x0)}]
-        set by0 [expr {min($by0, $y0)}]
-        set bx1 [expr {max($bx1, $x1)}]
-        set by1 [expr {max($by1, $y1)}]
-    }
-    return [list $bx0 $by0 $bx1 $by1]
-}
-
-# Cut the rectangles into rows between their y edges, with the merged x runs of material in each row
-proc checker::raster {rects} {
-    set ys {}
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        if {$x0 < $x1 && $y0 < $y1} {
-            lappend ys $y0 $y1
-        }
-    }
-    set ys [lsort -integer -unique $ys]
-    set index [dict create]
-    set i 0
-    foreach y $ys {
-        dict set index $y $i
-        incr i
-    }
-    set rows [lrepeat [expr {max([llength $ys] - 1, 0)}] {}]
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        if {$x0 >= $x1 || $y0 >= $y1} {
-            continue
-        }
-        for {set j [dict get $index $y0]} {$j < [dict get $index $y1]} {incr j} {
-            lset rows $j end+1 [list $x0 $x1]
-        }
-    }
-
-    # Merge runs that overlap or touch
-    set merged {}
-    foreach row $rows {
-        set runs {}
-        foreach run [lsort -integer -index 0 $row] {
-            lassign $run x0 x1
-            if {[llength $runs] && $x0 <= [lindex $runs end 1]} {
-                lset runs end 1 [expr {max([lindex $runs end 1], $x1)}]
-            } else {
-                lappend runs $run
-            }
-        }
-        lappend merged $runs
-    }
-    return [dict create ys $ys rows $merged]
-}
-
-# Find the root of a union-find entry
-proc checker::root {parentsName node} {
-    upvar 1 $parentsName parents
-    while {[dict get $parents $node] ne $node} {
-        set next [dict get $parents $node]
-        dict set parents $node [dict get $parents $next]
-        set node $next
-    }
-    return $node
-}
-
-# Join runs of two neighbouring rows that share an edge of positive length
-proc checker::join_rows {parentsName upper lower upper_runs lower_runs} {
-    upvar 1 $parentsName parents
-    set i 0
-    set k 0
-    while {$i < [llength $upper_runs] && $k < [llength $lower_runs]} {
-        lassign [lindex $upper_runs $i] a0 a1
-        lassign [lindex $lower_runs $k] b0 b1
-        if {$a0 < $b1 && $b0 < $a1} {
-            set ra [root parents $upper,$i]
-            set rb [root parents $lower,$k]
-            if {$ra ne $rb} {
-                dict set parents $ra $rb
-            }
-        }
-        if {$a1 < $b1} {
-            incr i
-        } else {
-            incr k
-        }
-    }
-}
-
-# Connected pieces of material, as a list of rectangle lists
-proc checker::pieces {rects} {
-    set grid [raster $rects]
-    set ys [dict get $grid ys]
-    set rows [dict get $grid rows]
-    set parents [dict create]
-    set j 0
-    foreach row $rows {
-        for {set i 0} {$i < [llength $row]} {incr i} {
-            dict set parents $j,$i $j,$i
-        }
-        if {$j > 0} {
-            join_rows parents $j [expr {$j - 1}] $row [lindex $rows [expr {$j - 1}]]
-        }
-        incr j
-    }
-
-    # Give each rectangle the piece of the run under its lower left corner
-    set index [dict create]
-    set j 0
-    foreach y $ys {
-        dict set index $y $j
-        incr j
-    }
-    set result [dict create]
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        if {$x0 >= $x1 || $y0 >= $y1} {
-            continue
-        }
-        set j [dict get $index $y0]
-        set i 0
-        foreach run [lindex $rows $j] {
-            lassign $run r0 r1
-            if {$r0 <= $x0 && $x0 < $r1} {
-                break
-            }
-            incr i
-        }
-        dict lappend result [root parents $j,$i] $rect
-    }
-    return [dict values $result]
-}
-
-# Tell for each point whether material encloses it, reached from outside through open space
+# Tell for each point whether material encloses it, so that no open space reaches it from outside
 proc checker::enclosed {rects points} {
-    set grid [raster $rects]
-    set ys [dict get $grid ys]
-    set rows [dict get $grid rows]
-    lassign [bounds $rects] bx0 by0 bx1 by1
+    lassign [shapes::bounds $rects] bx0 by0 bx1 by1
     set left [expr {$bx0 - 1}]
     set right [expr {$bx1 + 1}]
 
-    # List the open runs of each row, the first and last reaching outside
+    # Open space inside the frame
     set air {}
-    foreach row $rows {
-        set runs {}
-        set x $left
-        foreach run $row {
-            lassign $run x0 x1
-            if {$x0 > $x} {
-                lappend runs [list $x $x0]
-            }
-            set x $x1
+    set y $by0
+    foreach band [shapes::bands $rects] {
+        lassign $band y0 y1 spans
+        if {$y0 > $y} {
+            lappend air [list $y $y0 [list $left $right]]
         }
-        if {$x < $right} {
-            lappend runs [list $x $right]
-        }
-        lappend air $runs
+        lappend air [list $y0 $y1 [shapes::subtract_spans [list $left $right] $spans]]
+        set y $y1
     }
 
-    # Join the open runs, starting from outside
-    set parents [dict create outside outside]
+    # Mark the open space that reaches outside
+    set labels [shapes::labels $air]
+    set outside [dict create]
     set j 0
-    foreach runs $air {
-        for {set i 0} {$i < [llength $runs]} {incr i} {
-            lassign [lindex $runs $i] x0 x1
-            dict set parents $j,$i $j,$i
-            if {$x0 == $left || $x1 == $right || $j == 0 || $j == [llength $air] - 1} {
-                dict set parents $j,$i outside
+    foreach band $air own $labels {
+        foreach {a b} [lindex $band 2] label $own {
+            if {$j == 0 || $j == [llength $air] - 1 || $a == $left || $b == $right} {
+                dict set outside $label 1
             }
-        }
-        if {$j > 0} {
-            join_rows parents $j [expr {$j - 1}] $runs [lindex $air [expr {$j - 1}]]
         }
         incr j
     }
-    set outside [root parents outside]
 
-    # Look each point up
+    # Look each point up, material counting as enclosed
     set result {}
     foreach point $points {
         lassign $point px py
-        if {$py < [lindex $ys 0] || $py >= [lindex $ys end] || $px <= $left || $px >= $right} {
+        if {$py < $by0 || $py >= $by1 || $px <= $left || $px >= $right} {
             lappend result 0
             continue
         }
-        set j [expr {[lsearch -integer -sorted -bisect $ys $py]}]
-        set state 1
-        set i 0
-        foreach run [lindex $air $j] {
-            lassign $run x0 x1
-            if {$x0 < $px && $px < $x1} {
-                set state [expr {[root parents $j,$i] ne $outside}]
-                break
-            }
-            incr i
-        }
-        lappend result $state
+        set place [shapes::locate $air $px $py 0]
+        lappend result [expr {![llength $place] || ![dict exists $outside [lindex $labels {*}$place]]}]
     }
     return $result
 }
 
-# Width of a ring's left side, the run length that most of the side's height gives at the outer edge
-proc checker::side_width {grid edge} {
-    set ys [dict get $grid ys]
+# Width of a ring's left side, the span length that most of the side's height gives at the outer edge
+proc checker::side_width {bands edge} {
     set votes [dict create]
-    set j 0
-    foreach row [dict get $grid rows] {
-        set first [lindex $row 0]
-        if {[llength $first] && [lindex $first 0] == $edge} {
-            dict incr votes [expr {[lindex $first 1] - [lindex $first 0]}] \
-                [expr {[lindex $ys [expr {$j + 1}]] - [lindex $ys $j]}]
+    foreach band $bands {
+        lassign $band y0 y1 spans
+        if {[lindex $spans 0] == $edge} {
+            dict incr votes [expr {[lindex $spans 1] - [lindex $spans 0]}] [expr {$y1 - $y0}]
         }
-        incr j
     }
     set best 0
     set weight 0
@@ -257,61 +69,33 @@ proc checker::side_width {grid edge} {
     return $best
 }
 
-# Spans along a line x = position that no material covers, between low and high
-proc checker::uncovered {grid position low high} {
-    set ys [dict get $grid ys]
-    set spans {}
-    set start {}
-    set j 0
-    foreach row [dict get $grid rows] {
-        set y0 [lindex $ys $j]
-        set y1 [lindex $ys [expr {$j + 1}]]
-        incr j
-        if {$y1 <= $low || $y0 >= $high} {
-            continue
-        }
-        set covered 0
-        foreach run $row {
-            if {[lindex $run 0] <= $position && $position <= [lindex $run 1]} {
-                set covered 1
+# Spans along the line x = position from low to high that no material covers
+proc checker::uncovered {bands position low high} {
+    set covered {}
+    foreach band $bands {
+        lassign $band y0 y1 spans
+        foreach {a b} $spans {
+            if {$a <= $position && $position <= $b} {
+                lappend covered [list $y0 $y1]
                 break
             }
         }
-        if {!$covered && $start eq ""} {
-            set start [expr {max($y0, $low)}]
-        } elseif {$covered && $start ne ""} {
-            lappend spans [list $start $y0]
-            set start {}
-        }
     }
-    if {$start ne ""} {
-        lappend spans [list $start $high]
-    }
-    return $spans
-}
-
-# Mirror rectangles about x = 0
-proc checker::mirror {rects} {
-    set result {}
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        lappend result [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
-    }
-    return $result
+    return [shapes::subtract_spans [list $low $high] [shapes::merge_spans $covered]]
 }
 
 # Widths of the four sides and the gaps along each side's centreline
 proc checker::ring_sides {rects} {
-    lassign [bounds $rects] bx0 by0 bx1 by1
-    set rows [raster $rects]
-    set columns [raster [transpose $rects]]
+    lassign [shapes::bounds $rects] bx0 by0 bx1 by1
+    set rows [shapes::bands $rects]
+    set columns [shapes::bands [shapes::transpose $rects]]
 
     # Measure every side as a left side, on mirrored and transposed copies
     set widths [dict create \
         left [side_width $rows $bx0] \
-        right [side_width [raster [mirror $rects]] [expr {-$bx1}]] \
+        right [side_width [shapes::bands [shapes::mirror $rects]] [expr {-$bx1}]] \
         bottom [side_width $columns $by0] \
-        top [side_width [raster [mirror [transpose $rects]]] [expr {-$by1}]]]
+        top [side_width [shapes::bands [shapes::mirror [shapes::transpose $rects]]] [expr {-$by1}]]]
 
     # Walk each centreline from corner to corner
     set centres [dict create \
@@ -320,11 +104,11 @@ proc checker::ring_sides {rects} {
         bottom [expr {$by0 + [dict get $widths bottom] / 2.0}] \
         top [expr {$by1 - [dict get $widths top] / 2.0}]]
     set gaps {}
-    foreach {side grid low high} [list left $rows $by0 $by1 right $rows $by0 $by1 \
-                                       bottom $columns $bx0 $bx1 top $columns $bx0 $bx1] {
+    foreach {side bands low high} [list left $rows $by0 $by1 right $rows $by0 $by1 \
+                                        bottom $columns $bx0 $bx1 top $columns $bx0 $bx1] {
         set at [dict get $centres $side]
-        foreach span [uncovered $grid $at $low $high] {
-            lappend gaps [list $side $at {*}$span]
+        foreach {from to} [uncovered $bands $at $low $high] {
+            lappend gaps [list $side $at $from $to]
         }
     }
     return [dict create box [list $bx0 $by0 $bx1 $by1] widths $widths gaps $gaps]
@@ -339,14 +123,11 @@ proc checker::clip_to_band {rects box widths} {
     set iy1 [expr {$by1 - [dict get $widths top]}]
     set result {}
     foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        set x0 [expr {max($x0, $bx0)}]
-        set y0 [expr {max($y0, $by0)}]
-        set x1 [expr {min($x1, $bx1)}]
-        set y1 [expr {min($y1, $by1)}]
+        lassign [shapes::clip $rect $box] x0 y0 x1 y1
         if {$x0 >= $x1 || $y0 >= $y1} {
             continue
         }
+
         # Keep the parts below, above, left and right of the inner box
         foreach part [list \
             [list $x0 $y0 $x1 [expr {min($y1, $iy0)}]] \
@@ -387,37 +168,20 @@ proc checker::contacted {contacts box widths} {
 
 # Check every guard ring of a flat layout around the device points
 proc checker::check_rings {rects points} {
-    variable tap_layers
-    variable tap_contacts
-    variable metal1_layers
-    set tap [rects_on $rects $tap_layers]
+    set tap [shapes::rects_on $rects $::layers::tap]
+    set contacts [shapes::rects_on $rects $::layers::tap_contacts]
     if {![llength $tap]} {
         return [dict create rings {} lonely $points taps 0 bare 0]
     }
 
     # Take as a ring every contacted piece of tap whose box holds a device. The kit's npn13G2
     # carries an uncontacted ring of its own, which is not a guard ring.
-    set contact_rects [dict create]
-    foreach rect [rects_on $rects $tap_contacts] {
-        dict set contact_rects $rect 1
-    }
+    lassign [shapes::marked_pieces $tap $contacts] pieces bare
     set rings {}
     set held {}
     set taps 0
-    set bare 0
-    foreach piece [pieces $tap] {
-        set contacted 0
-        foreach rect $piece {
-            if {[dict exists $contact_rects $rect]} {
-                set contacted 1
-                break
-            }
-        }
-        if {!$contacted} {
-            incr bare
-            continue
-        }
-        lassign [bounds $piece] bx0 by0 bx1 by1
+    foreach piece $pieces {
+        lassign [shapes::bounds $piece] bx0 by0 bx1 by1
         set inside {}
         set i 0
         foreach point $points {
@@ -442,7 +206,7 @@ proc checker::check_rings {rects points} {
         set ring [dict create box $box widths $widths \
             diffusion [dict create open [llength $open] gaps [dict get $sides gaps]]]
 
-        set metal [clip_to_band [rects_on $rects $metal1_layers] $box $widths]
+        set metal [clip_to_band [shapes::rects_on $rects [dict get $::layers::metal metal1]] $box $widths]
         if {[llength $metal]} {
             set metal_sides [ring_sides $metal]
             set metal_open [lsearch -all -exact [enclosed $metal $inner] 0]
@@ -450,7 +214,7 @@ proc checker::check_rings {rects points} {
         } else {
             dict set ring metal1 [dict create open [llength $inner] gaps {} missing 1]
         }
-        dict set ring contacts [contacted [clip_to_band [rects_on $rects $tap_contacts] $box $widths] $box $widths]
+        dict set ring contacts [contacted [clip_to_band $contacts $box $widths] $box $widths]
         dict set ring devices [llength $inner]
         lappend rings $ring
     }

@@ -1,24 +1,21 @@
 # Rule measurements for the layout checker
 
+foreach part {read layers shapes} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+
 namespace eval rules {
-    # Magic writes the cell's paint here for a moment, then the folder is removed
+    namespace import ::shapes::*
+
+    # Folder for Magic to save a cell's paint into for a moment, the current folder when empty
     variable scratch {}
 
     # Nearest neighbours are searched up to this many rule spaces away
     variable horizon 10
 
-    # Magic types that carry each metal, contacts and vias included
-    variable metal_types {
-        metal1 {metal1 rmetal1 via1 polycont ndiffc pdiffc nsubdiffcont psubdiffcont
-                ndiodecont pdiodecont schottkycont nemitterc ntapdiffcont ptapdiffcont
-                varcontact hvndiffc hvpdiffc hvnsubdiffcont hvpsubdiffcont hvntapdiffcont
-                hvptapdiffcont hvnemitterc}
-        metal2 {metal2 rmetal2 via1 via2}
-        metal3 {metal3 rmetal3 via2 via3}
-        metal4 {metal4 rmetal4 via3 via4}
-        metal5 {metal5 rm5 via4 via5}
-        metal7 {metal7 rm7 via6}
-    }
+    # LU.b limit on the distance from N+ to a substrate tie (um)
+    variable lu_b_limit 20.0
+
     variable layer_names {
         metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal7 TopMetal2
     }
@@ -31,13 +28,6 @@ namespace eval rules {
         hvntapdiff hvntapdiffcont
     }
     variable well_types {nwell}
-
-    # Substrate ties: p+ diffusion on the substrate, counted only where it holds a contact
-    variable tie_types {
-        psubdiff psubdiffcont ptapdiff ptapdiffcont hvpsubdiff hvpsubdiffcont
-        hvptapdiff hvptapdiffcont
-    }
-    variable tie_contacts {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
 
     # Types that the measurements read past
     variable other_types {
@@ -67,36 +57,29 @@ namespace eval rules {
     }
 }
 
-# Cell loaded for editing
-proc rules::current_cell {} {
+# Size of Magic's lambda in um
+proc rules::magic_lambda {} {
+    set internal [::magic::cif scale out]
+    lassign [::magic::tech lambda] lambda_units internal_units
+    foreach value [list $internal $lambda_units $internal_units] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "cannot find the scale of Magic's lambda (cif scale out '$internal', tech lambda '$lambda_units $internal_units')"
+        }
+    }
+    return [expr {$internal * $internal_units / $lambda_units}]
+}
+
+# Read the edit cell's paint, saved for a moment into the scratch folder
+proc rules::tiles {} {
+    variable scratch
     set cell [::magic::cellname list self]
-    if {$cell eq "" || $cell eq "(UNNAMED)"} {
+    if {$cell in {"" "(UNNAMED)"}} {
         error "rules: no cell is loaded in Magic"
     }
-    return $cell
-}
-
-proc rules::scratch_folder {} {
-    variable scratch
-    if {$scratch ne ""} {
-        return [file join $scratch rules_[pid]]
-    }
-    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    return [file join $base bedtrim_rules_[pid]]
-}
-
-# Read the edit cell's paint as rectangles, with the size of one unit in um
-proc rules::tiles {} {
-    variable metal_types
-    variable nplus_types
-    variable well_types
-    variable tie_types
-    variable other_types
-    set cell [current_cell]
 
     # Save from inside the folder, because a path given to save renames the cell.
     # Put the cell's own path back afterwards, so that later writes do not follow it.
-    set folder [scratch_folder]
+    set folder [file join [expr {$scratch eq "" ? [pwd] : $scratch}] rules_scratch]
     file delete -force $folder
     file mkdir $folder
     set here [pwd]
@@ -108,256 +91,81 @@ proc rules::tiles {} {
         cd $here
         ::magic::cellname filepath $cell $own_path
     }
-    set path [file join $folder $cell.mag]
-    if {![file readable $path]} {
+    try {
+        return [paint $cell [file join $folder $cell.mag]]
+    } finally {
         file delete -force $folder
-        error "rules: Magic wrote no paint file for cell $cell"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    file delete -force $folder
+}
 
-    # Collect every type that a measurement or the known list names
-    set known [concat $nplus_types $well_types $tie_types $other_types]
-    dict for {layer types} $metal_types {
-        lappend known {*}$types
+# Read a cell's paint file as rectangles of each type, with the size of one unit in um
+proc rules::paint {cell path} {
+    variable nplus_types
+    variable well_types
+    variable other_types
+    if {[catch {checker::read_layout $path} layout]} {
+        error "rules: $layout"
     }
-
-    # Parse the paint sections
-    set types [dict create]
-    set magscale {1 1}
-    set section {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^use\s} $line]} {
-            error "rules: cell $cell holds instances, flatten it before measuring"
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            continue
-        }
-        switch -- $section {
-            "" {
-                if {[regexp {^tech\s+(\S+)} $line -> tech] && $tech ne "ihp-sg13g2"} {
-                    error "rules: cell $cell is in technology $tech, the measurements know ihp-sg13g2 only"
-                }
-                if {[regexp {^magscale\s+(\d+)\s+(\d+)$} $line -> numerator denominator]} {
-                    set magscale [list $numerator $denominator]
-                } elseif {![regexp {^(magic|tech|timestamp)\M} $line]} {
-                    error "rules: unparsed line $number of cell $cell: $line"
-                }
-                continue
-            }
-            labels - properties - end {
-                continue
-            }
-        }
-        if {$section ni $known} {
-            error "rules: cell $cell holds Magic type '$section', which the measurements do not classify"
-        }
-        set fields [split [regsub -all {\s+} $line " "]]
-        set kind [lindex $fields 0]
-        set corners [lrange $fields 1 4]
-        set valid [expr {[llength $corners] == 4}]
-        foreach value $corners {
-            if {![string is integer -strict $value]} {
-                set valid 0
-            }
-        }
-        if {$kind eq "rect" && [llength $fields] == 5 && $valid} {
-            dict lappend types $section $corners
-        } elseif {$kind eq "tri" && [llength $fields] == 6 && $valid} {
-            dict lappend types $section:tri $corners
-        } else {
-            error "rules: unparsed line $number of cell $cell: $line"
-        }
+    set tech [dict get $layout tech]
+    if {![dict exists $checker::lambda $tech]} {
+        error "rules: cell $cell is in technology $tech, the measurements know [join [dict keys $checker::lambda] {, }] only"
     }
 
-    # Refuse a cell without paint
-    set shapes 0
-    dict for {type rects} $types {
-        if {$type ne "checkpaint"} {
-            incr shapes [llength $rects]
+    # Refuse a type that no measurement classifies, and a cell without paint
+    set known [concat $nplus_types $well_types $::layers::tap $other_types {*}[dict values $::layers::metal]]
+    set count 0
+    foreach kind {rects triangles} {
+        dict for {type rects} [dict get $layout $kind] {
+            if {$type ni $known} {
+                error "rules: cell $cell holds Magic type '$type', which the measurements do not classify"
+            }
+            if {$type ne "checkpaint"} {
+                incr count [llength $rects]
+            }
         }
     }
-    if {!$shapes} {
+    if {!$count} {
         error "rules: cell $cell holds no shapes"
     }
 
-    # Magic writes lambda, or a fraction of it given by magscale, so find lambda in um
-    set internal [::magic::cif scale out]
-    lassign [::magic::tech lambda] lambda_units internal_units
-    lassign $magscale numerator denominator
-    foreach value [list $internal $lambda_units $internal_units $numerator $denominator] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "rules: cannot find the scale of cell $cell (cif scale out '$internal', tech lambda '$lambda_units $internal_units', magscale '$magscale')"
-        }
+    # Magic writes lambda, or a fraction of it given by magscale
+    lassign [dict get $layout magscale] numerator denominator
+    if {[catch {magic_lambda} lambda]} {
+        error "rules: $lambda"
     }
-    set scale [expr {$internal * $internal_units / $lambda_units * $numerator / $denominator}]
-    return [dict create cell $cell scale [expr {round($scale * 1e7) / 1e7}] types $types]
+    set scale [expr {round($lambda * $numerator / $denominator * 1e7) / 1e7}]
+    return [dict create cell $cell scale $scale types [dict get $layout rects] triangles [dict get $layout triangles]]
 }
 
-# Rectangles of a set of types; a triangle counts as its bounding box when asked
+# Rectangles of a set of types, a triangle counting as its bounding box when asked
 proc rules::rects_of {geometry types {triangles 1}} {
-    set rects {}
-    set paint [dict get $geometry types]
-    foreach type $types {
-        if {[dict exists $paint $type]} {
-            lappend rects {*}[dict get $paint $type]
-        }
-        if {$triangles && [dict exists $paint $type:tri]} {
-            lappend rects {*}[dict get $paint $type:tri]
-        }
+    set rects [rects_on [dict get $geometry types] $types]
+    if {$triangles} {
+        lappend rects {*}[rects_on [dict get $geometry triangles] $types]
     }
     return $rects
 }
 
 # Count the triangles among a set of types
 proc rules::triangles_of {geometry types} {
-    set count 0
-    foreach type $types {
-        if {[dict exists $geometry types $type:tri]} {
-            incr count [llength [dict get $geometry types $type:tri]]
-        }
-    }
-    return $count
-}
-
-# Merge spans {x0 x1} into a sorted list x0 x1 x0 x1 ...
-proc rules::merge_spans {spans} {
-    set merged {}
-    foreach span [lsort -integer -index 0 $spans] {
-        lassign $span a b
-        if {[llength $merged] && $a <= [lindex $merged end]} {
-            if {$b > [lindex $merged end]} {
-                lset merged end $b
-            }
-        } else {
-            lappend merged $a $b
-        }
-    }
-    return $merged
-}
-
-proc rules::intersect_spans {first second} {
-    set result {}
-    set i 0
-    set j 0
-    set n [llength $first]
-    set m [llength $second]
-    while {$i < $n && $j < $m} {
-        set a [expr {max([lindex $first $i], [lindex $second $j])}]
-        set b [expr {min([lindex $first $i+1], [lindex $second $j+1])}]
-        if {$b > $a} {
-            lappend result $a $b
-        }
-        if {[lindex $first $i+1] < [lindex $second $j+1]} {
-            incr i 2
-        } else {
-            incr j 2
-        }
-    }
-    return $result
-}
-
-proc rules::subtract_spans {first second} {
-    set result {}
-    foreach {a b} $first {
-        set start $a
-        foreach {c d} $second {
-            if {$d <= $start || $c >= $b} {
-                continue
-            }
-            if {$c > $start} {
-                lappend result $start $c
-            }
-            set start [expr {max($start, $d)}]
-        }
-        if {$start < $b} {
-            lappend result $start $b
-        }
-    }
-    return $result
-}
-
-# Append a band, joining it to the previous one when they match
-proc rules::add_band {bandsVar y0 y1 spans} {
-    upvar 1 $bandsVar bands
-    if {[llength $bands] && [lindex $bands end 1] == $y0 && [lindex $bands end 2] eq $spans} {
-        lset bands end 1 $y1
-    } else {
-        lappend bands [list $y0 $y1 $spans]
-    }
-}
-
-# Merge rectangles into horizontal bands {y0 y1 {x0 x1 ...}}
-proc rules::bands {rects} {
-    set starts [dict create]
-    set stops [dict create]
-    set spans [dict create]
-    set ys {}
-    set index 0
-    foreach rect $rects {
-        lassign $rect x0 y0 x1 y1
-        if {$x1 <= $x0 || $y1 <= $y0} {
-            continue
-        }
-        dict lappend starts $y0 $index
-        dict lappend stops $y1 $index
-        dict set spans $index [list $x0 $x1]
-        lappend ys $y0 $y1
-        incr index
-    }
-    set ys [lsort -integer -unique $ys]
-    set active [dict create]
-    set result {}
-    set count [llength $ys]
-    for {set i 0} {$i < $count - 1} {incr i} {
-        set y [lindex $ys $i]
-        if {[dict exists $stops $y]} {
-            foreach k [dict get $stops $y] {
-                dict unset active $k
-            }
-        }
-        if {[dict exists $starts $y]} {
-            foreach k [dict get $starts $y] {
-                dict set active $k [dict get $spans $k]
-            }
-        }
-        if {[dict size $active]} {
-            add_band result $y [lindex $ys $i+1] [merge_spans [dict values $active]]
-        }
-    }
-    return $result
-}
-
-proc rules::band_rects {bands} {
-    set rects {}
-    foreach band $bands {
-        lassign $band y0 y1 spans
-        foreach {a b} $spans {
-            lappend rects [list $a $y0 $b $y1]
-        }
-    }
-    return $rects
+    return [llength [rects_on [dict get $geometry triangles] $types]]
 }
 
 proc rules::scale_bands {bands factor} {
-    set result {}
-    foreach band $bands {
+    return [lmap band $bands {
         lassign $band y0 y1 spans
-        set scaled {}
-        foreach value $spans {
-            lappend scaled [expr {$value * $factor}]
-        }
-        lappend result [list [expr {$y0 * $factor}] [expr {$y1 * $factor}] $scaled]
+        list [expr {$y0 * $factor}] [expr {$y1 * $factor}] [lmap value $spans {expr {$value * $factor}}]
+    }]
+}
+
+# Band edges, and the same edges moved by an offset, in order
+proc rules::cuts {bands offset} {
+    set cuts {}
+    foreach band $bands {
+        lassign $band y0 y1
+        lappend cuts $y0 $y1 [expr {$y0 + $offset}] [expr {$y1 + $offset}]
     }
-    return $result
+    return [lsort -integer -unique $cuts]
 }
 
 # Keep the part of a region that squares of side s cover, s an odd number of half units
@@ -381,12 +189,7 @@ proc rules::opening {bands s} {
     }
 
     # Erode along y: a corner stays where the bands cover the whole square height
-    set cuts {}
-    foreach band $eroded {
-        lassign $band y0 y1
-        lappend cuts $y0 $y1 [expr {$y0 - $s}] [expr {$y1 - $s}]
-    }
-    set cuts [lsort -integer -unique $cuts]
+    set cuts [cuts $eroded -$s]
     set corners {}
     set n [llength $eroded]
     set first 0
@@ -419,12 +222,7 @@ proc rules::opening {bands s} {
     }
 
     # Grow the corners back into squares
-    set cuts {}
-    foreach band $corners {
-        lassign $band y0 y1
-        lappend cuts $y0 $y1 [expr {$y0 + $s}] [expr {$y1 + $s}]
-    }
-    set cuts [lsort -integer -unique $cuts]
+    set cuts [cuts $corners $s]
     set result {}
     set n [llength $corners]
     set first 0
@@ -569,19 +367,22 @@ proc rules::to_um {values scale} {
     return $result
 }
 
-# Smallest space beside the wide lines of each metal
-proc rules::wide_metal_spacing {args} {
+# Smallest space beside the wide lines of each metal, for every rule or the named ones
+proc rules::wide_metal_spacing {{names {}} {geometry {}}} {
     variable wide_rules
-    variable metal_types
     variable layer_names
     variable horizon
-    set names [expr {[llength $args] ? $args : [dict keys $wide_rules]}]
+    if {![llength $names]} {
+        set names [dict keys $wide_rules]
+    }
     foreach name $names {
         if {![dict exists $wide_rules $name]} {
             error "rules: no wide-metal rule named '$name' (known: [dict keys $wide_rules])"
         }
     }
-    set geometry [tiles]
+    if {$geometry eq ""} {
+        set geometry [tiles]
+    }
     set scale [dict get $geometry scale]
 
     # Work in half units, so that a strict width limit falls between grid points
@@ -593,9 +394,9 @@ proc rules::wide_metal_spacing {args} {
         set result [dict create rule $name layer [dict get $layer_names $layer] \
                         width $width run $run space $space wide_edges 0 measured 0 \
                         smallest {} margin {} status none at {} neighbour {} lines {} \
-                        triangles [triangles_of $geometry [dict get $metal_types $layer]]]
+                        triangles [triangles_of $geometry [dict get $::layers::metal $layer]]]
         if {![dict exists $cache $layer]} {
-            set bands [scale_bands [bands [rects_of $geometry [dict get $metal_types $layer]]] 2]
+            set bands [scale_bands [bands [rects_of $geometry [dict get $::layers::metal $layer]]] 2]
             dict set cache $layer [list $bands [edges $bands]]
         }
         lassign [dict get $cache $layer] bands metal_edges
@@ -658,94 +459,11 @@ proc rules::wide_metal_spacing {args} {
     return $results
 }
 
-# Label the joined pieces of a banded region, and return one label a piece of each band
-proc rules::pieces {bands} {
-    set parent [dict create]
-    set labels {}
-    set next 0
-    set previous {}
-    set previous_top {}
-    foreach band $bands {
-        lassign $band y0 y1 spans
-        set own {}
-        foreach {a b} $spans {
-            dict set parent $next $next
-            lappend own $next
-            incr next
-        }
-        if {[llength $previous] && $previous_top == $y0} {
-            set previous_spans [lindex $previous 0]
-            set previous_labels [lindex $previous 1]
-            foreach {a b} $spans label $own {
-                foreach {c d} $previous_spans other $previous_labels {
-                    if {min($b, $d) > max($a, $c)} {
-                        set root_a [find_root parent $label]
-                        set root_b [find_root parent $other]
-                        if {$root_a != $root_b} {
-                            dict set parent $root_a $root_b
-                        }
-                    }
-                }
-            }
-        }
-        lappend labels $own
-        set previous [list $spans $own]
-        set previous_top $y1
-    }
-    set result {}
-    foreach own $labels {
-        set roots {}
-        foreach label $own {
-            lappend roots [find_root parent $label]
-        }
-        lappend result $roots
-    }
-    return $result
-}
-
-proc rules::find_root {parentVar label} {
-    upvar 1 $parentVar parent
-    while {[dict get $parent $label] != $label} {
-        set label [dict get $parent $label]
-    }
-    return $label
-}
-
-# Ties: pieces of p+ substrate diffusion that hold a contact
+# Ties: pieces of p+ substrate diffusion that hold a contact, triangles left out so that a tie
+# is never larger than drawn
 proc rules::ties {geometry} {
-    variable tie_types
-    variable tie_contacts
-
-    # Leave triangles out, so that a tie is never larger than drawn
-    set bands [bands [rects_of $geometry $tie_types 0]]
-    set roots [pieces $bands]
-    set tied [dict create]
-    foreach contact [rects_of $geometry $tie_contacts 0] {
-        lassign $contact x0 y0 x1 y1
-        set x [expr {($x0 + $x1) / 2.0}]
-        set y [expr {($y0 + $y1) / 2.0}]
-        foreach band $bands own $roots {
-            lassign $band b0 b1 spans
-            if {$y < $b0 || $y > $b1} {
-                continue
-            }
-            foreach {a b} $spans root $own {
-                if {$x >= $a && $x <= $b} {
-                    dict set tied $root 1
-                }
-            }
-        }
-    }
-    set rects {}
-    foreach band $bands own $roots {
-        lassign $band y0 y1 spans
-        foreach {a b} $spans root $own {
-            if {[dict exists $tied $root]} {
-                lappend rects [list $a $y0 $b $y1]
-            }
-        }
-    }
-    return [band_rects [bands $rects]]
+    lassign [marked_pieces [rects_of $geometry $::layers::tap 0] [rects_of $geometry $::layers::tap_contacts 0]] pieces
+    return [band_rects [bands [concat {*}$pieces]]]
 }
 
 # Cut holes out of a rectangle
@@ -787,20 +505,31 @@ proc rules::point_distance {x y rect} {
     return [expr {hypot($dx, $dy)}]
 }
 
-# Largest distance from a point of the rectangle to the nearest tie, by branch and bound
-proc rules::farthest_point {rect ties} {
+# Corners of a rectangle
+proc rules::corners {rect} {
     lassign $rect x0 y0 x1 y1
-    set corners [list [list $x0 $y0] [list $x1 $y0] [list $x0 $y1] [list $x1 $y1]]
+    return [list [list $x0 $y0] [list $x1 $y0] [list $x0 $y1] [list $x1 $y1]]
+}
 
-    # Keep only the ties that can be nearest somewhere in the rectangle
+# Bound on the distance from any point of a rectangle to its nearest tie, from the corners
+proc rules::reach {rect ties} {
     set bound Inf
     foreach tie $ties {
         set far 0.0
-        foreach corner $corners {
+        foreach corner [corners $rect] {
             set far [expr {max($far, [point_distance {*}$corner $tie])}]
         }
         set bound [expr {min($bound, $far)}]
     }
+    return $bound
+}
+
+# Largest distance from a point of the rectangle to the nearest tie, by branch and bound
+proc rules::farthest_point {rect ties} {
+    lassign $rect x0 y0 x1 y1
+
+    # Keep only the ties that can be nearest somewhere in the rectangle
+    set bound [reach $rect $ties]
     set candidates {}
     foreach tie $ties {
         lassign $tie t0 u0 t1 u1
@@ -819,16 +548,8 @@ proc rules::farthest_point {rect ties} {
         set piece [lindex $stack end]
         set stack [lrange $stack 0 end-1]
         lassign $piece x0 y0 x1 y1
-        set upper Inf
-        set far_corner {}
-        foreach tie $candidates {
-            set far 0.0
-            foreach corner [list [list $x0 $y0] [list $x1 $y0] [list $x0 $y1] [list $x1 $y1]] {
-                set far [expr {max($far, [point_distance {*}$corner $tie])}]
-            }
-            set upper [expr {min($upper, $far)}]
-        }
-        foreach corner [list [list $x0 $y0] [list $x1 $y0] [list $x0 $y1] [list $x1 $y1]] {
+        set upper [reach $piece $candidates]
+        foreach corner [corners $piece] {
             set near Inf
             set near_tie {}
             foreach tie $candidates {
@@ -859,18 +580,23 @@ proc rules::farthest_point {rect ties} {
 }
 
 # LU.b: farthest N+ outside an n-well from its nearest substrate tie
-proc rules::lu_b {{limit 20.0}} {
+proc rules::lu_b {{limit {}} {geometry {}}} {
+    variable lu_b_limit
     variable nplus_types
-    variable tie_types
     variable well_types
+    if {$limit eq ""} {
+        set limit $lu_b_limit
+    }
     if {![string is double -strict $limit] || $limit <= 0} {
         error "rules: LU.b limit must be a distance in um above zero, not '$limit'"
     }
-    set geometry [tiles]
+    if {$geometry eq ""} {
+        set geometry [tiles]
+    }
     set scale [dict get $geometry scale]
     set result [dict create rule LU.b limit $limit distance {} margin {} status none \
                     at {} area {} tie {} areas 0 ties 0 \
-                    triangles [triangles_of $geometry [concat $nplus_types $tie_types]]]
+                    triangles [triangles_of $geometry [concat $nplus_types $::layers::tap]]]
 
     # N+ areas outside every n-well
     set wells [rects_of $geometry $well_types 0]
@@ -913,32 +639,40 @@ proc rules::lu_b {{limit 20.0}} {
     return $result
 }
 
-# Flatten a cell into a scratch cell, measure it, and return every result
-proc rules::measure {cell {limit 20.0}} {
-    if {$cell eq "" || $cell ni [::magic::cellname list allcells]} {
-        error "rules: no cell named '$cell' is in Magic's database"
-    }
-    set previous [::magic::cellname list self]
-    set flat rules_flat_$cell
-    if {$flat in [::magic::cellname list allcells]} {
-        ::magic::cellname delete $flat
-    }
-    ::magic::load $cell
-    ::magic::flatten $flat
-    ::magic::load $flat
-    try {
-        set lu [lu_b $limit]
-        set wide [wide_metal_spacing]
-    } on error message {
-        error [string map [list $flat $cell] $message]
-    } finally {
-        if {$previous ni {"" "(UNNAMED)"} && $previous in [::magic::cellname list allcells]} {
-            ::magic::load $previous
-        } else {
-            ::magic::load $cell
+# Measure a cell and return every result. The paint comes from the saved file when a path is
+# given, or else from Magic, which flattens the cell into a scratch cell when it holds instances.
+proc rules::measure {cell {limit {}} {path {}}} {
+    if {$path ne ""} {
+        set geometry [paint $cell $path]
+    } else {
+        if {$cell eq "" || $cell ni [::magic::cellname list allcells]} {
+            error "rules: no cell named '$cell' is in Magic's database"
         }
-        catch {::magic::cellname delete $flat}
+        set previous [::magic::cellname list self]
+        set flat rules_flat_$cell
+        if {$flat in [::magic::cellname list allcells]} {
+            ::magic::cellname delete $flat
+        }
+        ::magic::load $cell
+        try {
+            if {[llength [::magic::cellname list children $cell]]} {
+                ::magic::flatten $flat
+                ::magic::load $flat
+            }
+            set geometry [tiles]
+        } on error message {
+            error [string map [list $flat $cell] $message]
+        } finally {
+            if {$previous ni {"" "(UNNAMED)"} && $previous in [::magic::cellname list allcells]} {
+                ::magic::load $previous
+            } else {
+                ::magic::load $cell
+            }
+            catch {::magic::cellname delete $flat}
+        }
     }
+    set lu [lu_b $limit $geometry]
+    set wide [wide_metal_spacing {} $geometry]
     set pass [expr {[dict get $lu status] ne "fail"}]
     dict for {name result} $wide {
         if {[dict get $result status] eq "fail"} {
@@ -949,9 +683,9 @@ proc rules::measure {cell {limit 20.0}} {
 }
 
 # Print the margins of a cell and return 1 when none is negative
-proc rules::report {cell {limit 20.0} {out stdout}} {
+proc rules::report {cell {limit {}} {out stdout} {path {}}} {
     puts $out "rules: measuring $cell"
-    if {[catch {measure $cell $limit} results]} {
+    if {[catch {measure $cell $limit $path} results]} {
         puts $out "rules: $cell FAIL, $results"
         return 0
     }

@@ -4,16 +4,11 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set options [dict create -gds [file join $root build gds] -schematic [file join $root schematic] \
     -work [file join $root build check]]
-while {[string match -* [lindex $argv 0]]} {
-    set name [lindex $argv 0]
-    if {![dict exists $options $name] || [llength $argv] < 2} {
-        puts "usage: run.tcl ?-gds FOLDER? ?-schematic FOLDER? ?-work FOLDER? CELL ..."
-        exit 2
-    }
-    dict set options $name [file normalize [lindex $argv 1]]
+while {[dict exists $options [lindex $argv 0]] && [llength $argv] > 1} {
+    dict set options [lindex $argv 0] [file normalize [lindex $argv 1]]
     set argv [lrange $argv 2 end]
 }
-if {![llength $argv]} {
+if {![llength $argv] || [string match -* [lindex $argv 0]]} {
     puts "usage: run.tcl ?-gds FOLDER? ?-schematic FOLDER? ?-work FOLDER? CELL ..."
     exit 2
 }

@@ -504,6 +504,143 @@ test checker-ring-device-outside {a device outside the ring is reported} {
     lines_with $result "FAIL*no guard ring*"
 } {{FAIL the device at (27.785, -2.470) um lies in no guard ring} {FAIL the device at (27.785, 5.130) um lies in no guard ring} {FAIL the device at (27.785, 12.730) um lies in no guard ring} {FAIL the device at (27.785, 20.330) um lies in no guard ring} {FAIL the device at (27.785, 27.930) um lies in no guard ring}}
 
+# Add a contacted tap of 0.6 x 1 um with its lower left corner at a point in um to a layout in 5 nm units
+proc add_tap {path x y} {
+    lassign [lmap value [list $x $y] {expr {round($value * 200)}}] x0 y0
+    set tap "rect $x0 $y0 [expr {$x0 + 120}] [expr {$y0 + 200}]"
+    set contact "rect [expr {$x0 + 44}] [expr {$y0 + 84}] [expr {$x0 + 76}] [expr {$y0 + 116}]"
+    spill $path [string map [list "<< psubdiff >>\n" "<< psubdiff >>\n$tap\n" "<< psubdiffcont >>\n" "<< psubdiffcont >>\n$contact\n"] [slurp $path]]
+}
+
+# Plain taps beside the ring
+foreach {name taps count} {plain-tap {{40 0}} "1 contacted piece" plain-taps {{40 0} {40 10}} "2 contacted pieces"} {
+    test checker-$name "a cell with [llength $taps] contacted tap outside its ring runs through and passes" {
+        set path [file join $scratch $name.mag]
+        ring_mag $path [device_box [file join $cases array.ext]] 0.005
+        foreach tap $taps {
+            add_tap $path {*}$tap
+        }
+        set result [run_case array mag $path]
+        list [verdict $result] [lines_with $result "*plain taps"] [lines_with $result "FAIL*"]
+    } [list PASS [list "$count of tap diffusion around no device taken as plain taps"] {}]
+}
+
+test checker-plain-tap-inside {a contacted tap inside the ring around no device is a plain tap too} {
+    set path [file join $scratch tap_inside.mag]
+    ring_mag $path [device_box [file join $cases array.ext]] 0.005
+    add_tap $path 1.0 1.0
+    set result [run_case array mag $path]
+    list [verdict $result] [lines_with $result "*plain taps"]
+} {PASS {{1 contacted piece of tap diffusion around no device taken as plain taps}}}
+
+# Layout reader
+set array_mag [slurp [file join $scratch array.mag]]
+foreach {name text pattern what} [list \
+    mag-unparsed [string map {"timestamp 0\n" "timestamp 0\nbox 0 0 1 1\n"} $array_mag] \
+        "*: unparsed line 5 'box 0 0 1 1'" "a line that the reader does not know is refused with its number" \
+    mag-garbled-rect [string map {"<< metal1 >>\n" "<< metal1 >>\nrect 0 0 1e2 60\n"} $array_mag] \
+        "*: unparsed line * 'rect 0 0 1e2 60'" "a rectangle with a coordinate that is not a whole number is refused" \
+    mag-instances [string map {"<< end >>" "use npn13G2 npn13G2_0\n<< end >>"} $array_mag] \
+        "*line *: the layout holds instances, and the checker needs a flat cell" "a layout that holds instances is refused" \
+    mag-empty-truncated "magic\ntech ihp-sg13g2\n" \
+        "*: no end line, so the layout file is truncated and holds no shapes" "a truncated layout without shapes is refused" \
+    mag-not-magic "tech ihp-sg13g2\n<< end >>\n" \
+        "*: not a Magic layout file" "a file that does not begin as a Magic layout is refused" \
+] {
+    test checker-$name $what {
+        set path [file join $scratch $name.mag]
+        spill $path $text
+        set result [run_case array mag $path]
+        list [verdict $result] [string match "FAIL the checker could not run: $path$pattern" [lindex [lines_with $result "FAIL*"] 0]]
+    } {FAIL 1}
+}
+
+test checker-mag-triangle {a sloped tile is kept apart from the rectangles} {
+    set path [file join $scratch triangle.mag]
+    spill $path "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n<< metal1 >>\nrect 0 0 10 10\ntri 10 0 20 10 se\n<< end >>\n"
+    set layout [checker::read_layout $path]
+    list [dict get $layout rects] [dict get $layout triangles] [checker::read_mag $path 0.005]
+} {{metal1 {{0 0 10 10}}} {metal1 {{10 0 20 10}}} {metal1 {{0 0 10 10}}}}
+
+# Shape merging and piece labelling
+foreach {name rects count what} {
+    edge     {{0 0 10 10} {10 0 20 10}}                         1 "two squares that share an edge are one piece"
+    corner   {{0 0 10 10} {10 10 20 20}}                        2 "two squares that touch at a corner are two pieces"
+    u        {{0 0 30 10} {0 10 10 30} {20 10 30 30}}           1 "the legs of a U join through its base"
+    comb_up  {{0 0 10 10} {20 0 30 10} {5 10 25 20}}            1 "two spans below one span above are one piece"
+    comb_down {{5 0 25 10} {0 10 10 20} {20 10 30 20}}          1 "one span below two spans above are one piece"
+    apart    {{0 0 30 10} {0 10 10 30} {20 10 30 30} {40 0 50 30}} 2 "a bar beside a U is a piece of its own"
+} {
+    test checker-shapes-$name $what {
+        llength [shapes::pieces $rects]
+    } $count
+}
+
+test checker-shapes-marked {only the piece that holds a contact is marked, and the other is counted bare} {
+    lassign [shapes::marked_pieces {{0 0 10 10} {4 4 6 6} {20 0 30 10}} {{4 4 6 6}}] found bare
+    list [llength $found] [lsort [lindex $found 0]] $bare
+} {1 {{0 0 10 10} {4 4 6 6}} 1}
+
+test checker-shapes-locate {a point on the left end of a span is in it only when edges count, and the right end is outside} {
+    set bands [shapes::bands {{0 0 10 10} {20 0 30 10}}]
+    list [shapes::locate $bands 0 5] [shapes::locate $bands 0 5 0] [shapes::locate $bands 10 5] \
+        [shapes::locate $bands 25 5] [shapes::locate $bands 5 10]
+} {{0 0} {} {} {0 1} {}}
+
+# Layers that Magic reads labels from, taken from the kit's tech file
+set techfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech magic ihp-sg13g2.tech]
+
+test checker-label-layers-kit {the kit's input style reads Metal1 labels from 8/0, 8/2 and 8/25 and not from 8/20} {
+    set layers [checker::label_layers $techfile sg13g2]
+    list [lindex $layers 0] [lmap name {"MET1 8/0" "MET1PIN 8/2" "MET1TXT 8/25"} {expr {$name in $layers}}] \
+        [lsearch -all -inline $layers "* 8/20"]
+} {{NWELL 31/0} {1 1 1} {}}
+
+test checker-label-layers-style {only the asked style's labels are listed, with the GDS numbers of its own calma lines} {
+    set path [file join $scratch two_styles.tech]
+    spill $path "tech\n nokit\nend\n\ncifinput\nstyle first\n labels AAA\n calma AAA 1 0\nstyle second variants ()\n labels BBB,CCC port\n labels AAA\n calma BBB 2 5\n calma AAA 3 0\nend\n\ncifoutput\nstyle second\n labels DDD\nend\n"
+    list [checker::label_layers $path first] [checker::label_layers $path second]
+} {{{AAA 1/0}} {{BBB 2/5} CCC {AAA 3/0}}}
+
+test checker-label-layers-include {a label style in an included file is found} {
+    spill [file join $scratch included.tech] "cifinput\nstyle inner\n labels XXX\n calma XXX 7 25\nend\n"
+    set path [file join $scratch including.tech]
+    spill $path "tech\n nokit\nend\ninclude included\n"
+    checker::label_layers $path inner
+} {{XXX 7/25}}
+
+foreach {name text style pattern what} {
+    missing-include "tech\nend\ninclude nothing\n" inner "* includes nothing, which is not in *" \
+        "a tech file that includes a file which is not there is refused"
+    unknown-style "cifinput\nstyle inner\n labels XXX\nend\n" nostyle "* has no GDS input style nostyle" \
+        "a style that the tech file lacks is refused"
+    no-labels "cifinput\nstyle inner\n calma XXX 7 0\nend\n" inner "the GDS input style inner of * reads labels from no layer" \
+        "a style that reads labels from no layer is refused"
+} {
+    test checker-label-layers-$name $what {
+        set path [file join $scratch $name.tech]
+        spill $path $text
+        list [catch {checker::label_layers $path $style} message] [string match $pattern $message]
+    } {1 1}
+}
+
+test checker-label-layers-missing {a tech file that is not there is refused} {
+    list [catch {checker::label_layers [file join $scratch nokit.tech] sg13g2} message] $message
+} [list 1 "no Magic tech file [file join $scratch nokit.tech]"]
+
+# Command line of the run
+foreach {name arguments} {
+    none {}
+    option-alone {-gds}
+    unknown-option {-nokit folder cell}
+    no-cell {-gds folder}
+} {
+    test checker-run-usage-$name "the run refuses the arguments '$arguments' with one usage line" {
+        set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] {*}$arguments} output]
+        list $status [lindex $::errorCode 2] [lsearch -all -inline [split $output \n] "usage:*"]
+    } {1 2 {{usage: run.tcl ?-gds FOLDER? ?-schematic FOLDER? ?-work FOLDER? CELL ...}}}
+}
+
 # The kit's real npn13G2 array, built and checked in Magic
 set rcfile [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set gds [file join $scratch gds]
@@ -569,5 +706,97 @@ test checker-kit-missing-gds {the run fails on a cell whose GDS is missing} {
     set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] -gds $gds -work [file join $scratch work] npn_array_2x2} output]
     list $status [lsearch -inline -glob [split $output \n] "*no GDS file*"]
 } [list 1 "  FAIL the checker could not run: no GDS file [file join $gds npn_array_2x2.gds]"]
+
+# Port labels that Magic reads, or does not, on one nmos beside a plain tap
+proc move_texts {from to layer datatype {keep {}}} {
+    set handle [open $from rb]
+    set data [read $handle]
+    close $handle
+
+    # Buffer each text element up to its end, because its name comes after its layer
+    set out ""
+    set text {}
+    set moved 0
+    set at 0
+    while {$at + 4 <= [string length $data]} {
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            break
+        }
+        set record [string range $data $at [expr {$at + $length - 1}]]
+        incr at $length
+        if {$type != 12 && ![llength $text]} {
+            append out $record
+            continue
+        }
+        lappend text $record
+        if {$type == 25} {
+            set name [string trimright [string range $record 4 end] \0]
+        }
+        if {$type == 17} {
+            if {$name ni $keep} {
+                incr moved
+                set text [lmap record $text {
+                    binary scan $record @2cu kind
+                    switch -- $kind {
+                        13 {binary format SucucS 6 13 2 $layer}
+                        22 {binary format SucucS 6 22 2 $datatype}
+                        default {set record}
+                    }
+                }]
+            }
+            append out [join $text ""]
+            set text {}
+        }
+    }
+    set handle [open $to wb]
+    puts -nonewline $handle "$out[string range $data $at end]"
+    close $handle
+    return $moved
+}
+
+puts "drawing nmos_tap with Magic"
+set label_folder [file join $scratch labels]
+file mkdir $label_folder
+set env(BEDTRIM_CASE_FOLDER) $label_folder
+cd $label_folder
+set label_drawn [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $cases nmos_tap.tcl] </dev/null >& draw.log}]
+cd $here
+spill [file join $label_folder nmos_tap.spice] "* nmos beside a substrate tap\n.subckt nmos_tap D G S VSS\nXM1 D G S VSS sg13_lv_nmos w=1u l=0.2u\n.ends\n"
+
+# Check the cell with its texts on one GDS layer, all of them or all but those kept
+proc check_labels {name layer datatype {keep {}}} {
+    global label_folder root
+    set folder [file join $label_folder $name]
+    file mkdir $folder
+    set moved [move_texts [file join $label_folder nmos_tap.gds] [file join $folder nmos_tap.gds] $layer $datatype $keep]
+    puts "checking nmos_tap with $moved texts on $layer/$datatype"
+    set status [catch {exec [info nameofexecutable] [file join $root check run.tcl] -gds $folder \
+                           -schematic $label_folder -work [file join $folder work] nmos_tap} output]
+    return [list $status $moved [split $output \n]]
+}
+
+set unread_prefix "  FAIL no port label was read from [file join $label_folder ignored nmos_tap.gds], so Magic named every net itself. Magic's GDS input style sg13g2 reads labels from these layers only: "
+
+foreach {name layer datatype} {text 8 25 pin 8 2} {
+    test checker-labels-$name "the nmos beside a plain tap passes with its labels on Metal1 $layer/$datatype" {
+        lassign [check_labels $name $layer $datatype] status moved output
+        list $label_drawn $status $moved [lsearch -inline -regexp $output {^nmos_tap: (PASS|FAIL)}] \
+            [lsearch -inline -glob $output "*plain taps"] [llength [lsearch -all -glob $output "*no port label*"]]
+    } {0 0 4 {nmos_tap: PASS} {  1 contacted piece of tap diffusion around no device taken as plain taps} 0}
+}
+
+test checker-labels-ignored {the nmos with its labels on Metal1 8/20, which Magic does not read, fails and names the layers that it reads} {
+    lassign [check_labels ignored 8 20] status moved output
+    set line [lsearch -inline -glob $output "*no port label*"]
+    set layers [split [string range $line [string length $unread_prefix] end] ,]
+    list $status $moved [string match "$unread_prefix*" $line] [lmap name {"MET1 8/0" "MET1PIN 8/2" "MET1TXT 8/25"} {expr {" $name" in $layers || $name in $layers}}] \
+        [lsearch -all -inline $layers "* 8/20"] [lsearch -inline -regexp $output {^nmos_tap: (PASS|FAIL)}]
+} {1 4 1 {1 1 1} {} {nmos_tap: FAIL (3 failures)}}
+
+test checker-labels-one-read {one label that Magic reads is enough for the label check, and the nets without a label fail the groups} {
+    lassign [check_labels one_read 8 20 VSS] status moved output
+    list $status $moved [llength [lsearch -all -glob $output "*no port label*"]] [lsearch -all -inline -glob $output "  FAIL group*"]
+} {1 3 0 {{  FAIL group sg13_lv_nmos G=G D/S=D,S bulk=VSS has 0 units in the layout and 1 in the schematic} {  FAIL group sg13_lv_nmos G=a_90_260# D/S=a_0_0#,a_140_0# bulk=VSS has 1 unit in the layout and 0 in the schematic}}}
 
 cleanupTests

@@ -25,9 +25,13 @@ proc run_magic {script} {
     return [list $status $output]
 }
 
-# Draw the cases afresh, then measure them in a second Magic
+# Draw the cases afresh, then measure them in a second Magic, with a temporary folder of their own
 puts "drawing the rule cases into $folder"
 file delete -force $folder
+set temporary [file join $root build rules_temporary]
+file delete -force $temporary
+file mkdir $temporary
+set env(TMPDIR) $temporary
 lassign [run_magic [file join $cases draw.tcl]] draw_status draw_output
 puts "measuring the rule cases"
 lassign [run_magic [file join $cases measure.tcl]] measure_status measure_output
@@ -195,6 +199,23 @@ foreach name {missing_cell empty_drawn empty_loaded} {
     } {value 0}
 }
 
+test rules-limit-default {LU.b takes 20 um when no limit is given} {
+    lassign [measured limit_default] kind value
+    list [dict get $value limit] [dict get $value status] [number [dict get $value margin]]
+} {20.0 fail -0.005}
+
+# Paint that the checker has saved already
+test rules-lub_over_file {a saved paint file measures as the cell does} [list lu_result lub_over_file] {fail 20.005 -0.005 0}
+
+test rules-missing-file {a paint file that is not there cannot be measured} {
+    lassign [measured missing_file] kind value
+    list $kind [string match "rules: no layout file *nothing.mag" $value]
+} {error 1}
+
+test rules-scratch {measuring leaves nothing in the scratch folder or in the temporary folder} {
+    list [measured scratch_left] [glob -nocomplain -directory $temporary *]
+} {{value {}} {}}
+
 test rules-limit-argument {LU.b takes its limit from the argument} {
     lassign [measured limit_tighter] kind value
     list [dict get $value status] [number [dict get $value margin]]
@@ -273,6 +294,25 @@ test rules-paint-scale {a cell without a scale from Magic is refused} {
     set ::magic::scale 0.005
     list [lindex $result 0] [string match {*cannot find the scale*} [lindex $result 1]]
 } {error 1}
+
+test rules-measure-saved-file {measuring a saved paint file flattens, loads and saves nothing in Magic} {
+    set path [file join [temporaryDirectory] saved.mag]
+    set handle [open $path w]
+    puts -nonewline $handle $good
+    close $handle
+    set ::magic::calls {}
+    rename ::magic::save ::magic::save_stub
+    foreach command {flatten load save} {
+        proc ::magic::$command {args} [list lappend ::magic::calls $command]
+    }
+    set result [rules::measure saved {} $path]
+    rename ::magic::flatten {}
+    rename ::magic::load {}
+    rename ::magic::save {}
+    rename ::magic::save_stub ::magic::save
+    file delete $path
+    list [dict get $result pass] [dict get $result lu_b note] $::magic::calls
+} {1 {no N+ area outside an n-well} {}}
 
 # Geometry
 test rules-opening-l {only the wide leg of an L survives the opening} {
