@@ -11,11 +11,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=build/schematic/%.spice)
 
-.PHONY: all test signoff analysis report clean
+.PHONY: all test signoff analysis report check-layout clean
 
-all: $(GDS) $(NETLISTS)
+all: $(GDS)
 
 # Run Magic in a folder of its own, because it writes a .mag beside the GDS
 build/gds/%.gds: $(LAYOUT_SOURCES)
@@ -34,9 +33,6 @@ build/gds/rppd_unit.gds: layout/rppd_unit.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/rppd_unit.py -rd out=$@
 
-build/schematic/%.spice: schematic/netlist.tcl $(LAYOUT_SOURCES)
-	tclsh schematic/netlist.tcl build/schematic $*
-
 test:
 	tclsh tests/run.tcl
 
@@ -47,7 +43,6 @@ report:
 	tclsh analysis/run.tcl --rst doc/hand_analysis.rst
 
 # Layout checker over every primitive cell
-.PHONY: check-layout
 check-layout: $(GDS)
 	tclsh check/run.tcl $(CELLS)
 

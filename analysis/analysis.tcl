@@ -20,9 +20,10 @@ proc hand::sized {} {
 
 # Round R1, R2 and R3 to whole segments. Of R1 within 3 segments of its value and the even R2
 # on either side of the exact ratio, the pair with the flattest VREF at tzero is kept, and R3 gives
-# 0.600 V at the rounded current. The string can centre only one group of odd count, so R2A and R2B
+# the target VREF at the rounded current. The string can centre only one group of odd count, so R2A and R2B
 # are even, and R1 and the R3 string are not both odd.
 proc hand::round_to_segments {exact} {
+    variable vref_target
     set unit [dict get [segment $exact] ohms]
     set ratio [expr {[dict get $exact r2] / [dict get $exact r1]}]
     set nearest [expr {int(round([dict get $exact r1] / $unit))}]
@@ -46,7 +47,7 @@ proc hand::round_to_segments {exact} {
     dict set sized r2 [expr {$n2 * $unit}]
     dict set sized r3 1.0
     set current [dict get [core $sized 27.0] i]
-    set wanted [expr {0.600 / ([dict get $exact k] * $current) / $unit}]
+    set wanted [expr {$vref_target / ([dict get $exact k] * $current) / $unit}]
     set n3 [expr {int(round($wanted))}]
     set above [lindex [trim_codes $exact] 1]
     if {$n1 % 2 && ($n3 + $above) % 2} {

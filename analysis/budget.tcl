@@ -61,7 +61,7 @@ proc hand::areas {design} {
     set source [expr {1.5 * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
     set amplifier [expr {1.5 * 2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) * 1e12 + 1.5 * [dict get $design tail_w] * [dict get $design tail_l] * 1e12}]
     set side [expr {[dict get $design mim_side] * 1e6}]
-    set plate [expr {$side * $side * [cmim_density typ] + 4.0 * $side * 0.19e-15}]
+    set plate [expr {$side * $side * [cmim_density typ] + 4.0 * $side * [cmim_perimeter]}]
     set filter [expr {ceil([dict get $design filter_c] / $plate) * ($side + 1.8) ** 2}]
     set pg [expr {[dict get $design pg_c] / [cmim_density typ]}]
     set parts [dict create filter $filter filter_r $filter_r pg_cap $pg npn $npn resistors $resistor sources $source amplifier $amplifier]
@@ -78,11 +78,12 @@ namespace eval hand {
 # resistance is R3, and the tree's levels and the FAST switch add their on-resistance at the
 # slowest corner, where the trim still has to settle.
 proc hand::vref_load {design load_ohms load_farads {lsb_fraction 0.25}} {
+    variable vref_target
     if {$load_ohms <= 0 || $load_farads < 0} {
         error "vref_load: the load must be a positive resistance and a capacitance of zero or more"
     }
     set tap [dict get $design r3]
-    set switch [switch_resistance ss_cold_low $design tgate 0.600]
+    set switch [switch_resistance ss_cold_low $design tgate $vref_target]
     set source [expr {$tap + ([dict get $design trim_bits] + 1) * $switch}]
     set error [expr {$source / ($source + $load_ohms)}]
 

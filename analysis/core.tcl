@@ -10,6 +10,16 @@ namespace eval hand {
     }
     variable t_min -40.0
     variable t_max 125.0
+
+    # VREF that the trim aims at, and the trim temperature of 27 C in K
+    variable vref_target 0.600
+    variable room_kelvin 300.15
+}
+
+# Names of the corners in the specification's order
+proc hand::corner_names {} {
+    variable corners
+    return [dict keys $corners]
 }
 
 # One corner's settings, or an error that names the caller
@@ -304,7 +314,11 @@ proc hand::fit_r1 {design ratio} {
 }
 
 # Size R1, R2 and R3 for zero TC at a given temperature, the branch current and VREF at 27 C
-proc hand::size_core {design {tzero 42.5} {vref 0.600}} {
+proc hand::size_core {design {tzero 42.5} {vref {}}} {
+    variable vref_target
+    if {$vref eq {}} {
+        set vref $vref_target
+    }
     dict set design r3 1.0
     set slope [list apply {{design tzero ratio} {
         dict set design r1 [hand::fit_r1 $design $ratio]

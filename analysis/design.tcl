@@ -8,8 +8,8 @@ namespace eval hand {
     # the core's segments would take a tenth of the block for it. The start-up leg's off device
     # is a long pmos, because its leakage at 125 C is an error that the chopper never sees.
     variable design [dict create \
-        m 16 \
-        n 11 \
+        m 14 \
+        n 13 \
         switched {6 6 6 6 6 6 6} \
         code_default 4 \
         i_branch 7.5e-6 \

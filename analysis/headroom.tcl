@@ -29,8 +29,6 @@ proc hand::check_design {caller design} {
 
 # Node voltages and currents of the core and the sources at one corner
 proc hand::operating_point {corner {design {}} {vdd {}}} {
-    variable kit
-    model_folder $kit
     set design [chosen_design $design]
     check_design operating_point $design
     set main_vsd [dict get $design main_vsd]
@@ -242,7 +240,10 @@ proc hand::highest {values} {
 }
 
 # Worst margin of each item over the corners, with the corner where it falls
-proc hand::headroom_worst {{corners {tt ss_cold_low ff_hot_low fs_high}} {design {}}} {
+proc hand::headroom_worst {{corners {}} {design {}}} {
+    if {$corners eq {}} {
+        set corners [corner_names]
+    }
     set worst [dict create]
     set by_item [dict create]
     foreach corner $corners {

@@ -1,103 +1,12 @@
 # Kit parameters read from the ngspice model files
 
+source [file join [file dirname $hand::home] tcl kit.tcl]
+
 namespace eval hand {
-    variable kit ihp-sg13g2
+    namespace import ::kit::*
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable kelvin 273.15
-}
-
-# Folder of the kit's ngspice models
-proc hand::model_folder {{kit ihp-sg13g2}} {
-    if {$kit ne "ihp-sg13g2"} {
-        error "model_folder: unknown kit '$kit', the analysis reads ihp-sg13g2 only"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "model_folder: PDK_ROOT is not set"
-    }
-    set folder [file join $::env(PDK_ROOT) $kit libs.tech ngspice models]
-    if {![file isdirectory $folder]} {
-        error "model_folder: no model folder at $folder"
-    }
-    return $folder
-}
-
-# Read the lines of one model file, joined where they continue with +
-proc hand::model_lines {name} {
-    set path [file join [model_folder] $name]
-    if {![file readable $path]} {
-        error "model_lines: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text \n] {
-        # Drop end-of-line comments before joining, so that a comment cannot swallow the lines after it
-        set line [string trim [regsub {;.*$} $line {}]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
-
-# Value of a script, computed once for each kit folder and key
-proc hand::remembered {key script} {
-    variable memo
-    set full [list [model_folder] {*}$key]
-    if {![info exists memo] || ![dict exists $memo $full]} {
-        dict set memo $full [uplevel 1 $script]
-    }
-    return [dict get $memo $full]
-}
-
-# Parameters of one block (.model NAME, .subckt NAME or .LIB NAME) as a dict of raw strings
-proc hand::block_parameters {file kind name} {
-    return [remembered [list block $file $kind $name] [list hand::read_block $file $kind $name]]
-}
-
-proc hand::read_block {file kind name} {
-    set result [dict create]
-    set inside 0
-    foreach line [model_lines $file] {
-        set words [split $line]
-        set head [string tolower [lindex $words 0]]
-        if {!$inside} {
-            if {$head eq ".$kind" && [lindex $words 1] eq $name} {
-                set inside 1
-            } else {
-                continue
-            }
-        } elseif {$head in {.model .subckt .ends .endl .lib}} {
-            break
-        }
-        # Take every name = value pair
-        foreach {- key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*('[^']*'|[^\s']+)} $line] {
-            dict set result [string tolower $key] [string trim $value ']
-        }
-    }
-    if {!$inside} {
-        error "block_parameters: no .$kind $name in $file"
-    }
-    return $result
-}
-
-# Evaluate a model expression with the given names bound
-proc hand::model_value {expression bindings} {
-    set text $expression
-    dict for {key value} $bindings {
-        regsub -all -nocase "\\m$key\\M" $text "($value)" text
-    }
-    if {[regexp {[A-Za-z_][A-Za-z_]} [regsub -all {[0-9.][eE][-+]?[0-9]} $text {}]]} {
-        error "model_value: '$expression' holds a name with no value"
-    }
-    return [expr "double($text)"]
 }
 
 # npn13G2 unit at one hbt corner
@@ -181,14 +90,4 @@ proc hand::npn_area_sigma {} {
         }
     }
     error "npn_area_sigma: no qarea mismatch in sg13g2_hbt_mod_mismatch.lib"
-}
-
-# Capacitance per area of cap_cmim at one cap corner, in F/um2
-proc hand::cmim_density {{cap typ}} {
-    set corners {typ cap_typ wcs cap_wcs bcs cap_bcs}
-    if {![dict exists $corners $cap]} {
-        error "cmim_density: unknown cap corner '$cap'"
-    }
-    set block [block_parameters cornerCAP.lib lib [dict get $corners $cap]]
-    return [model_value [dict get $block cap_carea] {}]
 }

@@ -45,10 +45,9 @@ proc hand::mos_setting {caller type corner} {
 
 # Run the single-device deck at one point, or read the run already made there
 proc hand::mos_run {type w l id vds vsb corner} {
-    variable kit
     variable mos_keys
     variable mos_runs
-    set folder [model_folder $kit]
+    set folder [model_folder]
     set setting [mos_setting mos_run $type $corner]
     set deck [file join [repository] bench analysis mos_point.sp]
     if {![file readable $deck]} {
@@ -90,7 +89,7 @@ proc hand::mos_run {type w l id vds vsb corner} {
         if {[auto_execok ngspice] eq ""} {
             error "mos_run: ngspice is not on the PATH"
         }
-        set spiceinit [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
+        set spiceinit [file join [kit::folder mos_run] libs.tech ngspice .spiceinit]
         if {![file readable $spiceinit]} {
             error "mos_run: cannot read the kit's $spiceinit"
         }
@@ -107,7 +106,7 @@ proc hand::mos_run {type w l id vds vsb corner} {
         set here [pwd]
         cd $run
         try {
-            set status [catch {exec env PDK=$kit PDK_ROOT=$::env(PDK_ROOT) OMP_NUM_THREADS=1 ngspice -b $deck >& $log} message]
+            set status [catch {exec env PDK=$::kit::name PDK_ROOT=$::env(PDK_ROOT) OMP_NUM_THREADS=1 ngspice -b $deck >& $log} message]
         } finally {
             cd $here
         }
@@ -188,13 +187,11 @@ proc hand::mos_noise_check {figures} {
 # Gate-referred 1/f density at 1 Hz from the kit's PSP parameters, number fluctuation only,
 # with the inversion level taken from gm/ID and a slope factor of 1.3
 proc hand::mos_flicker_kit {type w l corner gm_id} {
-    variable kit
     variable charge
     variable epsilon0
     require_positive mos_flicker_kit W $w
     require_positive mos_flicker_kit L $l
     require_positive mos_flicker_kit gm/ID $gm_id
-    model_folder $kit
     set setting [mos_setting mos_flicker_kit $type $corner]
     set scale [block_parameters cornerMOSlv.lib lib [dict get $setting library]]
     set model [block_parameters sg13g2_moslv_parm.lib model sg13g2_lv_${type}_psp]

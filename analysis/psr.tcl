@@ -67,7 +67,10 @@ proc hand::psr_dc {corner {design {}}} {
 }
 
 # Corner with the highest (worst) PSR, and its value in dB
-proc hand::psr_worst {{corners {tt ss_cold_low ff_hot_low fs_high}} {design {}}} {
+proc hand::psr_worst {{corners {}} {design {}}} {
+    if {$corners eq {}} {
+        set corners [corner_names]
+    }
     set values {}
     foreach corner $corners {
         lappend values $corner [psr_dc $corner $design]

@@ -84,7 +84,7 @@ set rows {}
 lappend rows [list "R2/R1" [format "%.3f" [expr {[dict get $design r2] / [dict get $design r1]}]] [format "zero TC at %.1f C before rounding" [dict get $design tzero]]]
 lappend rows [list "Tpeak, numeric" [format "%.1f C" [hand::tpeak_numeric $design]] "dVREF/dT = 0"]
 lappend rows [list "Tpeak, equation (2.23)" [format "%.1f C" [hand::tpeak_closed $design]] "with nf(T), R1 TC and the base charge"]
-foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+foreach corner [hand::corner_names] {
     lappend rows [list "TC untrimmed, $corner" [format "%.1f ppm/C" [hand::tc $design $corner]] "equation (2.1), -40 to 125 C"]
 }
 lappend rows [list "PTAT share of VREF" [format "%.1f %%" [expr {100.0 * [dict get $trim share]}]] "27 C, tt"]
@@ -135,7 +135,7 @@ lappend rows [list "spread after TC trim" [format "%.2f %%" [dict get $magnitude
     [format "%.2f %%" [expr {min([dict get $magnitude down_pct], [dict get $magnitude up_pct]) - [dict get $magnitude spread_pct]}]] [format "LSB %.3f %%" [dict get $magnitude lsb_pct]]]
 lappend rows [list "supply current" [format "%.1f uA" [expr {[dict get $current total] * 1e6}]] "80 uA" [format "%.1f uA" [expr {80.0 - [dict get $current total] * 1e6}]] "27 C, clock logic not included"]
 set slowest 0.0
-foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+foreach corner [hand::corner_names] {
     set slowest [expr {max($slowest, [dict get [hand::filter_settling $design $corner] t99])}]
 }
 lappend rows [list "start-up, filter t99" [format "%.1f us" [expr {$slowest * 1e6}]] "200 us" [format "%.1f us" [expr {200.0 - $slowest * 1e6}]] "slowest corner, FAST open"]
@@ -149,11 +149,11 @@ lappend rows [list "VREF load during trim" [format "at least %.0f Mohm" [expr {[
 lappend rows [list "SAR wait, 100 pF load" [format "%.0f us" [expr {[dict get $quarter wait] * 1e6}]] "per step" "" \
     [format "tau %.1f us, settled to a quarter LSB" [expr {[dict get $quarter tau] * 1e6}]]]
 lappend rows [list "area" [format "%.0f um2" [dict get $areas total]] "100000 um2" [format "%.0f um2" [expr {1e5 - [dict get $areas total]}]] ""]
-foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+foreach corner [hand::corner_names] {
     set psr [hand::psr_dc $corner $design]
     lappend rows [list "PSR at DC, $corner" [format "%.1f dB" $psr] "-55 dB" [format "%.1f dB" [expr {-55.0 - $psr}]] "PG shift included"]
 }
-foreach corner {tt ss_cold_low ff_hot_low fs_high} {
+foreach corner [hand::corner_names] {
     set headroom [hand::headroom $corner $design]
     set worst {}
     dict for {item margin} [dict get $headroom margins] {

@@ -57,7 +57,7 @@ proc hand::spice_batch {runs {jobs {}}} {
         while {[llength $waiting] && [dict size $running] < $jobs} {
             set waiting [lassign $waiting name]
             set folder [dict get $folders $name]
-            exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 sh -c {cd "$1" && "$2" -b deck.sp > ngspice.out 2>&1; echo $? > status} \
+            exec env PDK=$::kit::name OMP_NUM_THREADS=1 sh -c {cd "$1" && "$2" -b deck.sp > ngspice.out 2>&1; echo $? > status} \
                 sh $folder [lindex $ngspice 0] &
             dict set running $name $folder
         }
@@ -95,10 +95,7 @@ proc hand::spice_prepare {name deck params files} {
     if {![regexp {^[A-Za-z0-9_.-]+$} $name] || $name in {. ..}} {
         error "spice_run: '$name' is not a plain run name"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "spice_run: PDK_ROOT is not set"
-    }
-    set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set kit_init [file join [kit::folder spice_run] libs.tech ngspice .spiceinit]
     if {![file readable $kit_init]} {
         error "spice_run: no kit .spiceinit at $kit_init"
     }

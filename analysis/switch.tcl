@@ -17,8 +17,13 @@ proc hand::run_label {prefix args} {
     return [string map {+ p} [join $parts _]]
 }
 
-# On-resistance in ohms of a switch between two nodes at node volts, gates at the corner's VDD and 0 V
-proc hand::switch_resistance {corner design {kind tgate} {node 0.600}} {
+# On-resistance in ohms of a switch between two nodes at node volts (VREF by default), gates at
+# the corner's VDD and 0 V
+proc hand::switch_resistance {corner design {kind tgate} {node {}}} {
+    variable vref_target
+    if {$node eq {}} {
+        set node $vref_target
+    }
     if {$kind ni {tgate nmos pmos}} {
         error "switch_resistance: unknown kind '$kind', known are tgate, nmos, pmos"
     }

@@ -83,8 +83,9 @@ proc hand::tc_from_drift {error {change {}}} {
     variable kelvin
     variable t_min
     variable t_max
+    variable room_kelvin
     if {$change eq {}} {
-        set t0 [expr {27.0 + $kelvin}]
+        set t0 $room_kelvin
         set change [expr {$t0 / ($t_min + $kelvin) - $t0 / ($t_max + $kelvin)}]
     }
     return [expr {1e6 * abs($error * $change) / ($t_max - $t_min)}]
@@ -134,12 +135,14 @@ proc hand::ratio_sigma {design} {
 
 # A relative error of VREF that the TC trim takes for PTAT, as TC after trim in ppm/C
 proc hand::tc_from_gain_error {design error} {
-    return [expr {1e6 * abs($error) / 300.15}]
+    variable room_kelvin
+    return [expr {1e6 * abs($error) / $room_kelvin}]
 }
 
 # TC trim: spread, code coverage, step, VTC and TC left after trim. gm_range is the main source's
 # gm/ID at -40 and 125 C, for the drift of K
 proc hand::tc_trim {design gm_id {gm_range {}}} {
+    variable room_kelvin
     set share [ptat_share $design]
     set table [code_table $design]
     set default [dict get $design code_default]
@@ -149,7 +152,7 @@ proc hand::tc_trim {design gm_id {gm_range {}}} {
     set corners {}
     set lowest 1e9
     set highest -1e9
-    foreach name {tt ss_cold_low ff_hot_low fs_high} {
+    foreach name [corner_names] {
         set correction [ptat_correction $design $name]
         set low [code_for $design [expr {$correction - 3.0 * $sigma}]]
         set high [code_for $design [expr {$correction + 3.0 * $sigma}]]
@@ -164,7 +167,7 @@ proc hand::tc_trim {design gm_id {gm_range {}}} {
         lappend steps [expr {[lindex $next 2] - [lindex $row 2]}]
     }
     set largest [tcl::mathfunc::max {*}$steps]
-    set step_ppm [expr {1e6 * $largest * $share / 300.15}]
+    set step_ppm [expr {1e6 * $largest * $share / $room_kelvin}]
 
     # Target raised by half the step above the default code, so that the engine rounds to nearest
     set here [vref_27 $design tt $default]
@@ -198,6 +201,7 @@ proc hand::tc_trim {design gm_id {gm_range {}}} {
 
 # Magnitude trim: span and LSB against the spread left after the TC trim
 proc hand::magnitude_trim {design trim} {
+    variable vref_target
     set unit [segment $design]
     set lsb [expr {[dict get $unit ohms] / [dict get $design r3]}]
     set codes [expr {1 << [dict get $design trim_bits]}]
@@ -218,15 +222,15 @@ proc hand::magnitude_trim {design trim} {
             set reach [expr {max($reach, $beyond * $step)}]
         }
     }
-    set spread [expr {$step / 2.0 + $reach + abs($here - 0.600) / 0.600}]
+    set spread [expr {$step / 2.0 + $reach + abs($here - $vref_target) / $vref_target}]
 
     # Before any trim: corners at the default code, with 3 sigma of npn, K and R3/R2 mismatch
     set share [dict get $trim share]
     set random [expr {3.0 * sqrt(([dict get $trim sigma] * $share) ** 2 + [dict get $trim k_sigma] ** 2 + [dict get $trim ratio_sigma] ** 2)}]
     set low 0.0
     set high 0.0
-    foreach name {tt ss_cold_low ff_hot_low fs_high} {
-        set error [expr {[vref_27 $design $name $default] / 0.600 - 1.0}]
+    foreach name [corner_names] {
+        set error [expr {[vref_27 $design $name $default] / $vref_target - 1.0}]
         set low [expr {min($low, $error - $random)}]
         set high [expr {max($high, $error + $random)}]
     }
@@ -315,11 +319,12 @@ proc hand::leg_error {design} {
 # Unchopped offset of the load mirror, 3 sigma at the amplifier's input, and its TC after trim.
 # A load whose diode side alternates with the phase is chopped, so its share is nil.
 proc hand::load_error {design load_ratio} {
+    variable vref_target
     set p [mos_mismatch pmos]
     set area [expr {[dict get $design load_w] * [dict get $design load_l] * 1e12}]
     set offset [expr {3.0 * sqrt(2.0) * [dict get $p avt] / sqrt($area) * $load_ratio}]
     set gain [offset_gain $design]
-    set tc [tc_from_gain_error $design [expr {$offset * $gain / 0.600}]]
+    set tc [tc_from_gain_error $design [expr {$offset * $gain / $vref_target}]]
     set chopped [dict get $design load_chopped]
     return [dict create offset $offset gain $gain unchopped_tc $tc tc [expr {$chopped ? 0.0 : $tc}] chopped $chopped]
 }

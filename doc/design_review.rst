@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before any design work. This table keeps each finding, the fix that the project carries, and the test or run that covers it. A finding marked *planned* names a test or run that does not exist yet, and its part is still on signoff/pending.
+The plan was reviewed once before any design work. The table below gives each finding with the fix that the design carries and the test or run that covers it, so that you can see which check guards a fix before you change the part it concerns. Where the cover is marked *planned*, the test or run does not exist yet, and you will find its item listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - LVS merges series resistors and compares within 1 %, so one shorted segment of hundreds passes LVS.
      - major
      - Fault segment_shorted in the rppd_string primitive is caught by row rppd_taps, and the layout checker counts the segments of every chain against the schematic.
-     - Covered. Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. With 2 um segments R1 has 67 segments, so one short in R1 (1.5 %) now fails LVS as well. A short in R2A, R2B or R3 stays within LVS's 1 %, and the fault segment_count (one R2A segment of rppd_string_bandgap shorted) fails ``make check-layout``.
+     - Covered. Row rppd_taps holds on the three rppd strings, and the fault segment_shorted (one R1 segment of rppd_string_16 shorted in the layout) fails it in ``signoff run signoff/primitives.toml``. With 2 um segments R1 has 72 segments, so one short in R1 (1.4 %) now fails LVS as well. A short in R2A, R2B or R3 stays within LVS's 1 %, and the fault segment_count (one R2A segment of rppd_string_bandgap shorted) fails ``make check-layout``.
    * - R10
      - Three benches needed series access inside the flat extracted netlist.
      - major
@@ -89,7 +89,7 @@ The plan was reviewed once before any design work. This table keeps each finding
      - Each layout fault is priced at one extraction. chopper_crossed is caught on every run by the chopper bench's phase split, and its tc_mc entry is release = true.
      - The chopper bench and the fault are *planned*.
    * - R16
-     - A plain mirror load keeps its diode side in both phases, so the load's offset is never chopped. It costs about 7 ppm/C after trim, which breaks the TC budget.
+     - A plain mirror load keeps its diode side in both phases, so the load's offset is never chopped. It costs about 8 ppm/C after trim, which breaks the TC budget.
      - major
      - The load's diode side alternates with the phase through a third quad. ``hand::load_error`` gives the unchopped figure and counts the chopped share as nil.
      - The TC budget in ``make report`` shows both figures. The netlist and the chopper bench are *planned*.
@@ -121,13 +121,13 @@ The plan was reviewed once before any design work. This table keeps each finding
    * - R22
      - The hand analysis and its comparison decks took each resistor for one long rppd, whose TC is the body's (+180 ppm/K). The string draws 2 x 1 um segments whose heads have their own TC (-950 ppm/K), so a segment falls by 58 ppm/K. A core built of segments as drawn peaked at 64 C instead of 41.8 C and missed the reported TC by up to 9 ppm/C. The comparison could not see this, because its deck made the same assumption.
      - major
-     - ``hand::segment`` models body and heads with their own TCs, and the decks build every resistor from drawn segments. The segment was chosen again (2 x 2 um), R1, R2 and R3 were resized, and the TC budget now runs the single-temperature trim case by case. The worst case then no longer closed, so Q1 became 16 units, Q2 176 and each TC group 6 units.
+     - ``hand::segment`` models body and heads with their own TCs, and the decks build every resistor from drawn segments. The segment was chosen again (2 x 2 um), R1, R2 and R3 were resized, and the TC budget now runs the single-temperature trim case by case. The worst case then no longer closed, so Q1 became 14 units, Q2 182 and each TC group 6 units.
      - tests/unit/analysis_sim.test holds ``hand::segment`` to ngspice at -40, 27 and 125 C within 0.05 % (a long-resistor TC misses by over 1 %), and compares Tpeak and TC with sweeps of the segment-built core at every corner. The trim cases are run in ngspice by ``make report``.
 
 Second review
 -------------
 
-A second reading of the plan and the specification raised five cases. Each case below held for the plan. The status says what the project has done about it.
+A second reading of the plan and the specification raised five cases, and each of them held for the plan. For each case the table gives what goes wrong, the rule that the part must keep and the status of the work on it.
 
 .. list-table::
    :header-rows: 1
@@ -155,5 +155,5 @@ A second reading of the plan and the specification raised five cases. Each case 
      - Figures in the hand analysis. The bench and datasheet are not built yet, listed as miss:tests:review_tester_load.
    * - 5
      - The TC trim takes a gain error of the output source (K) for a PTAT error, and the threshold part of K's error drifts with gm/ID, in the same sense. At the first source size (200 by 10 um) the two gave 11.5 and 6.2 ppm/C at 3 sigma and the TC budget did not close.
-     - K's error and drift are budgeted from the kit's mismatch model and single-device runs (``hand::tc_trim``). Larger sources alone help little in weak inversion, so the design takes 400 by 10 um sources. With the resistors modelled as drawn, the single-temperature trim run case by case (R22) needed M = 16, N = 11 and TC groups of 6 units, which brings the TC after trim to the figure in the hand analysis report.
+     - K's error and drift are budgeted from the kit's mismatch model and single-device runs (``hand::tc_trim``). Larger sources alone help little in weak inversion, so the design takes 400 by 10 um sources. With the resistors modelled as drawn, the single-temperature trim run case by case (R22) needed M = 14, N = 13 and TC groups of 6 units, which brings the TC after trim to the figure in the hand analysis report.
      - Fixed in the design numbers. Rows tc and tc_mc on the extracted bandgap will show it.

@@ -13,7 +13,7 @@ namespace eval bedtrim {
         mim_array_8x8   {mim_array 8 8 24.75}
         rppd_string_16  {rppd_string {R1 8 R3 24} 16}
         rppd_string_64  {rppd_string {R1 16 R2A 40 R3 97} 64}
-        rppd_string_bandgap {rppd_string {R1 67 R2A 466 R2B 466 R3 300} 64}
+        rppd_string_bandgap {rppd_string {R1 72 R2A 462 R2B 462 R3 297} 64}
     }
 }
 

@@ -13,15 +13,15 @@ proc npn_array_netlist {cell m n switched} {
     foreach unit [dict get $plan units] {
         lassign $unit row col group
         set name [expr {$group eq "dummy" ? "XD" : "XQ"}]_${row}_$col
-        lappend lines "$name [join [bedtrim::npn_nets $group]] npn13G2"
+        lappend lines "$name [join [bedtrim::npn_nets $group]] $bedtrim::npn_cell"
     }
     lappend lines ".ends $cell"
     return $lines
 }
 
 # Type out the netlist of one guard ring and the unit it encloses
-proc guard_ring_netlist {cell args} {
-    return [list ".subckt $cell C B E VSS" "XQ C B E VSS npn13G2" ".ends $cell"]
+proc guard_ring_netlist {cell width height} {
+    return [list ".subckt $cell C B E VSS" "XQ C B E VSS $bedtrim::npn_cell" ".ends $cell"]
 }
 
 # Type out the netlist of one cap_cmim array, every unit between TOP and BOT
@@ -38,9 +38,9 @@ proc mim_array_netlist {cell rows cols side} {
 }
 
 # Type out the netlist of one rppd string, a line for each segment
-proc rppd_string_netlist {cell groups taps args} {
+proc rppd_string_netlist {cell groups taps} {
     set plan [bedtrim::rppd_plan $groups $taps]
-    set unit [bedtrim::rppd_unit [dict get $plan kit]]
+    set unit [bedtrim::rppd_unit]
     set size [format "w=%ge-6 l=%ge-6 b=0" [dict get $unit w] [dict get $unit l]]
     set lines [list ".subckt $cell [join [dict get $plan ports]]"]
     foreach {group count} $groups {
@@ -60,8 +60,8 @@ proc rppd_string_netlist {cell groups taps args} {
 }
 
 proc write_netlist {cell folder} {
-    lassign [bedtrim::recipe $cell] kind m n switched
-    set body [${kind}_netlist $cell $m $n $switched]
+    set arguments [lassign [bedtrim::recipe $cell] kind]
+    set body [${kind}_netlist $cell {*}$arguments]
     set path [file join $folder $cell.spice]
     set out [open $path w]
     puts $out "* $cell"

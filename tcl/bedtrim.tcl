@@ -4,7 +4,7 @@ namespace eval bedtrim {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {grid guard_ring npn_array mim_array rppd_string} {
+foreach part {kit grid guard_ring npn_array mim_array rppd_string} {
     source [file join $bedtrim::home $part.tcl]
 }
 

@@ -55,11 +55,8 @@ proc bedtrim::via_stack {x y top} {
 
 # Start a fresh cell, so that an old .mag is never read back
 proc bedtrim::new_cell {name} {
-    foreach stale [list $name.mag] {
-        if {[file exists $stale]} {
-            file delete $stale
-        }
-    }
+    file delete $name.mag
+
     # Magic reports an error when it creates the cell, so check the result instead
     catch {::magic::load $name -silent}
     if {[::magic::cellname list self] ne $name} {
@@ -70,14 +67,8 @@ proc bedtrim::new_cell {name} {
 }
 
 # Library of the kit's device cells
-proc bedtrim::kit_library {kit} {
-    if {$kit ne "ihp-sg13g2"} {
-        error "kit_library: unknown kit '$kit', bedtrim is drawn for ihp-sg13g2 only"
-    }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "kit_library: PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) $kit libs.ref sg13g2_pr gds sg13g2_pr.gds]
+proc bedtrim::kit_library {} {
+    set path [file join [kit::folder kit_library] libs.ref sg13g2_pr gds sg13g2_pr.gds]
     if {![file readable $path]} {
         error "kit_library: cannot read $path"
     }

@@ -8,17 +8,17 @@ namespace eval bedtrim {
 }
 
 # Draw a closed ptap ring whose inner edge is the given box, and return its outer box
-proc bedtrim::guard_ring {x0 y0 x1 y1} {
+proc bedtrim::ptap_ring {x0 y0 x1 y1} {
     variable ring_diffusion
     variable ring_metal
     variable ring_contact
     foreach value [list $x0 $y0 $x1 $y1] {
         if {![string is double -strict $value]} {
-            error "guard_ring: '$value' is not a length in um"
+            error "ptap_ring: '$value' is not a length in um"
         }
     }
     if {$x1 - $x0 < 1.0 || $y1 - $y0 < 1.0} {
-        error "guard_ring: the enclosed area must be at least 1 um on each side"
+        error "ptap_ring: the enclosed area must be at least 1 um on each side"
     }
 
     # centreline of the ring
@@ -55,4 +55,21 @@ proc bedtrim::ring_port {inner {net VSS}} {
     lassign $inner x0 y0
     set edge [expr {$ring_diffusion - 0.05}]
     pin $net m1 [expr {$x0 - $edge}] [expr {$y0 - $edge}] [expr {$x0 - 0.05}] [expr {$y0 - 0.05}]
+}
+
+# Draw one npn13G2 unit in a ring of the given inner size, so that LVS sees the ring tie its substrate
+proc bedtrim::guard_ring {width height} {
+    variable npn_cell
+    set x0 [expr {-$width / 2.0}]
+    set y0 [expr {-$height / 2.0}]
+    set inner [list $x0 $y0 [expr {-$x0}] [expr {-$y0}]]
+    ptap_ring {*}$inner
+    ring_port $inner
+    box_um 0 0 0 0
+    ::magic::getcell $npn_cell child 0 0
+
+    # Label the unit's terminals on its Metal1 pads
+    pin C m1 -0.3 1.05 0.3 1.21
+    pin B m1 -0.3 -1.22 0.3 -1.06
+    pin E m1 -0.2 -0.2 0.2 0.2
 }

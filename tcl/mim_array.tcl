@@ -32,7 +32,7 @@ proc bedtrim::mim_plan {rows cols side} {
             lappend units [list $row $col [expr {$col * $pitch}] [expr {$row * $pitch}]]
         }
     }
-    set farads [expr {$rows * $cols * ($side * $side * 1.5e-15 + 4.0 * $side * 0.19e-15)}]
+    set farads [expr {$rows * $cols * ($side * $side * [kit::cmim_density] + 4.0 * $side * [kit::cmim_perimeter])}]
     return [dict create rows $rows cols $cols side $side pitch $pitch units $units farads $farads]
 }
 

@@ -7,7 +7,6 @@ namespace eval bedtrim {
     variable npn_base_y -1.14
     variable npn_collector_pad {-0.925 1.01 0.925 1.25}
     variable npn_base_pad {-0.975 -1.26 0.975 -1.02}
-    variable npn_emitter_pad {-0.35 -0.785 0.35 0.77}
     variable npn_extent {-3.35 -3.33 3.35 3.78}
     variable npn_active_y {-3.13 3.58}
     variable npn_min_pitch {7.2 7.6}
@@ -18,15 +17,6 @@ namespace eval bedtrim {
     variable track_width 0.24
     variable bus_pitch 0.60
     variable bus_width 0.30
-}
-
-# Only the kit's npn13G2 unit has a known terminal layout
-proc bedtrim::npn_unit {device} {
-    variable npn_cell
-    if {$device ne $npn_cell} {
-        error "npn_array: unknown device '$device', the array is drawn from $npn_cell units only"
-    }
-    return $device
 }
 
 # Check a count argument
@@ -202,19 +192,16 @@ proc bedtrim::npn_centroids {plan {pitch {}}} {
 }
 
 # Draw the array into the edit cell, guard ring and buses included
-proc bedtrim::npn_array {m n {switched {}} {device npn13G2}} {
+proc bedtrim::npn_array {m n {switched {}}} {
     variable npn_cell
     variable npn_collector_y
     variable npn_base_y
     variable npn_collector_pad
     variable npn_base_pad
-    variable npn_emitter_pad
-    variable npn_extent
     variable track_width
     variable bus_pitch
     variable bus_width
 
-    set cell [npn_unit $device]
     set plan [npn_plan $m $n $switched]
     lassign [npn_pitch $plan] px py
     set grid [dict get $plan grid]
@@ -227,12 +214,12 @@ proc bedtrim::npn_array {m n {switched {}} {device npn13G2}} {
         set x [expr {$col * $px}]
         set y [expr {$row * $py}]
         box_um $x $y $x $y
-        ::magic::getcell $cell child 0 0
+        ::magic::getcell $npn_cell child 0 0
     }
 
     # Array outline and ring
     lassign [npn_outline $plan] ax0 ay0 ax1 ay1
-    set ring [guard_ring $ax0 $ay0 $ax1 $ay1]
+    set ring [ptap_ring $ax0 $ay0 $ax1 $ay1]
     set ring_mid_x0 [expr {$ax0 - 0.2}]
     set ring_mid_x1 [expr {$ax1 + 0.2}]
     set ring_mid_y0 [expr {$ay0 - 0.2}]
@@ -251,7 +238,6 @@ proc bedtrim::npn_array {m n {switched {}} {device npn13G2}} {
     }
     set bx0 [expr {[lindex $ring 0]}]
     set bx1 [expr {[lindex $ring 2]}]
-    set top [expr {$y - $bus_pitch + $bus_width}]
     foreach net $bus_nets {
         set yb [dict get $bus_y $net]
         rect m2 $bx0 [expr {$yb - $bus_width / 2.0}] $bx1 [expr {$yb + $bus_width / 2.0}]

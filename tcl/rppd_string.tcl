@@ -2,7 +2,6 @@
 
 namespace eval bedtrim {
     # unit segment built by layout/rppd_unit.py, in um from the body's lower left corner
-    variable rppd_kit ihp-sg13g2
     variable rppd_cell rppd_unit
     variable rppd_width 2.0
     variable rppd_length 2.0
@@ -28,22 +27,18 @@ namespace eval bedtrim {
     variable rppd_ring_clearance 1.00
 }
 
-# Geometry of the unit segment for one kit
-proc bedtrim::rppd_unit {kit} {
-    variable rppd_kit
+# Geometry of the unit segment
+proc bedtrim::rppd_unit {} {
     variable rppd_cell
     variable rppd_width
     variable rppd_length
     variable rppd_pitch
-    if {$kit ne $rppd_kit} {
-        error "rppd_unit: unknown kit '$kit', the rppd segment is drawn for $rppd_kit only"
-    }
     return [dict create cell $rppd_cell w $rppd_width l $rppd_length pitch $rppd_pitch]
 }
 
 # Unit segment GDS written by layout/rppd_unit.py
-proc bedtrim::rppd_library {kit folder} {
-    set cell [dict get [rppd_unit $kit] cell]
+proc bedtrim::rppd_library {folder} {
+    set cell [dict get [rppd_unit] cell]
     set path [file join $folder $cell.gds]
     if {![file readable $path]} {
         error "rppd_library: cannot read $path, build it with make $path"
@@ -160,9 +155,9 @@ proc bedtrim::rppd_key_less {a b} {
 }
 
 # Place the segments of every group in point-symmetric runs, one group a column
-proc bedtrim::rppd_plan {groups taps {kit ihp-sg13g2}} {
+proc bedtrim::rppd_plan {groups taps} {
     variable rppd_tap_group
-    set pitch [dict get [rppd_unit $kit] pitch]
+    set pitch [dict get [rppd_unit] pitch]
     rppd_check $groups $taps
     set rows [rppd_rows $groups $pitch]
     set shape [rppd_shape $groups $rows]
@@ -257,7 +252,7 @@ proc bedtrim::rppd_plan {groups taps {kit ihp-sg13g2}} {
     }
     lappend ports VSS
 
-    set plan [dict create groups $groups taps $taps kit $kit rows $rows columns $columns \
+    set plan [dict create groups $groups taps $taps rows $rows columns $columns \
                   pitch $pitch sites $sites runs $runs ports $ports]
     dict set plan links [rppd_links $plan]
     return $plan
@@ -350,7 +345,7 @@ proc bedtrim::rppd_node {plan name node} {
 }
 
 # Draw the string into the edit cell, guard ring and links included
-proc bedtrim::rppd_string {groups taps {kit ihp-sg13g2}} {
+proc bedtrim::rppd_string {groups taps} {
     variable rppd_bottom_pad
     variable rppd_top_pad
     variable rppd_extent
@@ -362,13 +357,13 @@ proc bedtrim::rppd_string {groups taps {kit ihp-sg13g2}} {
     variable dummy_strip
     variable rppd_ring_clearance
 
-    set cell [dict get [rppd_unit $kit] cell]
-    set plan [rppd_plan $groups $taps $kit]
+    set unit [rppd_unit]
+    set plan [rppd_plan $groups $taps]
     lassign [dict get $plan pitch] px py
     set rows [dict get $plan rows]
     set columns [dict get $plan columns]
     lassign $rppd_extent ex0 ey0 ex1 ey1
-    set half [expr {[dict get [rppd_unit $kit] w] / 2.0}]
+    set half [expr {[dict get $unit w] / 2.0}]
 
     # Place the segments
     foreach site [dict get $plan sites] {
@@ -376,7 +371,7 @@ proc bedtrim::rppd_string {groups taps {kit ihp-sg13g2}} {
         set x [expr {$col * $px}]
         set y [expr {$row * $py}]
         box_um $x $y $x $y
-        ::magic::getcell $cell child 0 0
+        ::magic::getcell [dict get $unit cell] child 0 0
     }
 
     # Bands of link tracks above and below the array
@@ -400,7 +395,7 @@ proc bedtrim::rppd_string {groups taps {kit ihp-sg13g2}} {
                    [expr {[dict get $port_y bottom] - $link_pad / 2.0 - $rppd_ring_clearance}] \
                    [expr {($columns - 1) * $px + $ex1 + $rppd_ring_clearance}] \
                    [expr {[dict get $port_y top] + $link_pad / 2.0 + $rppd_ring_clearance}]]
-    guard_ring {*}$inner
+    ptap_ring {*}$inner
     set ring_bottom [expr {[lindex $inner 1] - 0.2}]
     set ring_top [expr {[lindex $inner 3] + 0.2}]
 

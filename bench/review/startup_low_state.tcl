@@ -6,7 +6,7 @@ source [file join $root analysis analysis.tcl]
 set design [hand::sized]
 set folder [file join $root build review startup_low_state]
 file mkdir $folder
-file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+file copy -force [file join [kit::folder startup_low_state] libs.tech ngspice .spiceinit] $folder
 
 # Type out the core with ideal resistors and two ideal sources that differ by the mismatch
 set m [dict get $design m]
@@ -40,5 +40,5 @@ puts $handle [join $lines \n]
 close $handle
 
 cd $folder
-set ::env(PDK) ihp-sg13g2
+set ::env(PDK) $kit::name
 puts [exec ngspice -b deck.sp | grep va_minus]

@@ -8,9 +8,13 @@ source [file join $root analysis analysis.tcl]
 set design [hand::sized]
 
 # Kit parameters
-test core-kit-nokit {a kit that is not on the machine is refused} -body {
-    hand::model_folder nokit
-} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
+test core-kit-nokit {a PDK_ROOT that does not hold the kit is refused} -body {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) [file join [temporaryDirectory] nokit]
+    catch {hand::model_folder} message
+    array set ::env $saved
+    set message
+} -match glob -result {model_folder: no model folder at */nokit/ihp-sg13g2/libs.tech/ngspice/models}
 
 test core-kit-npn {the npn13G2 model gives nf 1.018 and tnf 1.5e-4} {
     set p [hand::npn_parameters typ]
@@ -77,7 +81,7 @@ test core-code-below {a TC code of -1 is refused} -body {
 
 test core-code-range {codes 0 and 7 give the fixed part and every Q2 unit} {
     list [hand::q2_units $design 0] [hand::q2_units $design 7]
-} {134 176}
+} {140 182}
 
 # VBE against an ngspice run of one npn13G2 at 1 uA (0.7569, 0.6434 and 0.5221 V at -40, 42.5 and 125 C)
 test core-vbe-cold {VBE at 1 uA and -40 C is within 1 mV of ngspice} {
@@ -93,9 +97,9 @@ test core-current {the sized core carries the branch current within 3 % (R1 is r
     expr {abs([dict get [hand::core $design 27.0] i] / [dict get $design i_branch] - 1.0) < 0.03}
 } 1
 
-test core-vref {the sized core gives 0.600 V within one and a half R3 segments at 27 C (half from rounding, one from parity)} {
+test core-vref {the sized core gives the target VREF within one and a half R3 segments at 27 C (half from rounding, one from parity)} {
     set lsb [expr {[dict get [hand::segment $design] ohms] / [dict get $design r3]}]
-    expr {abs([dict get [hand::core $design 27.0] vref] / 0.600 - 1.0) < 1.5 * $lsb}
+    expr {abs([dict get [hand::core $design 27.0] vref] / $hand::vref_target - 1.0) < 1.5 * $lsb}
 } 1
 
 test core-rounding-parity {R2A and R2B are even, and R1 and the R3 string are not both odd} {
@@ -173,7 +177,7 @@ test trim-covered {the TC code covers every corner with 3 sigma of npn mismatch}
 } 1
 
 test trim-step-ppm {one TC step is worth share x step / 300 K} {
-    set expected [expr {1e4 * [dict get $trim step_pct] * [dict get $trim share] / 300.15}]
+    set expected [expr {1e4 * [dict get $trim step_pct] * [dict get $trim share] / $hand::room_kelvin}]
     expr {abs([dict get $trim step_ppm] - $expected) < 1e-6}
 } 1
 

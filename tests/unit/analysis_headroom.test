@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
 
-set corners {tt ss_cold_low ff_hot_low fs_high}
+set corners [hand::corner_names]
 
 # Every corner at the current design
 puts "headroom at the current design"
@@ -99,14 +99,6 @@ test headroom-lowest-empty {an empty list is refused} -body {
 test headroom-unknown-corner {an unknown corner is refused} -body {
     hand::headroom nowhere
 } -returnCodes error -result {corner: unknown corner 'nowhere', known are tt, ss_cold_low, ff_hot_low, fs_high}
-
-test headroom-nokit {headroom refuses the kit nokit} -setup {
-    set hand::kit nokit
-} -body {
-    hand::headroom tt
-} -cleanup {
-    set hand::kit ihp-sg13g2
-} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
 
 test headroom-negative-resistance {a negative R2 is refused} -body {
     set bad [hand::sized]

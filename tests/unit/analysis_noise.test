@@ -145,18 +145,6 @@ test noise-unknown-corner {an unknown corner is refused} -body {
     hand::noise_sum nowhere
 } -returnCodes error -result {corner: unknown corner 'nowhere', known are tt, ss_cold_low, ff_hot_low, fs_high}
 
-test noise-nokit-folder {the made-up kit nokit has no model folder} -body {
-    hand::model_folder nokit
-} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
-
-test noise-nokit-sum {the noise sum refuses the kit nokit} -setup {
-    set hand::kit nokit
-} -body {
-    hand::noise_sum
-} -cleanup {
-    set hand::kit ihp-sg13g2
-} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
-
 test noise-negative-resistance {a negative filter resistor is refused} -body {
     set bad [hand::sized]
     dict set bad filter_r -250e3

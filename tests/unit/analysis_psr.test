@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root analysis analysis.tcl]
 
-set corners {tt ss_cold_low ff_hot_low fs_high}
+set corners [hand::corner_names]
 
 # Every corner at the current design
 puts "PSR at the current design"
@@ -73,14 +73,6 @@ test psr-limit-garbled {a PSR that is not a number is refused} -body {
 test psr-unknown-corner {an unknown corner is refused} -body {
     hand::psr_dc nowhere
 } -returnCodes error -result {corner: unknown corner 'nowhere', known are tt, ss_cold_low, ff_hot_low, fs_high}
-
-test psr-nokit {PSR refuses the kit nokit} -setup {
-    set hand::kit nokit
-} -body {
-    hand::psr_dc tt
-} -cleanup {
-    set hand::kit ihp-sg13g2
-} -returnCodes error -result {model_folder: unknown kit 'nokit', the analysis reads ihp-sg13g2 only}
 
 test psr-negative-resistance {a negative R3 is refused} -body {
     set bad [hand::sized]

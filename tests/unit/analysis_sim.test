@@ -17,7 +17,7 @@ source [file join $root analysis spice.tcl]
 # from the hand analysis's single-device runs, which it keeps in build/analysis/mos.
 set design [hand::sized]
 set runs [dict create]
-set corners {tt ss_cold_low ff_hot_low fs_high}
+set corners [hand::corner_names]
 
 # Start every core run at once, a thread each, so that the tests below read finished runs.
 # A run that fails here fails again, with its message, in the test that reads it.

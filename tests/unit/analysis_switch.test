@@ -16,7 +16,7 @@ set design $hand::design
 # On-resistance of a kind at a corner, printed as it is read
 proc resistance {corner kind} {
     set value [hand::switch_resistance $corner $::design $kind]
-    puts [format {%s switch at %s, 0.6 V: %.4g kOhm} $kind $corner [expr {$value / 1e3}]]
+    puts [format {%s switch at %s, %g V: %.4g kOhm} $kind $corner $hand::vref_target [expr {$value / 1e3}]]
     return $value
 }
 
@@ -64,13 +64,13 @@ test switch-tgate-ss-cold-low {the gate at ss_cold_low lies between 8 and 16 kOh
 } 1
 
 # Solve the single-device bench for the switch's current at 1 mV, with the source
-# 0.6 V above the bulk. Its VGS must land at VDD - 0.6 V and its gds at 1 / Ron.
+# at VREF above the bulk. Its VGS must land at VDD - VREF and its gds at 1 / Ron.
 foreach corner {tt ss_cold_low} {
     test switch-nmos-hand-$corner "the nmos switch at $corner agrees with hand::mos within 10 mV of VGS and 10 % of gds" {
         set ron [resistance $corner nmos]
         set figures [hand::mos nmos [dict get $design switch_w] [dict get $design switch_l] \
-            [expr {1e-3 / $ron}] 1e-3 $corner 0.6]
-        set vgs [expr {[dict get [hand::corner $corner] vdd] - 0.6}]
+            [expr {1e-3 / $ron}] 1e-3 $corner [expr {double($hand::vref_target)}]]
+        set vgs [expr {[dict get [hand::corner $corner] vdd] - $hand::vref_target}]
         set product [expr {$ron * [dict get $figures gds]}]
         puts [format {nmos at %s: VGS %.4f V for %.4f V, Ron gds %.3f} $corner [dict get $figures vgs] $vgs $product]
         list [expr {abs([dict get $figures vgs] - $vgs) < 0.010}] [expr {abs($product - 1.0) < 0.1}]

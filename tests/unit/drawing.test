@@ -50,13 +50,13 @@ test drawing-grid-up {a length is rounded up to the grid, and one on the grid st
 # Guard ring
 test drawing-ring-closed {diffusion and metal close the ring along its centreline} {
     forget_drawing
-    bedtrim::guard_ring 0 0 10 6
+    bedtrim::ptap_ring 0 0 10 6
     list [gaps_along -0.2 -0.2 10.2 6.2 [shapes_on psd]] [gaps_along -0.2 -0.2 10.2 6.2 [shapes_on m1]]
 } {{} {}}
 
 test drawing-ring-contacts {each side of the ring holds a contact strip} {
     forget_drawing
-    bedtrim::guard_ring 0 0 10 6
+    bedtrim::ptap_ring 0 0 10 6
     set sides {}
     foreach point {{5 -0.2} {5 6.2} {-0.2 3} {10.2 3}} {
         lappend sides [covered {*}$point [shapes_on psc]]
@@ -66,8 +66,25 @@ test drawing-ring-contacts {each side of the ring holds a contact strip} {
 
 test drawing-ring-outer {the ring returns its outer box} {
     forget_drawing
-    bedtrim::guard_ring 1 2 11 8
+    bedtrim::ptap_ring 1 2 11 8
 } {0.6 1.6 11.4 8.4}
+
+# Guard ring cells of the library
+foreach cell {guard_ring_10x10 guard_ring_20x20 guard_ring_30x30} {
+    lassign [bedtrim::recipe $cell] - width height
+
+    test drawing-ring-cell-$cell "$cell places one npn13G2 at the centre of a closed ring and labels its ports" {
+        forget_drawing
+        bedtrim::guard_ring $width $height
+        set x [expr {$width / 2.0 + 0.2}]
+        set y [expr {$height / 2.0 + 0.2}]
+        set names {}
+        foreach label $::magic::labels {
+            lappend names [lindex $label 0]
+        }
+        list $::magic::cells [gaps_along -$x -$y $x $y [shapes_on psd]] [lsort $names]
+    } {{{npn13G2 0.000 0.000}} {} {B C E VSS}}
+}
 
 # npn arrays of the library
 foreach cell {npn_array_1x8 npn_array_4x32 npn_array_9x72} {

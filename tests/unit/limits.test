@@ -60,19 +60,11 @@ test limits-odd-without-centre {odd Q1 and Q2 on a core with no centre unit are 
     bedtrim::npn_plan 1 3
 } -returnCodes error -result {npn_plan: groups q1, q2 have odd sizes, and only a group holding the centre may}
 
-# Devices, kits and cells
-test limits-unknown-device {a device other than npn13G2 is refused} -body {
-    bedtrim::npn_array 1 8 {} pnpMPA
-} -returnCodes error -result {npn_array: unknown device 'pnpMPA', the array is drawn from npn13G2 units only}
-
-test limits-nokit {a kit that is not on the machine is refused} -body {
-    bedtrim::kit_library nokit
-} -returnCodes error -result {kit_library: unknown kit 'nokit', bedtrim is drawn for ihp-sg13g2 only}
-
+# Kit and cells
 test limits-no-pdk-root {a missing PDK_ROOT is refused} -body {
     set saved [array get ::env PDK_ROOT]
     unset -nocomplain ::env(PDK_ROOT)
-    catch {bedtrim::kit_library ihp-sg13g2} message
+    catch {bedtrim::kit_library} message
     array set ::env $saved
     set message
 } -result {kit_library: PDK_ROOT is not set}
@@ -80,7 +72,7 @@ test limits-no-pdk-root {a missing PDK_ROOT is refused} -body {
 test limits-empty-pdk-root {a PDK_ROOT without the kit's library is refused} -body {
     set saved [array get ::env PDK_ROOT]
     set ::env(PDK_ROOT) [file join [temporaryDirectory] nokit]
-    catch {bedtrim::kit_library ihp-sg13g2} message
+    catch {bedtrim::kit_library} message
     unset ::env(PDK_ROOT)
     array set ::env $saved
     string match {kit_library: cannot read *sg13g2_pr.gds} $message
@@ -100,16 +92,16 @@ test limits-unknown-track {a net with no column track is refused} -body {
 
 # Guard ring
 test limits-ring-garbled {a ring corner that is not a length is refused} -body {
-    bedtrim::guard_ring 0 0 10um 10
-} -returnCodes error -result {guard_ring: '10um' is not a length in um}
+    bedtrim::ptap_ring 0 0 10um 10
+} -returnCodes error -result {ptap_ring: '10um' is not a length in um}
 
 test limits-ring-too-small {an enclosed side just under 1 um is refused} -body {
-    bedtrim::guard_ring 0 0 0.995 10
-} -returnCodes error -result {guard_ring: the enclosed area must be at least 1 um on each side}
+    bedtrim::ptap_ring 0 0 0.995 10
+} -returnCodes error -result {ptap_ring: the enclosed area must be at least 1 um on each side}
 
 test limits-ring-least {an enclosed side of 1 um is drawn} -body {
     forget_drawing
-    bedtrim::guard_ring 0 0 1.0 1.0
+    bedtrim::ptap_ring 0 0 1.0 1.0
 } -result {-0.4 -0.4 1.4 1.4}
 
 cleanupTests

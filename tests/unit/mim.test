@@ -2,6 +2,15 @@
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
+test mim-kit-densities {the kit gives cap_cmim 1.5 fF/um2 at the typical corner and 0.19 fF/um of edge} {
+    list [kit::cmim_density] [kit::cmim_perimeter]
+} {1.5e-15 1.9e-16}
+
+test mim-kit-corners {the cap corners scale the area density by 0.9 and 1.1} {
+    list [format %.2f [expr {[kit::cmim_density bcs] / [kit::cmim_density]}]] \
+         [format %.2f [expr {[kit::cmim_density wcs] / [kit::cmim_density]}]]
+} {0.90 1.10}
+
 test mim-plan-count {a 4 x 4 plan holds 16 units on one pitch} {
     set plan [bedtrim::mim_plan 4 4 20]
     list [llength [dict get $plan units]] [dict get $plan pitch]

@@ -163,4 +163,18 @@ test plan-nets-dummy {a dummy has every terminal on the substrate} {
     bedtrim::npn_nets dummy
 } {VSS VSS VSS VSS}
 
+# The bandgap's counts from the hand analysis
+test plan-bandgap-fits {the hand analysis's M, N and switched groups fit the array primitive, with every group centred} {
+    namespace eval ::hand {}
+    source [file join $root analysis design.tcl]
+    set design $::hand::design
+    set plan [bedtrim::npn_plan [dict get $design m] [dict get $design n] [dict get $design switched]]
+    set centres [bedtrim::group_centroids [dict get $plan units] 1.0 1.0]
+    set spread {}
+    dict for {group entry} $centres {
+        lappend spread [format %.6f [lindex $entry 1]] [format %.6f [lindex $entry 2]]
+    }
+    llength [lsort -unique $spread]
+} 1
+
 cleanupTests

@@ -232,22 +232,22 @@ test rppd-bandgap-counts {the bandgap string has the hand analysis's segment cou
     list [expr {$groups eq $wanted}] $taps
 } {1 64}
 
-test rppd-bandgap-taps {the bandgap string's taps run from segment 237 to 300, with 269 at code 32} {
+test rppd-bandgap-taps {the bandgap string's taps run from segment 234 to 297, with 266 at code 32} {
     lassign [bedtrim::recipe rppd_string_bandgap] - groups taps
     set ports [dict get [bedtrim::rppd_plan $groups $taps] ports]
     set taps [lsearch -all -inline -regexp $ports {^R3_[1-9]}]
     list [llength $taps] [lindex $taps 0] [lindex $taps 32] [lindex $taps end]
-} {64 R3_237 R3_269 R3_300}
+} {64 R3_234 R3_266 R3_297}
 
 test rppd-bandgap-tap-places {every tap of the bandgap string lies on a row strap or a run end} {
     lassign [bedtrim::recipe rppd_string_bandgap] - groups taps
     set plan [bedtrim::rppd_plan $groups $taps]
     set kinds {}
-    for {set node 237} {$node <= 300} {incr node} {
+    for {set node 234} {$node <= 297} {incr node} {
         dict incr kinds [lindex [bedtrim::rppd_node $plan R3 $node] 0]
     }
     lsort -stride 2 $kinds
-} {end 3 strap 61}
+} {end 2 strap 62}
 
 # Unequal groups in both orders
 test rppd-unequal-small-first {groups of 6 and 20 segments keep their counts and centroids} {
@@ -345,21 +345,8 @@ test rppd-garbled-taps {a tap count that is not a number fails} -body {
     bedtrim::rppd_plan {R1 4 R3 8} 2.5
 } -returnCodes error -result {rppd_plan: the tap count must be a whole number, not '2.5'}
 
-test rppd-nokit-plan {the made-up kit nokit fails in the plan} -body {
-    bedtrim::rppd_plan {R1 4 R3 8} 2 nokit
-} -returnCodes error -result {rppd_unit: unknown kit 'nokit', the rppd segment is drawn for ihp-sg13g2 only}
-
-test rppd-nokit-draw {the made-up kit nokit fails before anything is drawn} -body {
-    forget_drawing
-    list [catch {bedtrim::rppd_string {R1 4 R3 8} 2 nokit} message] $message [llength $::magic::cells] [llength $::magic::shapes]
-} -result {1 {rppd_unit: unknown kit 'nokit', the rppd segment is drawn for ihp-sg13g2 only} 0 0}
-
-test rppd-nokit-library {the made-up kit nokit has no unit GDS} -body {
-    bedtrim::rppd_library nokit [file join $root build gds]
-} -returnCodes error -result {rppd_unit: unknown kit 'nokit', the rppd segment is drawn for ihp-sg13g2 only}
-
 test rppd-missing-unit {a missing unit GDS fails with its path} -body {
-    bedtrim::rppd_library ihp-sg13g2 [file join $root no_such_folder]
+    bedtrim::rppd_library [file join $root no_such_folder]
 } -returnCodes error -match glob -result {rppd_library: cannot read */no_such_folder/rppd_unit.gds, build it with make *}
 
 # Drawing, recorded in place of Magic

@@ -21,6 +21,16 @@ foreach name [dict keys $rule_cases::cases] {
     result report_$name {rules::report $name}
 }
 
+# Measure a saved paint file, as the checker does
+load lub_over
+flatten lub_over_file
+load lub_over_file
+save lub_over_file
+result lub_over_file {rules::measure lub_over_file {} lub_over_file.mag}
+result report_lub_over_file {rules::report lub_over_file {} stdout lub_over_file.mag}
+result missing_file {rules::measure lub_over {} nothing.mag}
+result scratch_left {glob -nocomplain -directory [pwd] rules_scratch*}
+
 # Missing and garbled inputs
 result missing_cell {rules::measure no_such_cell}
 result report_missing_cell {rules::report no_such_cell}
