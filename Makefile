@@ -5,6 +5,9 @@ export PDK_ROOT
 
 CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
          guard_ring_10x10 guard_ring_20x20 guard_ring_30x30 \
+         guard_ring_ntap_10x10 guard_ring_ntap_20x20 guard_ring_ntap_30x30 \
+         pmos_mirror_bandgap pmos_mirror_2x40 pmos_mirror_1x2x4 \
+         nmos_pair_40x10 nmos_pair_10x10 nmos_pair_160x10 \
          mim_array_2x2 mim_array_4x4 mim_array_8x8 \
          rppd_string_16 rppd_string_64 rppd_string_bandgap
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -48,6 +48,8 @@ proc hand::ripple {design offset} {
 # Area of each part in um2, drawn area times a spacing factor
 proc hand::areas {design} {
     variable npn_pitch
+    variable mos_drawn_sources
+    variable mos_drawn_amplifier
     set unit [segment $design]
     set core [expr {int(round(sqrt([dict get $design m] * (1 + [dict get $design n]))))}]
 
@@ -58,8 +60,11 @@ proc hand::areas {design} {
     set filter_unit [filter_segment $design]
     set count [expr {ceil([dict get $design filter_r] / [dict get [segment $filter_unit] ohms])}]
     set filter_r [expr {$count * ([dict get $design filter_w] * 1e6 + 0.6) * ([dict get $design filter_l] * 1e6 + 1.8)}]
-    set source [expr {1.5 * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
-    set amplifier [expr {1.5 * 2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) * 1e12 + 1.5 * [dict get $design tail_w] * [dict get $design tail_l] * 1e12}]
+    # MOS devices take their cells' area over gate area as drawn. pmos_mirror_bandgap is 49,259 um2
+    # for 12,150 um2 of gate, and nmos_pair_40x10 with pmos_mirror_2x40 6,815 um2 for 1,600 um2
+    # (CELL.area_um2 of signoff run signoff/primitives.toml).
+    set source [expr {$mos_drawn_sources * 3.0 * ([dict get $design source_w] * [dict get $design source_l] + [dict get $design cascode_w] * [dict get $design cascode_l]) * 1e12}]
+    set amplifier [expr {$mos_drawn_amplifier * (2.0 * ([dict get $design pair_w] * [dict get $design pair_l] + [dict get $design load_w] * [dict get $design load_l]) + [dict get $design tail_w] * [dict get $design tail_l]) * 1e12}]
     set side [expr {[dict get $design mim_side] * 1e6}]
     set plate [expr {$side * $side * [cmim_density typ] + 4.0 * $side * [cmim_perimeter]}]
     set filter [expr {ceil([dict get $design filter_c] / $plate) * ($side + 1.8) ** 2}]
@@ -72,6 +77,10 @@ proc hand::areas {design} {
 namespace eval hand {
     # npn unit pitch of the npn_array primitive in um
     variable npn_pitch {7.2 7.6}
+
+    # cell area over gate area of the drawn MOS primitives
+    variable mos_drawn_sources [expr {49259.0 / 12150.0}]
+    variable mos_drawn_amplifier [expr {(3964.7 + 2850.2) / 1600.0}]
 }
 
 # Source resistance at VREF with FAST closed, and what a tester's load costs. The tap's own

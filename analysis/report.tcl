@@ -97,7 +97,12 @@ The noise sum redoes equation (2.31) of the thesis for this core from 100 Hz to 
 Area
 ----
 
-The area of each part is its drawn area times a spacing factor. The npn array uses the pitch of the npn_array primitive, and the resistors the rppd segment with its heads. The filter resistor is drawn of its own narrow segments (0.5 x 2 um), because it matches nothing.
+The area of each part is its drawn area times a spacing factor. The npn array uses the pitch of the npn_array primitive, and the resistors the rppd segment with its heads. The filter resistor is drawn of its own narrow segments (0.5 x 2 um), because it matches nothing. The MOS devices take the ratio of cell area to gate area of their drawn primitives. The bandgap's sources in pmos_mirror_bandgap come to 49,259 um2, four times their gate area, because every row carries its dummies, its tap strip and its tracks. With them the block comes to about 133,000 um2, and the area budget of 100,000 um2 is not met. The filter capacitor and the sources are the parts to shrink.
+
+Mismatch of the drawn primitives
+--------------------------------
+
+The sign-off run of the primitives (``signoff run signoff/primitives.toml``, 40 samples of the kit's mismatch models at tt) gives for the bandgap's sources a 3 sigma of K of 0.238 %, where ``hand::k_sigma`` gives 0.256 %, and for the amplifier's pair a 3 sigma offset of 808 uV, where the pair's part of ``hand::amplifier_offset`` gives 827 uV. Both agree within 10 %. The rows mirror_mc and pair_mc hold each to the hand figure times 1.27.
 }
     puts $out [dict get $text "Area"]
     close $out

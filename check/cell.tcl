@@ -113,7 +113,7 @@ proc checker::check_steps {cell ext mag spice} {
         dict set groups $key $members
     }
 
-    # Centroid of every matched group against the common centre of its model
+    # Centroid of every matched group against the common centre of its family
     set matched [dict filter $groups script {key members} {expr {![is_dummy [lindex $members 0]]}}]
     set dummies [dict filter $groups script {key members} {is_dummy [lindex $members 0]}]
     set switching {}
@@ -123,24 +123,29 @@ proc checker::check_steps {cell ext mag spice} {
     }
     set switched_keys [expr {[llength $switching] ? [dict get $switching switched] : {}}]
     set centres [dict create]
-    foreach model [dict keys $models] {
+    set families {}
+    foreach {key members} $matched {
+        set name [family [lindex $members 0]]
+        if {$name ni $families} {
+            lappend families $name
+        }
+    }
+    foreach name [lsort $families] {
         set units {}
         foreach {key members} $matched {
-            if {[dict get [lindex $members 0] model] eq $model} {
+            if {[family [lindex $members 0]] eq $name} {
                 lappend units {*}$members
             }
         }
-        if {[llength $units]} {
-            dict set centres $model [centroid $units]
-            lassign [dict get $centres $model] cx cy
-            say "common centre of the $model groups [at $cx $cy $scale] over [count [llength $units] [noun [lindex $units 0]]]"
-        }
+        dict set centres $name [centroid $units]
+        lassign [dict get $centres $name] cx cy
+        say "common centre of the $name groups [at $cx $cy $scale] over [count [llength $units] [noun [lindex $units 0]]]"
     }
     set worst 0
     set worst_key {}
     foreach key [lsort [dict keys $matched]] {
         set members [dict get $matched $key]
-        set centre [dict get $centres [dict get [lindex $members 0] model]]
+        set centre [dict get $centres [family [lindex $members 0]]]
         lassign [centroid $members] x y
         set distance [expr {[offset [list $x $y] $centre] * $scale}]
         set role [expr {$key in $switched_keys ? "switched" : "fixed"}]
@@ -174,7 +179,7 @@ proc checker::check_steps {cell ext mag spice} {
         foreach key [dict get $switching fixed] {
             lappend enabled {*}[dict get $matched $key]
         }
-        set centre [dict get $centres [dict get [lindex $enabled 0] model]]
+        set centre [dict get $centres [family [lindex $enabled 0]]]
         set worst 0
         set steps [concat [list {}] $switched_keys]
         for {set code 0} {$code < [llength $steps]} {incr code} {
@@ -194,6 +199,16 @@ proc checker::check_steps {cell ext mag spice} {
 
     check_dummies $complete $schematic $scale
     check_guard_rings $complete $layout $scale
+}
+
+# Family whose groups share a common centre: the model, and for MOS fingers their size too, because
+# Magic places each device at a corner, so only fingers of one size can be compared by position
+proc checker::family {device} {
+    set name [dict get $device model]
+    if {[dict get $device kind] eq "mos"} {
+        append name [format " %.3fx%.3f" [dict get $device w] [dict get $device l]]
+    }
+    return $name
 }
 
 # Devices of a list whose kind is, or with "not" is not, the given kind
@@ -320,7 +335,7 @@ proc checker::check_dummies {devices schematic scale} {
                     set off [off_dummy $device {D G S}]
                     if {[llength $off]} {
                         incr missing
-                        fail "missing dummy at the $side end of the $model row at y = [um $y $scale] um: the device at [at $x $y $scale] has [join $off {, }], not all on $dummy_net"
+                        fail "missing dummy at the $side end of the $model row at y = [um $y $scale] um: the device at [at $x $y $scale] has [join $off {, }], not all on [dummy_of $device]"
                     }
                 }
             }
@@ -428,6 +443,9 @@ proc checker::check_guard_rings {devices layout scale} {
         lassign [dict get $ring box] bx0 by0 bx1 by1
         set widths [dict get $ring widths]
         say "guard ring $number: box [at $bx0 $by0 $scale] to [at $bx1 $by1 $scale], sides [join [lmap side {left right bottom top} {um [dict get $widths $side] $scale}] { }] um (left right bottom top), [count [dict get $ring devices] device] inside"
+        if {[dict get $ring kind] eq "ntap"} {
+            say "guard ring $number is an ntap ring in its n-well"
+        }
         foreach material {diffusion metal1} {
             set loop [dict get $ring $material]
             set gaps [dict get $loop gaps]

@@ -61,17 +61,27 @@ proc checker::is_dummy {device} {
     return [expr {[llength [lsort -unique $seen]] == 1}]
 }
 
-# Terminals of a device that are off the dummy net, as name=net
+# Terminals of a device that are off the dummy net, as name=net. A MOS dummy sits on its own bulk,
+# which is VDD for a pmos in its well.
 proc checker::off_dummy {device names} {
-    variable dummy_net
     set off {}
+    set dummy [dummy_of $device]
     foreach name $names {
         set net [dict get $device nets $name]
-        if {[net_name $net] ne [net_name $dummy_net]} {
+        if {[net_name $net] ne [net_name $dummy]} {
             lappend off "$name=$net"
         }
     }
     return $off
+}
+
+# Net that a device's terminals must all sit on to make it a dummy
+proc checker::dummy_of {device} {
+    variable dummy_net
+    if {[dict get $device kind] eq "mos"} {
+        return [dict get $device nets sub]
+    }
+    return $dummy_net
 }
 
 # Emitter net of each collector and base pair in the schematic

@@ -5,6 +5,13 @@ namespace eval layers {
     variable tap_contacts {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
     variable tap [concat {psubdiff ptapdiff hvpsubdiff hvptapdiff} $tap_contacts]
 
+    # Tap diffusion in an n-well with its contacts
+    variable well_tap_contacts {nsubdiffcont ntapdiffcont hvnsubdiffcont hvntapdiffcont}
+    variable well_tap [concat {nsubdiff ntapdiff hvnsubdiff hvntapdiff} $well_tap_contacts]
+
+    # Each kind of guard ring, its tap and its contacts
+    variable rings [dict create ptap [list $tap $tap_contacts] ntap [list $well_tap $well_tap_contacts]]
+
     # Types that carry each metal, from the contact section of the kit's tech file
     variable metal [dict create \
         metal1 [concat {metal1 rmetal1 via1 polycont ndiffc pdiffc nsubdiffcont ntapdiffcont

@@ -168,55 +168,60 @@ proc checker::contacted {contacts box widths} {
 
 # Check every guard ring of a flat layout around the device points
 proc checker::check_rings {rects points} {
-    set tap [shapes::rects_on $rects $::layers::tap]
-    set contacts [shapes::rects_on $rects $::layers::tap_contacts]
-    if {![llength $tap]} {
-        return [dict create rings {} lonely $points taps 0 bare 0]
-    }
-
-    # Take as a ring every contacted piece of tap whose box holds a device. The kit's npn13G2
-    # carries an uncontacted ring of its own, which is not a guard ring.
-    lassign [shapes::marked_pieces $tap $contacts] pieces bare
     set rings {}
     set held {}
     set taps 0
-    foreach piece $pieces {
-        lassign [shapes::bounds $piece] bx0 by0 bx1 by1
-        set inside {}
-        set i 0
-        foreach point $points {
-            lassign $point px py
-            if {$bx0 < $px && $px < $bx1 && $by0 < $py && $py < $by1} {
-                lappend inside $i
-            }
-            incr i
-        }
-        if {![llength $inside]} {
-            incr taps
+    set bare 0
+    dict for {kind types} $::layers::rings {
+        lassign $types tap_types contact_types
+        set tap [shapes::rects_on $rects $tap_types]
+        set contacts [shapes::rects_on $rects $contact_types]
+        if {![llength $tap]} {
             continue
         }
-        lappend held {*}$inside
-        set inner [lmap i $inside {lindex $points $i}]
 
-        # Diffusion loop, then metal1 and contacts over the same band
-        set sides [ring_sides $piece]
-        set box [dict get $sides box]
-        set widths [dict get $sides widths]
-        set open [lsearch -all -exact [enclosed $piece $inner] 0]
-        set ring [dict create box $box widths $widths \
-            diffusion [dict create open [llength $open] gaps [dict get $sides gaps]]]
+        # Take as a ring every contacted piece of tap whose box holds a device. The kit's npn13G2
+        # carries an uncontacted ring of its own, which is not a guard ring.
+        lassign [shapes::marked_pieces $tap $contacts] pieces uncontacted
+        incr bare $uncontacted
+        foreach piece $pieces {
+            lassign [shapes::bounds $piece] bx0 by0 bx1 by1
+            set inside {}
+            set i 0
+            foreach point $points {
+                lassign $point px py
+                if {$bx0 < $px && $px < $bx1 && $by0 < $py && $py < $by1} {
+                    lappend inside $i
+                }
+                incr i
+            }
+            if {![llength $inside]} {
+                incr taps
+                continue
+            }
+            lappend held {*}$inside
+            set inner [lmap i $inside {lindex $points $i}]
 
-        set metal [clip_to_band [shapes::rects_on $rects [dict get $::layers::metal metal1]] $box $widths]
-        if {[llength $metal]} {
-            set metal_sides [ring_sides $metal]
-            set metal_open [lsearch -all -exact [enclosed $metal $inner] 0]
-            dict set ring metal1 [dict create open [llength $metal_open] gaps [dict get $metal_sides gaps]]
-        } else {
-            dict set ring metal1 [dict create open [llength $inner] gaps {} missing 1]
+            # Diffusion loop, then metal1 and contacts over the same band
+            set sides [ring_sides $piece]
+            set box [dict get $sides box]
+            set widths [dict get $sides widths]
+            set open [lsearch -all -exact [enclosed $piece $inner] 0]
+            set ring [dict create kind $kind box $box widths $widths \
+                diffusion [dict create open [llength $open] gaps [dict get $sides gaps]]]
+
+            set metal [clip_to_band [shapes::rects_on $rects [dict get $::layers::metal metal1]] $box $widths]
+            if {[llength $metal]} {
+                set metal_sides [ring_sides $metal]
+                set metal_open [lsearch -all -exact [enclosed $metal $inner] 0]
+                dict set ring metal1 [dict create open [llength $metal_open] gaps [dict get $metal_sides gaps]]
+            } else {
+                dict set ring metal1 [dict create open [llength $inner] gaps {} missing 1]
+            }
+            dict set ring contacts [contacted [clip_to_band $contacts $box $widths] $box $widths]
+            dict set ring devices [llength $inner]
+            lappend rings $ring
         }
-        dict set ring contacts [contacted [clip_to_band $contacts $box $widths] $box $widths]
-        dict set ring devices [llength $inner]
-        lappend rings $ring
     }
 
     # Devices that no ring holds

@@ -16,6 +16,9 @@ namespace eval rules {
     # LU.b limit on the distance from N+ to a substrate tie (um)
     variable lu_b_limit 20.0
 
+    # The farthest point is found to within one grid step of 5 nm
+    variable lu_b_tolerance 0.005
+
     variable layer_names {
         metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4 metal5 Metal5 metal7 TopMetal2
     }
@@ -525,7 +528,7 @@ proc rules::reach {rect ties} {
 }
 
 # Largest distance from a point of the rectangle to the nearest tie, by branch and bound
-proc rules::farthest_point {rect ties} {
+proc rules::farthest_point {rect ties {floor -1.0} {tolerance 0.01}} {
     lassign $rect x0 y0 x1 y1
 
     # Keep only the ties that can be nearest somewhere in the rectangle
@@ -540,7 +543,7 @@ proc rules::farthest_point {rect ties} {
         }
     }
 
-    set best -1.0
+    set best $floor
     set best_point {}
     set best_tie {}
     set stack [list $rect]
@@ -565,7 +568,7 @@ proc rules::farthest_point {rect ties} {
                 set best_tie $near_tie
             }
         }
-        if {$upper <= $best + 0.01 || max($x1 - $x0, $y1 - $y0) < 0.01} {
+        if {$upper <= $best + $tolerance || max($x1 - $x0, $y1 - $y0) < $tolerance} {
             continue
         }
         if {$x1 - $x0 >= $y1 - $y0} {
@@ -582,6 +585,7 @@ proc rules::farthest_point {rect ties} {
 # LU.b: farthest N+ outside an n-well from its nearest substrate tie
 proc rules::lu_b {{limit {}} {geometry {}}} {
     variable lu_b_limit
+    variable lu_b_tolerance
     variable nplus_types
     variable well_types
     if {$limit eq ""} {
@@ -617,10 +621,19 @@ proc rules::lu_b {{limit {}} {geometry {}}} {
         return $result
     }
 
-    # Keep the worst point over all areas
-    set worst -1.0
+    # Keep the worst point over all areas. Areas go in order of their bound, and an area whose
+    # bound cannot beat the worst so far is left out, because big arrays hold thousands.
+    set bounded {}
     foreach area $areas {
-        lassign [farthest_point $area $ties] distance point tie
+        lappend bounded [list [reach $area $ties] $area]
+    }
+    set worst -1.0
+    foreach entry [lsort -real -decreasing -index 0 $bounded] {
+        lassign $entry bound area
+        if {$bound <= $worst} {
+            break
+        }
+        lassign [farthest_point $area $ties $worst [expr {$lu_b_tolerance / $scale}]] distance point tie
         if {$distance > $worst} {
             set worst $distance
             set worst_point $point

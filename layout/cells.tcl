@@ -8,6 +8,15 @@ namespace eval bedtrim {
         guard_ring_10x10 {guard_ring 10 10}
         guard_ring_20x20 {guard_ring 20 20}
         guard_ring_30x30 {guard_ring 30 30}
+        guard_ring_ntap_10x10 {guard_ring 10 10 ntap}
+        guard_ring_ntap_20x20 {guard_ring 20 20 ntap}
+        guard_ring_ntap_30x30 {guard_ring 30 30 ntap}
+        pmos_mirror_bandgap {pmos_mirror {{10 10 4} {A 10 B 10 O 10} 5} {{6.25 1 2} {A 4 B 4 O 4} 2}}
+        pmos_mirror_2x40 {pmos_mirror {{10 10 2} {A 2 B 2} 1}}
+        pmos_mirror_1x2x4 {pmos_mirror {{5 2 2} {A 1 B 2 C 4} 1}}
+        nmos_pair_40x10 {nmos_pair {5 10 2} 4 2}
+        nmos_pair_10x10 {nmos_pair {2.5 10 2} 2 1}
+        nmos_pair_160x10 {nmos_pair {10 10 2} 8 4}
         mim_array_2x2   {mim_array 2 2 10}
         mim_array_4x4   {mim_array 4 4 20}
         mim_array_8x8   {mim_array 8 8 24.75}

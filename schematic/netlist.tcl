@@ -20,8 +20,27 @@ proc npn_array_netlist {cell m n switched} {
 }
 
 # Type out the netlist of one guard ring and the unit it encloses
-proc guard_ring_netlist {cell width height} {
+proc guard_ring_netlist {cell width height {kind ptap}} {
+    if {$kind eq "ntap"} {
+        lassign $bedtrim::ring_pmos_size w l nf
+        set size "w=[format %g [expr {$w * $nf}]]e-6 l=${l}e-6 ng=$nf"
+        return [list ".subckt $cell S D G VDD" "XM D G S VDD sg13_lv_pmos $size" ".ends $cell"]
+    }
     return [list ".subckt $cell C B E VSS" "XQ C B E VSS $bedtrim::npn_cell" ".ends $cell"]
+}
+
+# Type out the netlist of one MOS array from its plan, one device a unit
+proc mos_netlist {cell plan} {
+    set netlist [bedtrim::mos_netlist $plan]
+    return [concat [list ".subckt $cell [join [dict get $netlist ports]]"] [dict get $netlist lines] [list ".ends $cell"]]
+}
+
+proc pmos_mirror_netlist {cell main {cascode {}}} {
+    return [mos_netlist $cell [bedtrim::pmos_mirror_plan $main $cascode]]
+}
+
+proc nmos_pair_netlist {cell size units rows} {
+    return [mos_netlist $cell [bedtrim::nmos_pair_plan $size $units $rows]]
 }
 
 # Type out the netlist of one cap_cmim array, every unit between TOP and BOT

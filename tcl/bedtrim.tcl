@@ -4,7 +4,7 @@ namespace eval bedtrim {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit grid guard_ring npn_array mim_array rppd_string} {
+foreach part {kit grid guard_ring npn_array mim_array rppd_string mos_array pmos_mirror nmos_pair} {
     source [file join $bedtrim::home $part.tcl]
 }
 

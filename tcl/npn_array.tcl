@@ -219,7 +219,7 @@ proc bedtrim::npn_array {m n {switched {}}} {
 
     # Array outline and ring
     lassign [npn_outline $plan] ax0 ay0 ax1 ay1
-    set ring [ptap_ring $ax0 $ay0 $ax1 $ay1]
+    set ring [tap_ring $ax0 $ay0 $ax1 $ay1]
     set ring_mid_x0 [expr {$ax0 - 0.2}]
     set ring_mid_x1 [expr {$ax1 + 0.2}]
     set ring_mid_y0 [expr {$ay0 - 0.2}]

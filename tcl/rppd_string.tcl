@@ -395,7 +395,7 @@ proc bedtrim::rppd_string {groups taps} {
                    [expr {[dict get $port_y bottom] - $link_pad / 2.0 - $rppd_ring_clearance}] \
                    [expr {($columns - 1) * $px + $ex1 + $rppd_ring_clearance}] \
                    [expr {[dict get $port_y top] + $link_pad / 2.0 + $rppd_ring_clearance}]]
-    ptap_ring {*}$inner
+    tap_ring {*}$inner
     set ring_bottom [expr {[lindex $inner 1] - 0.2}]
     set ring_top [expr {[lindex $inner 3] + 0.2}]
 

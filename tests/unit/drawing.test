@@ -50,13 +50,13 @@ test drawing-grid-up {a length is rounded up to the grid, and one on the grid st
 # Guard ring
 test drawing-ring-closed {diffusion and metal close the ring along its centreline} {
     forget_drawing
-    bedtrim::ptap_ring 0 0 10 6
+    bedtrim::tap_ring 0 0 10 6
     list [gaps_along -0.2 -0.2 10.2 6.2 [shapes_on psd]] [gaps_along -0.2 -0.2 10.2 6.2 [shapes_on m1]]
 } {{} {}}
 
 test drawing-ring-contacts {each side of the ring holds a contact strip} {
     forget_drawing
-    bedtrim::ptap_ring 0 0 10 6
+    bedtrim::tap_ring 0 0 10 6
     set sides {}
     foreach point {{5 -0.2} {5 6.2} {-0.2 3} {10.2 3}} {
         lappend sides [covered {*}$point [shapes_on psc]]
@@ -66,7 +66,7 @@ test drawing-ring-contacts {each side of the ring holds a contact strip} {
 
 test drawing-ring-outer {the ring returns its outer box} {
     forget_drawing
-    bedtrim::ptap_ring 1 2 11 8
+    bedtrim::tap_ring 1 2 11 8
 } {0.6 1.6 11.4 8.4}
 
 # Guard ring cells of the library

@@ -92,16 +92,16 @@ test limits-unknown-track {a net with no column track is refused} -body {
 
 # Guard ring
 test limits-ring-garbled {a ring corner that is not a length is refused} -body {
-    bedtrim::ptap_ring 0 0 10um 10
-} -returnCodes error -result {ptap_ring: '10um' is not a length in um}
+    bedtrim::tap_ring 0 0 10um 10
+} -returnCodes error -result {tap_ring: '10um' is not a length in um}
 
 test limits-ring-too-small {an enclosed side just under 1 um is refused} -body {
-    bedtrim::ptap_ring 0 0 0.995 10
-} -returnCodes error -result {ptap_ring: the enclosed area must be at least 1 um on each side}
+    bedtrim::tap_ring 0 0 0.995 10
+} -returnCodes error -result {tap_ring: the enclosed area must be at least 1 um on each side}
 
 test limits-ring-least {an enclosed side of 1 um is drawn} -body {
     forget_drawing
-    bedtrim::ptap_ring 0 0 1.0 1.0
+    bedtrim::tap_ring 0 0 1.0 1.0
 } -result {-0.4 -0.4 1.4 1.4}
 
 cleanupTests

@@ -11,7 +11,9 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | family | generator (tcl/) | recipe (layout/cells.tcl) | netlist writer (schematic/netlist.tcl) | bench (bench/primitives/) | sign-off row |
 |---|---|---|---|---|---|
 | npn_array | `bedtrim::npn_array` in npn_array.tcl | `npn_array M N SWITCHED` | `npn_array_netlist` | npn_array.sp, bench npn | npn_ratio |
-| guard_ring | `bedtrim::guard_ring` in guard_ring.tcl | `guard_ring WIDTH HEIGHT` | `guard_ring_netlist` | none | none |
+| guard_ring | `bedtrim::guard_ring` in guard_ring.tcl | `guard_ring WIDTH HEIGHT ?ntap?` | `guard_ring_netlist` | none | none |
+| pmos_mirror | `bedtrim::pmos_mirror` in pmos_mirror.tcl, rows by mos_array.tcl | `pmos_mirror MAIN ?CASCODE?`, each `{SIZE COUNTS ROWS}` | `pmos_mirror_netlist` | pmos_mirror.sp, bench mirror | mirror_ratio, mirror_mc |
+| nmos_pair | `bedtrim::nmos_pair` in nmos_pair.tcl, rows by mos_array.tcl | `nmos_pair SIZE UNITS ROWS` | `nmos_pair_netlist` | nmos_pair.sp, bench pair | pair_offset, pair_mc |
 | mim_array | `bedtrim::mim_array` in mim_array.tcl | `mim_array ROWS COLUMNS SIDE` | `mim_array_netlist` | none | none |
 | rppd_string | `bedtrim::rppd_string` in rppd_string.tcl | `rppd_string GROUPS TAPS` | `rppd_string_netlist` | rppd_string.sp (written by rppd_string.tcl), bench rppd | rppd_taps |
 
@@ -25,6 +27,15 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | guard_ring_10x10 | a ptap ring around a 10 um square holding one npn13G2 | C B E VSS |
 | guard_ring_20x20 | the same around a 20 um square | C B E VSS |
 | guard_ring_30x30 | the same around a 30 um square | C B E VSS |
+| guard_ring_ntap_10x10 | an ntap ring in its n-well around a 10 um square holding one sg13_lv_pmos of 4/1 um | S D G VDD |
+| guard_ring_ntap_20x20 | the same around a 20 um square | S D G VDD |
+| guard_ring_ntap_30x30 | the same around a 30 um square | S D G VDD |
+| pmos_mirror_bandgap | the bandgap's three sources (A, B, O), each 10 units of 40/10 um on 5 rows and 4 cascodes of 12.5/1 um on 2 rows, in an ntap ring | VDD SA DA SB DB SO DO PC PG |
+| pmos_mirror_2x40 | the amplifier's load, two branches of 2 units of 20/10 um on one row, no cascode | VDD DA DB PG |
+| pmos_mirror_1x2x4 | branches of 1, 2 and 4 units of 10/2 um on one row (C B C A C B C) | VDD DC DB DA PG |
+| nmos_pair_40x10 | the amplifier's pair, 4 units of 10/10 um a side on 2 rows (ABBA, BAAB), in a ptap ring | VSS TAIL DA DB GA GB |
+| nmos_pair_10x10 | a pair at the tail's size, 2 units of 5/10 um a side on one row | VSS TAIL DA DB GA GB |
+| nmos_pair_160x10 | a larger pair for the instrumentation amplifier, 8 units of 20/10 um a side on 4 rows | VSS TAIL DA DB GA GB |
 | mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
 | mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
 | mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
@@ -40,7 +51,15 @@ The unit device is the kit's npn13G2 cell, which the build reads from $PDK_ROOT/
 
 ### Guard rings
 
-A guard ring cell holds one npn13G2 unit in a ptap ring, so that LVS sees the ring tie the device's substrate.
+A guard ring cell holds one npn13G2 unit in a ptap ring, so that LVS sees the ring tie the device's substrate. An ntap guard ring cell holds one sg13_lv_pmos in an n-well, which the ring ties to VDD.
+
+### MOS mirrors and pairs
+
+A MOS cell is drawn from units of the kit's Magic generator, each with an even number of fingers so that its outer strips are one terminal. Every row holds the same share of every branch and reads the same from both ends, the rows take turns at the order of the branches, and every row has the same pitch and a dummy at both ends. The centroid of each branch therefore lies on the array's centre. Under each row a tap strip (ntap for a mirror, ptap for a pair) ties the well or the substrate, which keeps every device within a few um of a tie (rules LU.a and LU.b). Below the units every strip drops to a Metal2 track of its net, and above them every gate rises to a track of its own. Each net's tracks join on a Metal3 column at the left, where its port is labelled, so the bandgap can reach every drain, gate and source.
+
+In a mirror the cascode rows are split between the bottom and the top, so that they share the main rows' centre. Branch X has its main device from VDD to SX under gate PG and its cascode from SX to DX under gate PC. The whole mirror sits in an n-well inside an ntap ring on VDD, and its dummies are on VDD. In a pair the sources of both sides share TAIL, and the dummies and the ptap ring are on VSS.
+
+A MOS unit of nf fingers is one device of nf gates in the netlist (ng=nf, w the fingers' total). The layout checker compares each branch only with branches of the same finger size, because Magic places each finger at a corner.
 
 ### cap_cmim arrays
 
