@@ -124,9 +124,11 @@ set rows {}
 set tc_total [dict get $budget total]
 set worst [dict get $budget hand_worst]
 lappend rows [list "TC after trim" [format "%.1f ppm/C" $tc_total] "40 ppm/C" [format "%.1f" [expr {40.0 - $tc_total}]] \
-    [format "worst trim case %.1f (%s, Q1 area %.2f, code %d), K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated), load %.1f (%.1f unchopped), start-up leg %.1f (%.2f nA at 125 C)" \
+    [format "worst trim case %.1f (%s, Q1 area %.2f, code %d), K and R3/R2 3 sigma %.1f, K drift %.1f, cascode 2 (allocated), chopper residual %.0f (allocated, %.1f fC of injection mismatch), load %.1f (%.1f unchopped), start-up leg %.1f (%.2f nA at 125 C), trim tree leakage %.1f" \
         [dict get $budget worst] [dict get $worst corner] [dict get $worst area] [dict get $worst code] [dict get $budget mismatch] [dict get $budget drift] \
-        [dict get $budget load tc] [dict get $budget load unchopped_tc] [dict get $budget leg tc] [expr {[dict get $budget leg leak] * 1e9}]]]
+        [dict get $budget chopper] [expr {[dict get [hand::injection_limit $design] charge] * 1e15}] \
+        [dict get $budget load tc] [dict get $budget load unchopped_tc] [dict get $budget leg tc] [expr {[dict get $budget leg leak] * 1e9}] \
+        [dict get $budget tree tc]]]
 lappend rows [list "TC code reach" [format "codes %.2f to %.2f" [dict get $trim code_low] [dict get $trim code_high]] "0 to 7" \
     [format "%.2f" [expr {min([dict get $trim code_low] + 0.5, 7.5 - [dict get $trim code_high])}]] "corners and 3 sigma of npn mismatch"]
 lappend rows [list "untrimmed spread" [format "%.2f %% to +%.2f %%" [dict get $magnitude untrimmed_low_pct] [dict get $magnitude untrimmed_high_pct]] [format "-%.2f %% to +%.2f %%" [dict get $magnitude down_pct] [dict get $magnitude up_pct]] \

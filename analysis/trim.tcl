@@ -354,7 +354,44 @@ proc hand::tc_budget {design trim load_ratio {simulated {}}} {
     set load [load_error $design $load_ratio]
     set leg [leg_error $design]
     set cascode 2.0
-    set total [expr {$worst + [dict get $trim mismatch] + [dict get $trim drift] + $cascode + [dict get $load tc] + [dict get $leg tc]}]
+    set chopper [dict get [injection_limit $design] tc]
+    set tree [tree_leak_error $design]
+    set total [expr {$worst + [dict get $trim mismatch] + [dict get $trim drift] + $cascode + $chopper + [dict get $load tc] + [dict get $leg tc] + [dict get $tree tc]}]
     return [dict create hand_worst $hand_worst sim_worst $sim_worst worst $worst mismatch [dict get $trim mismatch] \
-        drift [dict get $trim drift] cascode $cascode load $load leg $leg total $total]
+        drift [dict get $trim drift] cascode $cascode chopper $chopper load $load leg $leg tree $tree total $total]
+}
+
+# Charge injection mismatch of the input quad allowed by the TC budget's allocation. Each clock edge
+# leaves the charge difference on nodes A and B, which drains through their resistance, so twice the
+# chopper frequency times the charge times that resistance is a residual offset that is never
+# chopped, and the trim turns it into TC like any other offset.
+proc hand::injection_limit {design {tc 1.0}} {
+    variable room_kelvin
+    variable vref_target
+    set point [core $design 27.0]
+    set vt [thermal_voltage 27.0]
+    set nf [dict get [npn_parameters typ] nf]
+    set gm [expr {[dict get $point ic] / ($nf * $vt)}]
+    set node [expr {1.0 / ($gm + 1.0 / [dict get $point r2])}]
+    set offset [expr {$tc * 1e-6 * $room_kelvin * $vref_target / [offset_gain $design]}]
+    set charge [expr {$offset / (2.0 * [dict get $design chopper_hz] * $node)}]
+    return [dict create tc $tc node $node offset $offset charge $charge]
+}
+
+# VREF error at 125 C, ff_hot_low, from the junction leakage of the trim tree. Each of the tree's
+# levels hangs three switch sides on the selected path (both sides of its closed gate and one of
+# the open gate beside it), and their leakage flows out through the source resistance at VREF.
+# The leakage of one side is the switch bench's figure (ioff_tgate_na at ff_hot_low, 0.0607 nA,
+# from signoff sim signoff/primitives.toml switch on the extracted switch_row_tgate_8).
+proc hand::tree_leak_error {design {side_leak 0.0607e-9}} {
+    variable t_min
+    variable t_max
+    variable vref_target
+    set sides [expr {3 * [dict get $design trim_bits]}]
+    set switch [switch_resistance ff_hot_low $design tgate 0.600]
+    set tap [resistance [dict get $design r3] $t_max bcs $design]
+    set source [expr {$tap + ([dict get $design trim_bits] + 1) * $switch}]
+    set shift [expr {$sides * $side_leak * $source}]
+    return [dict create sides $sides source $source shift $shift \
+        tc [expr {1e6 * $shift / ($vref_target * ($t_max - $t_min))}]]
 }

@@ -3,6 +3,9 @@
 namespace eval checker {
     variable lines {}
     variable failures {}
+
+    # Whether the cell's groups are matched and share a common centre
+    variable centred 1
 }
 
 # Note a figure
@@ -51,6 +54,7 @@ proc checker::check_cell {cell ext mag spice} {
 
 # Steps of the check, which stop at the first error they cannot report past
 proc checker::check_steps {cell ext mag spice} {
+    variable centred
     variable fixed_limit
     variable switched_limit
     variable dummy_net
@@ -152,7 +156,7 @@ proc checker::check_steps {cell ext mag spice} {
         set first [lindex $members 0]
         set size [expr {[dict get $first kind] eq "resistor" ? " of [join [segment_sizes $members] {, }] um" : ""}]
         say "[label $first] $key ($role): [count [llength $members] [noun $first]]$size, centroid [at $x $y $scale], offset [format %.4f $distance] um"
-        if {$role eq "fixed"} {
+        if {$role eq "fixed" && $centred} {
             if {$distance > $worst || $worst_key eq ""} {
                 set worst $distance
                 set worst_key $key
@@ -162,7 +166,9 @@ proc checker::check_steps {cell ext mag spice} {
             }
         }
     }
-    if {[dict size $matched]} {
+    if {!$centred} {
+        say "the cell's groups stand alone, so no common centre is checked"
+    } elseif {[dict size $matched]} {
         say "worst fixed group $worst_key at [format %.4f $worst] um (limit $fixed_limit um)"
     } else {
         say "no matched groups, every device is a dummy"

@@ -106,6 +106,9 @@ proc run_checker {cell gds spice report} {
 
 # Magic exits 0 after a script error, so every error must end in an explicit exit 1
 set status 1
+if {[info exists env(BEDTRIM_MATCHED)]} {
+    set checker::centred $env(BEDTRIM_MATCHED)
+}
 if {[catch {
     set status [run_checker $env(BEDTRIM_CELL) $env(BEDTRIM_GDS) $env(BEDTRIM_SCHEMATIC) $env(BEDTRIM_REPORT)]
 } message]} {

@@ -40,6 +40,16 @@ proc tail {path count} {
     return [join [lrange $lines end-[expr {$count - 1}] end] \n]
 }
 
+# A switch row's cells stand alone, so its groups share no common centre. Cells that no recipe
+# names, such as third-party layouts, are taken as matched.
+source [file join $root layout cells.tcl]
+proc matched {cell} {
+    if {[catch {bedtrim::recipe $cell} recipe]} {
+        return 1
+    }
+    return [expr {[lindex $recipe 0] ne "switch_row"}]
+}
+
 set start [clock milliseconds]
 foreach cell $argv {
     set folder [file join [dict get $options -work] $cell]
@@ -53,6 +63,7 @@ foreach cell $argv {
     set env(BEDTRIM_GDS) [file join [dict get $options -gds] $cell.gds]
     set env(BEDTRIM_SCHEMATIC) [file join [dict get $options -schematic] $cell.spice]
     set env(BEDTRIM_REPORT) $report
+    set env(BEDTRIM_MATCHED) [matched $cell]
     set began [clock milliseconds]
     set here [pwd]
     cd $folder

@@ -17,6 +17,12 @@ namespace eval bedtrim {
         nmos_pair_40x10 {nmos_pair {5 10 2} 4 2}
         nmos_pair_10x10 {nmos_pair {2.5 10 2} 2 1}
         nmos_pair_160x10 {nmos_pair {10 10 2} 8 4}
+        chopper_quad_input {chopper_quad {1 0.5 1}}
+        chopper_quad_output {chopper_quad {2 0.5 1}}
+        chopper_quad_large {chopper_quad {4 0.5 3}}
+        switch_row_tgate_8 {switch_row tgate 8 {1 0.5 1}}
+        switch_row_nmos_14 {switch_row nmos 14 {1 0.5 1}}
+        switch_row_inv_4 {switch_row inv 4 {0.5 0.5 2}}
         mim_array_2x2   {mim_array 2 2 10}
         mim_array_4x4   {mim_array 4 4 20}
         mim_array_8x8   {mim_array 8 8 24.75}

@@ -43,6 +43,14 @@ proc nmos_pair_netlist {cell size units rows} {
     return [mos_netlist $cell [bedtrim::nmos_pair_plan $size $units $rows]]
 }
 
+proc chopper_quad_netlist {cell size} {
+    return [mos_netlist $cell [bedtrim::chopper_quad_plan $size]]
+}
+
+proc switch_row_netlist {cell kind count size} {
+    return [mos_netlist $cell [bedtrim::switch_row_plan $kind $count $size]]
+}
+
 # Type out the netlist of one cap_cmim array, every unit between TOP and BOT
 proc mim_array_netlist {cell rows cols side} {
     set plan [bedtrim::mim_plan $rows $cols $side]

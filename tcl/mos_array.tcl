@@ -20,13 +20,15 @@ namespace eval bedtrim {
     variable mos_tap_block 1.00
     variable mos_taps {nmos {psd psc} pmos {nsd nsc}}
 
-    # kit device of each type, and the device cells made so far
+    # kit device of each type, its dummies' net, and the device cells made so far
     variable mos_devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable mos_dummies {nmos VSS pmos VDD}
     variable mos_cells {}
 }
 
-# Check one unit size: finger width, length and an even finger count
-proc bedtrim::mos_size {size} {
+# Check one unit size: finger width, length and an even finger count, or an odd one for a
+# switch, whose two sides then have as many strips each
+proc bedtrim::mos_size {size {parity even}} {
     if {[llength $size] != 3} {
         error "mos_array: a unit size is finger width, length and finger count, not '$size'"
     }
@@ -36,7 +38,15 @@ proc bedtrim::mos_size {size} {
             error "mos_array: the $name must lie from 0.5 to 10 um, not '$value'"
         }
     }
-    if {![string is integer -strict $nf] || $nf < 2 || $nf % 2} {
+    if {$parity eq "any"} {
+        if {![string is integer -strict $nf] || $nf < 1} {
+            error "mos_array: the finger count must be a whole number of at least 1, not '$nf'"
+        }
+    } elseif {$parity eq "odd"} {
+        if {![string is integer -strict $nf] || $nf < 1 || $nf % 2 == 0} {
+            error "mos_array: a switch's finger count must be odd and at least 1, not '$nf'"
+        }
+    } elseif {![string is integer -strict $nf] || $nf < 2 || $nf % 2} {
         error "mos_array: the finger count must be even and at least 2, not '$nf'"
     }
     return $size
@@ -45,7 +55,7 @@ proc bedtrim::mos_size {size} {
 # Strip positions of a unit, relative to its origin: even strips are outer, odd inner
 proc bedtrim::mos_strips {size} {
     variable mos_finger_extra
-    lassign [mos_size $size] w l nf
+    lassign [mos_size $size any] w l nf
     set pitch [expr {$l + $mos_finger_extra}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -55,9 +65,14 @@ proc bedtrim::mos_strips {size} {
 }
 
 # Plan of an array: rows from the bottom, each a unit size and a list of group names, with
-# D for a dummy. Groups give their outer, inner and gate nets. Returns the tracks of each row.
+# D for a dummy. Groups give their outer, inner and gate nets. A row may add options: its own
+# device type (whose dummies then sit on VSS or VDD), a finger parity, and the order of its tracks
+# below and above, as drawn from the bottom up. A net may take several tracks below, as a shield
+# between two others or as a track for each half of the row: the units of the left half drop
+# to its first track and those of the right half to its last. Returns the tracks of each row.
 proc bedtrim::mos_plan {type rows groups dummy} {
     variable mos_devices
+    variable mos_dummies
     if {![dict exists $mos_devices $type]} {
         error "mos_array: unknown device type '$type', known are [join [dict keys $mos_devices] {, }]"
     }
@@ -72,8 +87,17 @@ proc bedtrim::mos_plan {type rows groups dummy} {
     set planned {}
     set index 0
     foreach row $rows {
-        lassign $row size units
-        mos_size $size
+        lassign $row size units options
+        set row_type $type
+        set row_dummy $dummy
+        if {[dict exists $options type]} {
+            set row_type [dict get $options type]
+            if {![dict exists $mos_devices $row_type]} {
+                error "mos_array: row $index has unknown device type '$row_type'"
+            }
+            set row_dummy [dict get $mos_dummies $row_type]
+        }
+        mos_size $size [expr {[dict exists $options parity] ? [dict get $options parity] : "even"}]
         if {[lindex $units 0] ne "D" || [lindex $units end] ne "D"} {
             error "mos_array: row $index must have a dummy at both ends, not '$units'"
         }
@@ -81,7 +105,7 @@ proc bedtrim::mos_plan {type rows groups dummy} {
         set above {}
         foreach unit $units {
             if {$unit eq "D"} {
-                set nets [list $dummy $dummy $dummy]
+                set nets [list $row_dummy $row_dummy $row_dummy]
             } elseif {[dict exists $groups $unit]} {
                 set nets [dict get $groups $unit]
             } else {
@@ -97,7 +121,16 @@ proc bedtrim::mos_plan {type rows groups dummy} {
                 lappend above $gate
             }
         }
-        lappend planned [dict create size $size units $units below $below above $above]
+        foreach side {below above} {
+            if {[dict exists $options $side]} {
+                set order [dict get $options $side]
+                if {[lsort -unique $order] ne [lsort [set $side]]} {
+                    error "mos_array: row $index orders its tracks $side as '$order', but its nets there are '[set $side]'"
+                }
+                set $side $order
+            }
+        }
+        lappend planned [dict create size $size units $units below $below above $above type $row_type dummy $row_dummy]
         incr index
     }
     return $planned
@@ -177,7 +210,7 @@ proc bedtrim::mos_unit_box {type size} {
 # Draw the array: units in rows, strips down to their net's metal2 track below the row,
 # gates up to a track above, and every track to a metal3 column of its net at the left.
 # Returns the drawn box and each net's column.
-proc bedtrim::mos_array {type rows groups dummy} {
+proc bedtrim::mos_array {type rows groups dummy {options {}}} {
     variable mos_track_width
     variable mos_track_pitch
     variable mos_column_width
@@ -190,16 +223,35 @@ proc bedtrim::mos_array {type rows groups dummy} {
     variable mos_tap_block
     set plan [mos_plan $type $rows $groups $dummy]
 
+    # Column pitch, column order and the gap between units, where the plan sets its own
+    set column_pitch $mos_column_pitch
+    set column_order {}
+    set unit_gap $mos_unit_gap
+    dict for {key value} $options {
+        switch -- $key {
+            column_pitch {set column_pitch $value}
+            column_order {set column_order $value}
+            unit_gap {set unit_gap $value}
+            default {error "mos_array: unknown option '$key'"}
+        }
+    }
+
     set boxes {}
     foreach row $plan {
-        lappend boxes [mos_unit_box $type [dict get $row size]]
+        lappend boxes [mos_unit_box [dict get $row type] [dict get $row size]]
     }
 
     set nets [mos_nets $plan]
+    if {[llength $column_order]} {
+        if {[lsort $column_order] ne [lsort $nets]} {
+            error "mos_array: the column order '$column_order' does not hold the nets '$nets'"
+        }
+        set nets $column_order
+    }
     set columns [dict create]
     set index 0
     foreach net $nets {
-        dict set columns $net [expr {-1.0 - $index * $mos_column_pitch}]
+        dict set columns $net [expr {-1.0 - $index * $column_pitch}]
         incr index
     }
     set left [expr {[dict get $columns [lindex $nets end]] - $mos_column_width / 2.0}]
@@ -209,7 +261,7 @@ proc bedtrim::mos_array {type rows groups dummy} {
     foreach row $plan box $boxes {
         lassign $box bx0 - bx1
         set count [llength [dict get $row units]]
-        set width [expr {max($width, $count * ($bx1 - $bx0) + ($count - 1) * $mos_unit_gap)}]
+        set width [expr {max($width, $count * ($bx1 - $bx0) + ($count - 1) * $unit_gap)}]
     }
 
     # Give every row the same pitch and the same unit centre within it, so that a pattern
@@ -235,46 +287,60 @@ proc bedtrim::mos_array {type rows groups dummy} {
         lassign $box bx0 by0 bx1 by1
         lassign [dict get $row size] w l nf
         set units [dict get $row units]
+        set row_type [dict get $row type]
+        set row_dummy [dict get $row dummy]
         set y [expr {$index * $pitch}]
         set cy [expr {$y + $centre}]
 
         # Tap strip at the foot of the row, tied to the dummy net's column
         set tap_y [expr {$y + $mos_tap_block / 2.0 - 0.1}]
-        tap_strip $type [expr {[dict get $columns $dummy] - $mos_column_width / 2.0}] $tap_y $width
-        via_stack [dict get $columns $dummy] $tap_y m3
-        dict lappend spans $dummy $tap_y
+        tap_strip $row_type [expr {[dict get $columns $row_dummy] - $mos_column_width / 2.0}] $tap_y $width
+        via_stack [dict get $columns $row_dummy] $tap_y m3
+        dict lappend spans $row_dummy $tap_y
+
+        # A pmos row in an array on the substrate gets an n-well of its own, from below its tap
+        # strip to just above its units, clear of the rows on either side
+        if {$row_type eq "pmos" && $type eq "nmos"} {
+            rect nwell [expr {[dict get $columns $row_dummy] - $mos_column_width / 2.0 - 0.31}] [expr {$tap_y - 0.51}] \
+                [expr {$width + 0.31}] [expr {$cy + $by1 + 0.1}]
+        }
 
         # Tracks below the row and above it
         set tracks [dict create]
         set ty [expr {$y + $mos_tap_block + $half}]
         foreach net [dict get $row below] {
-            dict set tracks $net $ty
-            rect m2 [expr {[dict get $columns $net] - $mos_column_width / 2.0}] [expr {$ty - $half}] $width [expr {$ty + $half}]
+            dict lappend tracks $net $ty
+            rect m2 $left [expr {$ty - $half}] $width [expr {$ty + $half}]
             dict lappend spans $net $ty
             set ty [expr {$ty + $mos_track_pitch}]
         }
         set gate_tracks [dict create]
         set gy [expr {$cy + $up + $mos_row_gap + $half}]
         foreach net [dict get $row above] {
-            dict set gate_tracks $net $gy
-            rect m2 [expr {[dict get $columns $net] - $mos_column_width / 2.0}] [expr {$gy - $half}] $width [expr {$gy + $half}]
+            if {![dict exists $gate_tracks $net]} {
+                dict set gate_tracks $net $gy
+            }
+            rect m2 $left [expr {$gy - $half}] $width [expr {$gy + $half}]
             dict lappend spans $net $gy
             set gy [expr {$gy + $mos_track_pitch}]
         }
 
         # Units, centred so that every row shares the array's vertical axis
         set unit_width [expr {$bx1 - $bx0}]
-        set row_width [expr {[llength $units] * $unit_width + ([llength $units] - 1) * $mos_unit_gap}]
+        set row_width [expr {[llength $units] * $unit_width + ([llength $units] - 1) * $unit_gap}]
         set x [expr {($width - $row_width) / 2.0 - $bx0}]
         set strip_y0 [expr {$cy - $w / 2.0 + $mos_strip_inset}]
         set bar_y0 [expr {$cy + $w / 2.0 + [lindex $mos_gate_bar 0]}]
         set bar_y1 [expr {$cy + $w / 2.0 + [lindex $mos_gate_bar 1]}]
-        set cell [mos_cell $type [dict get $row size]]
+        set cell [mos_cell $row_type [dict get $row size]]
         set strips [mos_strips [dict get $row size]]
+        set position 0
         foreach unit $units {
+            set side [expr {2 * $position < [llength $units] ? 0 : "end"}]
+            incr position
             mos_place $cell $x $cy
             if {$unit eq "D"} {
-                set nets [list $dummy $dummy $dummy]
+                set nets [list $row_dummy $row_dummy $row_dummy]
             } else {
                 set nets [dict get $groups $unit]
             }
@@ -284,7 +350,7 @@ proc bedtrim::mos_array {type rows groups dummy} {
             set k 0
             foreach sx $strips {
                 set net [expr {$k % 2 ? $inner : $outer}]
-                set track [dict get $tracks $net]
+                set track [lindex [dict get $tracks $net] $side]
                 rect m1 [expr {$x + $sx - $s}] [expr {$track - 0.17}] [expr {$x + $sx + $s}] $strip_y0
                 centred via1 [expr {$x + $sx}] $track 0.20 0.20
                 incr k
@@ -298,24 +364,26 @@ proc bedtrim::mos_array {type rows groups dummy} {
             set track [dict get $gate_tracks $gate]
             rect m1 [expr {$gx - 0.17}] $bar_y0 [expr {$gx + 0.17}] [expr {$track + 0.17}]
             centred via1 $gx $track 0.20 0.20
-            set x [expr {$x + $unit_width + $mos_unit_gap}]
+            set x [expr {$x + $unit_width + $unit_gap}]
         }
         incr index
     }
     set top [expr {$index * $pitch}]
 
-    # Columns joining each net's tracks
+    # Columns joining each net's tracks, every column over the whole height, so that no net's
+    # column is longer than another's
     set extents [dict create]
+    set all [concat {*}[dict values $spans]]
+    set low [expr {[tcl::mathfunc::min {*}$all] - $half - 0.2}]
+    set high [expr {[tcl::mathfunc::max {*}$all] + $half + 0.2}]
     dict for {net ys} $spans {
         set cx [dict get $columns $net]
         set w [expr {$mos_column_width / 2.0}]
-        set low [expr {[tcl::mathfunc::min {*}$ys] - $half - 0.2}]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + $half + 0.2}]
         rect m3 [expr {$cx - $w}] $low [expr {$cx + $w}] $high
         foreach ty $ys {
             centred via2 $cx $ty 0.20 0.20
         }
-        dict set extents $net [list $low $high]
+        dict set extents $net [list $low $high [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]]
     }
     return [dict create box [list $left 0.0 $width $top] columns $columns extents $extents plan $plan pitch $pitch centre $centre]
 }
@@ -397,14 +465,15 @@ proc bedtrim::mos_enclose {array kind net} {
     return $outer
 }
 
-# Label every net on the top end of its column
+# Label every net on its column at the mean height of its tracks, where a net with one track in
+# each of two mirrored rows sees both rows alike
 proc bedtrim::mos_ports {array} {
     variable mos_column_width
     set w [expr {$mos_column_width / 2.0}]
     set ports {}
     dict for {net cx} [dict get $array columns] {
-        lassign [dict get $array extents $net] low high
-        pin $net m3 [expr {$cx - $w}] [expr {$high - 0.3}] [expr {$cx + $w}] $high
+        lassign [dict get $array extents $net] low high mean
+        pin $net m3 [expr {$cx - $w}] [expr {$mean - 0.15}] [expr {$cx + $w}] [expr {$mean + 0.15}]
         lappend ports $net
     }
     return $ports
@@ -412,12 +481,14 @@ proc bedtrim::mos_ports {array} {
 
 # Draw a planned array in its ring, and return its ports
 proc bedtrim::mos_draw {plan} {
-    set array [mos_array [dict get $plan type] [dict get $plan rows] [dict get $plan groups] [dict get $plan dummy]]
+    set options [dict filter $plan key column_pitch column_order unit_gap]
+    set array [mos_array [dict get $plan type] [dict get $plan rows] [dict get $plan groups] [dict get $plan dummy] $options]
     mos_enclose $array [dict get $plan ring] [dict get $plan dummy]
     return [mos_ports $array]
 }
 
-# Netlist lines of a planned array, one kit device a unit, and its ports in column order.
+# Netlist lines of a planned array, one kit device a unit, and its ports in column order, the
+# order in which the drawn cell labels them.
 # A unit of nf fingers is one device of nf gates and nf times the finger width.
 proc bedtrim::mos_netlist {plan} {
     variable mos_devices
@@ -430,16 +501,21 @@ proc bedtrim::mos_netlist {plan} {
     foreach row $rows {
         lassign [dict get $row size] w l nf
         set width [format %g [expr {$w * $nf}]]
+        set row_dummy [dict get $row dummy]
         foreach unit [dict get $row units] {
             incr index
             if {$unit eq "D"} {
-                set nets [list $dummy $dummy $dummy]
+                set nets [list $row_dummy $row_dummy $row_dummy]
             } else {
                 set nets [dict get $groups $unit]
             }
             lassign $nets outer inner gate
-            lappend lines "X${unit}_$index $inner $gate $outer $dummy [dict get $mos_devices $type] w=${width}e-6 l=${l}e-6 ng=$nf"
+            lappend lines "X${unit}_$index $inner $gate $outer $row_dummy [dict get $mos_devices [dict get $row type]] w=${width}e-6 l=${l}e-6 ng=$nf"
         }
     }
-    return [dict create ports [mos_nets $rows] lines $lines]
+    set ports [mos_nets $rows]
+    if {[dict exists $plan column_order]} {
+        set ports [dict get $plan column_order]
+    }
+    return [dict create ports $ports lines $lines]
 }

@@ -1,11 +1,7 @@
 #!/usr/bin/env tclsh
 # Bench writer for the rppd strings
 
-set here [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $here]]
-lappend auto_path [file join $root tcl]
-package require bedtrim
-source [file join $root layout cells.tcl]
+source [file join [file dirname [file normalize [info script]]] writer.tcl]
 
 # Node of each port, counted in segments above ground with the groups joined in port order
 proc port_nodes {groups ports} {
@@ -86,9 +82,4 @@ foreach string $strings {
 }
 lappend lines ".endc" ".end"
 
-# Write beside this script unless another path is given
-set path [expr {[llength $argv] ? [lindex $argv 0] : [file join $here rppd_string.sp]}]
-set out [open $path w]
-puts $out [join $lines \n]
-close $out
-puts "wrote $path"
+write_deck $lines [file join $here rppd_string.sp]

@@ -285,6 +285,30 @@ test tc-budget-leg {a 1 x 0.5 um nmos leg costs more TC than the long pmos leg} 
     expr {[dict get [hand::leg_error $short] tc] > 10.0 * [dict get [hand::leg_error $design] tc]}
 } 1
 
+test tc-budget-injection {the quad_q row's max is the injection mismatch that the chopper's 1 ppm/C allows, within 1 %} {
+    set handle [open [file join $root signoff primitives.toml]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {name = "quad_q"\s+figure = "[^"]+"\s+max = ([0-9.eE+-]+)} $text -> max]} {
+        error "signoff/primitives.toml holds no quad_q row with a max"
+    }
+    set limit [expr {[dict get [hand::injection_limit $design] charge] * 1e15}]
+    expr {abs($max / $limit - 1.0) < 0.01}
+} 1
+
+test tc-budget-injection-scale {twice the allocated TC allows twice the charge} {
+    set one [dict get [hand::injection_limit $design 1.0] charge]
+    set two [dict get [hand::injection_limit $design 2.0] charge]
+    format %.3f [expr {$two / $one}]
+} 2.000
+
+test tc-budget-tree {the tree's leakage shift is 18 sides times the leakage times the source resistance, and twice the leakage gives twice the TC} {
+    set one [hand::tree_leak_error $design 1e-10]
+    set two [hand::tree_leak_error $design 2e-10]
+    list [dict get $one sides] [format %.6f [expr {[dict get $one shift] / (18 * 1e-10 * [dict get $one source])}]] \
+        [format %.3f [expr {[dict get $two tc] / [dict get $one tc]}]]
+} {18 1.000000 2.000}
+
 # Budgets
 test budget-current {the supply current is under 80 uA} {
     expr {[dict get [hand::supply_current $design] total] < 80e-6}

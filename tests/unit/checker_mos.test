@@ -219,6 +219,164 @@ test mos-families-one-size {the cascodes given the pair's finger size join its f
     list [verdict $result] [lines_with $result "common centre*"] [llength [lines_with $result "FAIL*is 2.6926 um off the common centre*"]]
 } {FAIL {{common centre of the sg13_lv_nmos 1.000x0.130 groups (3.750, 1.000) um over 8 units}} 4}
 
+# Chopper quads, one path moved to the 0.01 um bound and just past it
+puts "checking the 0.01 um bound on chopper quads"
+
+set quad_groups {
+    1 {sg13_lv_nmos G=PHI1 D/S=IN1,OUT1 bulk=VSS} 2 {sg13_lv_nmos G=PHI1 D/S=IN2,OUT2 bulk=VSS}
+    3 {sg13_lv_nmos G=PHI2 D/S=IN1,OUT2 bulk=VSS} 4 {sg13_lv_nmos G=PHI2 D/S=IN2,OUT1 bulk=VSS}
+}
+set quad_complements {
+    1 {sg13_lv_pmos G=PHI1_N D/S=IN1,OUT1 bulk=VDD} 2 {sg13_lv_pmos G=PHI1_N D/S=IN2,OUT2 bulk=VDD}
+    3 {sg13_lv_pmos G=PHI2_N D/S=IN1,OUT2 bulk=VDD} 4 {sg13_lv_pmos G=PHI2_N D/S=IN2,OUT1 bulk=VDD}
+}
+set quad_centres [list "common centre of the sg13_lv_nmos 1.000x0.500 groups (6.753, 0.000) um over 8 units" \
+    "common centre of the sg13_lv_pmos 1.000x0.500 groups (6.753, 10.000) um over 8 units"]
+
+# Write a case with its device lines, or its netlist's unit lines, in the reverse order
+proc reversed {name from} {
+    global cases scratch
+    foreach {extension pattern} {ext {device *} spice {X*}} {
+        set lines [split [string trimright [slurp [file join $cases $from.$extension]] \n] \n]
+        set first [lsearch -glob $lines $pattern]
+        set last [lindex [lsearch -all -glob $lines $pattern] end]
+        set turned [concat [lrange $lines 0 [expr {$first - 1}]] [lreverse [lrange $lines $first $last]] [lrange $lines [expr {$last + 1}] end]]
+        spill [file join $scratch $name.$extension] "[join $turned \n]\n"
+    }
+    return [list ext [file join $scratch $name.ext] spice [file join $scratch $name.spice]]
+}
+
+test mos-quad-centred {a quad with every path in place passes with every group on its row's centre} {
+    set result [run_case quad_centred]
+    list [verdict $result] [lines_with $result "common centre*"] [llength [lines_with $result "group*(fixed)*offset 0.0000 um"]] \
+        [lines_with $result "worst fixed group*"]
+} [list PASS [list "common centre of the sg13_lv_nmos 1.000x0.500 groups (6.750, 0.000) um over 8 units" \
+    "common centre of the sg13_lv_pmos 1.000x0.500 groups (6.750, 10.000) um over 8 units"] 8 \
+    [list "worst fixed group [dict get $quad_groups 1] at 0.0000 um (limit 0.01 um)"]]
+
+foreach {order path} {first 1 last 4} {
+    set group [dict get $quad_groups $path]
+    set complement [dict get $quad_complements $path]
+
+    test mos-quad-$order-at "a quad whose path $path, listed $order, sits 13.3 nm right, 0.0100 um off its rows' centres, passes" {
+        set result [run_case quad_${order}_at]
+        list [verdict $result] [lines_with $result "common centre*"] \
+            [lines_with $result "group*(fixed)*offset 0.0100 um"] [llength [lines_with $result "group*(fixed)*offset 0.0033 um"]] \
+            [lines_with $result "worst fixed group*"]
+    } [list PASS $quad_centres \
+        [list "group $group (fixed): 2 units, centroid (6.763, 0.000) um, offset 0.0100 um" \
+            "group $complement (fixed): 2 units, centroid (6.763, 10.000) um, offset 0.0100 um"] 6 \
+        [list "worst fixed group $group at 0.0100 um (limit 0.01 um)"]]
+
+    test mos-quad-$order-past "a quad whose path $path, listed $order, sits 13.7 nm right, 0.0103 um off, fails on that path only" {
+        set result [run_case quad_${order}_past]
+        list [verdict $result] [lines_with $result "FAIL*"] [lines_with $result "worst fixed group*"] \
+            [llength [lines_with $result "group*(fixed)*offset 0.0034 um"]]
+    } [list FAIL [list "FAIL group $group is 0.0103 um off the common centre, over 0.01 um" \
+        "FAIL group $complement is 0.0103 um off the common centre, over 0.01 um"] \
+        [list "worst fixed group $group at 0.0103 um (limit 0.01 um)"] 6]
+
+    # The same devices and units listed from the other end. Only the device count names the
+    # models in the order first seen.
+    test mos-quad-$order-past-reversed "the quad with path $path moved gives the same report with its devices and units listed in the reverse order" {
+        set forward [dict get [run_case quad_${order}_past] lines]
+        set result [run_case quad_${order}_past {*}[reversed quad_${order}_past_reversed quad_${order}_past]]
+        list [verdict $result] [expr {[lrange [dict get $result lines] 1 end] eq [lrange $forward 1 end]}] \
+            [llength [lines_with $result "FAIL*"]] [lines_with $result "20 devices*"]
+    } {FAIL 1 2 {{20 devices (10 sg13_lv_pmos, 10 sg13_lv_nmos), layout unit 0.000333333 um, positions are the corners that Magic gives each device}}}
+
+    test mos-quad-$order-at-reversed "the quad with path $path at the bound passes with its devices and units listed in the reverse order" {
+        set forward [dict get [run_case quad_${order}_at] lines]
+        set result [run_case quad_${order}_at {*}[reversed quad_${order}_at_reversed quad_${order}_at]]
+        list [verdict $result] [expr {[lrange [dict get $result lines] 1 end] eq [lrange $forward 1 end]}]
+    } {PASS 1}
+}
+
+# Dummies of the quad's rows
+foreach {name pattern message} {
+    nmos-left "device msubckt sg13_lv_nmos 0 0 *"
+        "missing dummy at the left end of the sg13_lv_nmos row at y = 0.000 um: the device at (1.500, 0.000) um has D=OUT1, G=PHI1, S=IN1, not all on VSS"
+    pmos-right "device msubckt sg13_lv_pmos 40500 30000 *"
+        "missing dummy at the right end of the sg13_lv_pmos row at y = 10.000 um: the device at (12.000, 10.000) um has D=OUT1, G=PHI1_N, S=IN1, not all on VDD"
+} {
+    test mos-quad-no-dummy-$name "a quad without its $name dummy fails at that end" {
+        set path [without quad_no_$name quad_centred $pattern]
+        set result [run_case quad_centred ext $path]
+        list [verdict $result] [llength [lines_with $result "FAIL*has 1 unit in the layout and 2 in the schematic"]] [lines_with $result "FAIL missing dummy*"]
+    } [list FAIL 1 [list "FAIL $message"]]
+}
+
+# Garbled and missing quad inputs
+set quad_text [slurp [file join $cases quad_centred.ext]]
+
+foreach {name old new message} {
+    scale "scale 1000 1 0.03333333333333333" "scale 1000 1 0.0333x" "line 5: cannot read the length scale in 'scale 1000 1 0.0333x'"
+    width "l=1500 w=3000" "l=1500 w=3OOO" "line 9: cannot read w=3OOO of a sg13_lv_nmos device"
+    terminal "\"IN1\" 3000 13600,536\n" "\n" "line 10: a sg13_lv_nmos device needs a substrate and 3 terminals (10 fields), and the line has 7"
+} {
+    test mos-quad-garbled-$name "a quad extraction garbled in its $name is refused" {
+        if {[string first $old $quad_text] < 0} {
+            error "quad_centred.ext holds no '$old'"
+        }
+        set path [file join $scratch quad_garbled_$name.ext]
+        spill $path [string map [list $old $new] $quad_text]
+        set result [run_case quad_centred ext $path]
+        list [verdict $result] [lines_with $result "FAIL*"]
+    } [list FAIL [list "FAIL the checker could not run: [file join $scratch quad_garbled_$name.ext] $message"]]
+}
+
+test mos-quad-no-schematic {a quad without its netlist fails with the netlist's path} {
+    set result [run_case quad_centred spice [file join $scratch nothing.spice]]
+    list [verdict $result] [lines_with $result "FAIL*"]
+} [list FAIL [list "FAIL the checker could not run: no schematic file [file join $scratch nothing.spice]"]]
+
+# Switch rows, whose groups stand alone
+puts "checking a row of transmission gates alone and as matched"
+set alone "the cell's groups stand alone, so no common centre is checked"
+
+# Run a case with the centroid check set, and set it back after
+proc run_centred {centred name args} {
+    set checker::centred $centred
+    try {
+        return [run_case $name {*}$args]
+    } finally {
+        set checker::centred 1
+    }
+}
+
+test mos-switch-alone {a row of three transmission gates passes as groups that stand alone, and no centroid is checked} {
+    set result [run_centred 0 switch_tgate]
+    list [verdict $result] [lines_with $result $alone] [lines_with $result "FAIL*"] [lines_with $result "worst fixed group*"] \
+        [llength [lines_with $result "group*(fixed)*"]] [lines_with $result "MOS rows*"]
+} [list PASS [list $alone] {} {} 6 {{MOS rows: 2, of which 2 with a dummy at both ends (4 MOS dummies in the schematic)}}]
+
+test mos-switch-matched {the same row run as matched fails on its four groups off the middle} {
+    set result [run_centred 1 switch_tgate]
+    list [verdict $result] [lines_with $result $alone] [lines_with $result "FAIL*"] [lines_with $result "worst fixed group*"]
+} [list FAIL {} [list "FAIL group sg13_lv_nmos G=S1 D/S=A1,B1 bulk=VSS is 1.5000 um off the common centre, over 0.01 um" \
+    "FAIL group sg13_lv_nmos G=S3 D/S=A3,B3 bulk=VSS is 1.5000 um off the common centre, over 0.01 um" \
+    "FAIL group sg13_lv_pmos G=S1_N D/S=A1,B1 bulk=VDD is 1.5000 um off the common centre, over 0.01 um" \
+    "FAIL group sg13_lv_pmos G=S3_N D/S=A3,B3 bulk=VDD is 1.5000 um off the common centre, over 0.01 um"] \
+    [list "worst fixed group sg13_lv_nmos G=S1 D/S=A1,B1 bulk=VSS at 1.5000 um (limit 0.01 um)"]]
+
+test mos-switch-matched-reversed {the row run as matched with its devices listed from the other end names the same worst group} {
+    set result [run_centred 1 switch_tgate {*}[reversed switch_tgate_reversed switch_tgate]]
+    list [verdict $result] [llength [lines_with $result "FAIL*"]] [lines_with $result "worst fixed group*"]
+} {FAIL 4 {{worst fixed group sg13_lv_nmos G=S1 D/S=A1,B1 bulk=VSS at 1.5000 um (limit 0.01 um)}}}
+
+test mos-switch-alone-no-dummy {a row that stands alone still fails without its left dummy} {
+    set path [without switch_no_left switch_tgate "device msubckt sg13_lv_nmos 0 0 *"]
+    set result [run_centred 0 switch_tgate ext $path]
+    list [verdict $result] [lines_with $result $alone] [lines_with $result "FAIL missing dummy*"]
+} [list FAIL [list $alone] [list "FAIL missing dummy at the left end of the sg13_lv_nmos row at y = 0.000 um: the device at (1.500, 0.000) um has D=B1, G=S1, S=A1, not all on VSS"]]
+
+foreach {name centred} {word maybe empty {} number-text 0x} {
+    test mos-switch-garbled-$name "a centroid switch of '$centred' fails the check" {
+        set result [run_centred $centred switch_tgate]
+        list [verdict $result] [lines_with $result "FAIL*"]
+    } [list FAIL [list "FAIL the checker could not run: expected boolean value but got \"$centred\""]]
+}
+
 # Guard rings of the ntap kind, drawn as text
 puts "checking ntap rings written as layout text"
 
@@ -295,5 +453,74 @@ test mos-drawn-ntap-ring-gap {the library's ntap ring cell with a gap erased in 
     lassign [check_drawn ntap_ring_gap] status output
     list $status [lsearch -all -inline -glob $output "  FAIL*"] [lsearch -inline -regexp $output {^ntap_ring_gap: (PASS|FAIL)}]
 } {1 {{  FAIL guard ring 1 diffusion is open, 2 of 2 devices can be reached from outside} {  FAIL guard ring 1 diffusion gap on the right side at x = 5.200 um, from y = 1.000 to 2.000 um} {  FAIL guard ring 1 metal1 is open, 2 of 2 devices can be reached from outside} {  FAIL guard ring 1 metal1 gap on the right side at x = 5.200 um, from y = 1.000 to 2.000 um}} {ntap_ring_gap: FAIL (4 failures)}}
+
+# A switch row and a chopper quad, drawn by the library from their recipes and checked in Magic
+puts "drawing switch_row_tgate_8 and chopper_quad_input with Magic"
+set here [pwd]
+cd $magic_folder
+set switch_drawn [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $cases switch_row.tcl] </dev/null >& switch_draw.log}]
+cd $here
+
+# Run Magic's checker on one drawn cell straight, with the centroid switch set, left out or garbled
+proc check_straight {cell label matched} {
+    global env root magic_folder rcfile here
+    puts "checking $cell in Magic [expr {$label eq "unset" ? "without BEDTRIM_MATCHED" : "with BEDTRIM_MATCHED=$matched"}]"
+    set folder [file join $magic_folder straight $cell-$label]
+    file delete -force $folder
+    file mkdir $folder
+    set report [file join $folder report.txt]
+    array set env [list BEDTRIM_CELL $cell BEDTRIM_GDS [file join $magic_folder $cell.gds] \
+        BEDTRIM_SCHEMATIC [file join $magic_folder $cell.spice] BEDTRIM_REPORT $report]
+    if {$label eq "unset"} {
+        unset -nocomplain env(BEDTRIM_MATCHED)
+    } else {
+        set env(BEDTRIM_MATCHED) $matched
+    }
+    cd $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root check checker.tcl] </dev/null >& magic.log}]
+    cd $here
+    foreach name {BEDTRIM_CELL BEDTRIM_GDS BEDTRIM_SCHEMATIC BEDTRIM_REPORT BEDTRIM_MATCHED} {
+        unset -nocomplain env($name)
+    }
+    set lines [expr {[file readable $report] ? [split [string trimright [slurp $report] \n] \n] : {}}]
+    return [list $status $lines]
+}
+
+test mos-drawn-switch-row {the library's switch_row_tgate_8 passes through check/run.tcl as a cell whose groups stand alone} {
+    lassign [check_drawn switch_row_tgate_8] status output
+    list $switch_drawn $status [lsearch -inline -regexp $output {^switch_row_tgate_8: (PASS|FAIL)}] \
+        [lsearch -all -inline -exact $output "  $alone"] [lsearch -all -inline -glob $output "  worst fixed group*"] \
+        [lsearch -all -inline -glob $output "  FAIL*"] [llength [lsearch -all -glob $output "  group*(fixed)*"]]
+} [list 0 0 {switch_row_tgate_8: PASS} [list "  $alone"] {} {} 16]
+
+test mos-drawn-switch-row-alone {the same layout passes in Magic's checker with BEDTRIM_MATCHED=0} {
+    lassign [check_straight switch_row_tgate_8 alone 0] status output
+    list $status [lindex $output end] [lsearch -all -inline -exact $output "  $alone"]
+} [list 0 {switch_row_tgate_8: PASS} [list "  $alone"]]
+
+test mos-drawn-switch-row-matched {the same layout fails in Magic's checker with BEDTRIM_MATCHED=1, on the centroids of all 16 groups} {
+    lassign [check_straight switch_row_tgate_8 matched 1] status output
+    set failures [lsearch -all -inline -glob $output "  FAIL*"]
+    list $status [lindex $output end] [llength $failures] [llength [lsearch -all -glob $failures "  FAIL group * um off the common centre, over 0.01 um"]] \
+        [lsearch -all -inline -exact $output "  $alone"] [llength [lsearch -all -glob $output "  worst fixed group*"]]
+} {1 {switch_row_tgate_8: FAIL (16 failures)} 16 16 {} 1}
+
+test mos-drawn-switch-row-unset {the same layout without BEDTRIM_MATCHED is taken as matched and fails on its centroids} {
+    lassign [check_straight switch_row_tgate_8 unset {}] status output
+    list $status [lindex $output end] [llength [lsearch -all -glob $output "  FAIL group * um off the common centre, over 0.01 um"]]
+} {1 {switch_row_tgate_8: FAIL (16 failures)} 16}
+
+test mos-drawn-switch-row-garbled {the same layout with BEDTRIM_MATCHED=maybe fails, as the checker cannot read the switch} {
+    lassign [check_straight switch_row_tgate_8 garbled maybe] status output
+    list $status [lindex $output end] [lsearch -all -inline -glob $output "  FAIL*"]
+} {1 {switch_row_tgate_8: FAIL (1 failure)} {{  FAIL the checker could not run: expected boolean value but got "maybe"}}}
+
+test mos-drawn-quad {the library's chopper_quad_input passes in Magic with every path on its row's centre} {
+    lassign [check_drawn chopper_quad_input] status output
+    list $switch_drawn $status [lsearch -inline -regexp $output {^chopper_quad_input: (PASS|FAIL)}] \
+        [llength [lsearch -all -glob $output "  group*(fixed)*offset 0.0000 um"]] \
+        [llength [lsearch -all -glob $output "  worst fixed group * at 0.0000 um (limit 0.01 um)"]] \
+        [llength [lsearch -all -glob $output "  * row at y = *, a dummy at both ends"]]
+} {0 0 {chopper_quad_input: PASS} 8 1 2}
 
 cleanupTests

@@ -275,6 +275,306 @@ test mos-pair-kind {a pair is nmos in a ptap ring with its dummies on VSS and bo
     list [dict remove $plan rows groups] [dict get $plan groups]
 } {{type nmos dummy VSS ring ptap} {A {TAIL DA GA} B {TAIL DB GB}}}
 
+# Chopper quad plans
+puts "checking the chopper quad plans"
+
+set quad_cells {chopper_quad_input chopper_quad_output chopper_quad_large}
+set quad_paths {1 {IN1 OUT1 PHI1} 2 {IN2 OUT2 PHI1} 3 {IN1 OUT2 PHI2} 4 {IN2 OUT1 PHI2}}
+
+# Rows of a plan as mos_plan lays them out, with their tracks
+proc planned_rows {plan} {
+    return [bedtrim::mos_plan [dict get $plan type] [dict get $plan rows] [dict get $plan groups] [dict get $plan dummy]]
+}
+
+# Tracks that each group's strips and gates pass between their own track and the row, summed
+# over the group's units. Tracks below are drawn from the bottom up, so the last lies next to
+# the row, and tracks above from the row up, so the first lies next to it. A net with several
+# tracks below takes its first for the units of the row's left half and its last for the right
+# half, and a gate takes its net's first track above.
+proc track_drops {plan} {
+    set strips [dict create]
+    set gates [dict create]
+    foreach row [planned_rows $plan] {
+        set below [dict get $row below]
+        set above [dict get $row above]
+        set units [dict get $row units]
+        lassign [dict get $row size] w l nf
+        set position 0
+        foreach unit $units {
+            set left [expr {2 * $position < [llength $units]}]
+            incr position
+            if {$unit eq "D"} {
+                continue
+            }
+            lassign [dict get $plan groups $unit] outer inner gate
+            for {set k 0} {$k <= $nf} {incr k} {
+                set net [expr {$k % 2 ? $inner : $outer}]
+                set track [lindex [lsearch -all -exact $below $net] [expr {$left ? 0 : "end"}]]
+                dict incr strips $unit [expr {[llength $below] - 1 - $track}]
+            }
+            dict incr gates $unit [lsearch -exact $above $gate]
+        }
+    }
+    return [dict create strips $strips gates $gates]
+}
+
+# Strip drop of each path, its nmos and pmos units together
+proc path_drops {plan} {
+    set strips [dict get [track_drops $plan] strips]
+    set result {}
+    foreach path {1 2 3 4} {
+        lappend result $path [expr {[dict get $strips N$path] + [dict get $strips P$path]}]
+    }
+    return $result
+}
+
+# Gate drop of each phase, over the nmos and pmos units of both its paths
+proc phase_drops {plan} {
+    set gates [dict get [track_drops $plan] gates]
+    set result {}
+    foreach {phase paths} {1 {1 2} 2 {3 4}} {
+        set total 0
+        foreach path $paths {
+            incr total [expr {[dict get $gates N$path] + [dict get $gates P$path]}]
+        }
+        lappend result $phase $total
+    }
+    return $result
+}
+
+# Plan with one option of one row replaced
+proc row_option {plan index key value} {
+    set rows [dict get $plan rows]
+    set row [lindex $rows $index]
+    lset row 2 [dict replace [lindex $row 2] $key $value]
+    lset rows $index $row
+    dict set plan rows $rows
+    return $plan
+}
+
+test mos-quad-groups {each path has an nmos group on its phase and a pmos group on the phase's complement, from IN to OUT} {
+    set groups [dict get [recipe_plan chopper_quad_input] groups]
+    set found {}
+    dict for {path nets} $quad_paths {
+        lassign $nets in out phase
+        lappend found [expr {[dict get $groups N$path] eq [list $in $out $phase]}] \
+            [expr {[dict get $groups P$path] eq [list $in $out ${phase}_N]}]
+    }
+    list [lsort [dict keys $groups]] $found
+} {{N1 N2 N3 N4 P1 P2 P3 P4} {1 1 1 1 1 1 1 1}}
+
+test mos-quad-kind {a quad is nmos in a ptap ring with its nmos dummies on VSS} {
+    set plan [recipe_plan chopper_quad_input]
+    lmap key {type dummy ring} {dict get $plan $key}
+} {nmos VSS ptap}
+
+foreach cell $quad_cells {
+    set plan [recipe_plan $cell]
+    set size [lindex [bedtrim::recipe $cell] 1]
+
+    test mos-quad-rows-$cell "$cell has an nmos row and a pmos row of two units a path, mirrored between dummies, with odd fingers" {
+        lmap row [dict get $plan rows] {
+            lassign $row unit_size units options
+            puts "$cell [dict get $options type] row: $units"
+            set counts {}
+            foreach unit [lsort -unique $units] {
+                lappend counts $unit [llength [lsearch -all -exact $units $unit]]
+            }
+            list [dict get $options type] [dict get $options parity] [expr {$unit_size eq $size}] \
+                [lindex $units 0] [lindex $units end] [expr {$units eq [lreverse $units]}] $counts
+        }
+    } {{nmos odd 1 D D 1 {D 2 N1 2 N2 2 N3 2 N4 2}} {pmos odd 1 D D 1 {D 2 P1 2 P2 2 P3 2 P4 2}}}
+
+    # Supply tracks that shield the signal tracks are left out of the phase order
+    test mos-quad-tracks-$cell "$cell has its supply on the first track below and above each row, and the phases above in the order PHI1 PHI2 and PHI2_N PHI1_N" {
+        lmap row [planned_rows $plan] {
+            set supply [dict get $row dummy]
+            set below [dict get $row below]
+            set above [dict get $row above]
+            puts "$cell [dict get $row type] tracks below: $below"
+            list [dict get $row type] $supply [lindex $below 0] [lsort -unique $below] \
+                [lindex $above 0] [lsearch -all -inline -not -exact $above $supply]
+        }
+    } {{nmos VSS VSS {IN1 IN2 OUT1 OUT2 VSS} VSS {PHI1 PHI2}} {pmos VDD VDD {IN1 IN2 OUT1 OUT2 VDD} VDD {PHI2_N PHI1_N}}}
+
+    test mos-quad-strips-$cell "every unit of $cell has its even strips on an IN net, its odd strips on an OUT net, and as many of each" {
+        set sides {}
+        foreach row [dict get $plan rows] {
+            lassign $row unit_size units
+            set fingers [lindex $unit_size 2]
+            foreach unit $units {
+                if {$unit eq "D"} {
+                    continue
+                }
+                lassign [dict get $plan groups $unit] outer inner
+
+                # Tally the strips of each parity by the side of their net
+                set tally [dict create even {} odd {}]
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    set net [expr {$k % 2 ? $inner : $outer}]
+                    dict lappend tally [expr {$k % 2 ? "odd" : "even"}] [regsub {[0-9]+$} $net {}]
+                }
+                set even [dict get $tally even]
+                set odd [dict get $tally odd]
+                lappend sides [list [lsort -unique $even] [llength $even] [lsort -unique $odd] [llength $odd]]
+            }
+        }
+        lsort -unique $sides
+    } [list [list IN [expr {([lindex $size 2] + 1) / 2}] OUT [expr {([lindex $size 2] + 1) / 2}]]]
+
+    test mos-quad-path-drops-$cell "every path of $cell drops its strips past as many tracks, summed over both rows" {
+        set drops [path_drops $plan]
+        puts "$cell: strip drop of paths 1 to 4 [dict values $drops]"
+        list [dict keys $drops] [llength [lsort -unique [dict values $drops]]] [expr {[lindex $drops 1] > 0}]
+    } {{1 2 3 4} 1 1}
+
+    test mos-quad-phase-drops-$cell "both phases of $cell take their gates past as many tracks, summed over both rows" {
+        set drops [phase_drops $plan]
+        puts "$cell: gate drop of phases 1 and 2 [dict values $drops]"
+        list [dict keys $drops] [llength [lsort -unique [dict values $drops]]] [expr {[lindex $drops 1] > 0}]
+    } {{1 2} 1 1}
+}
+
+# Drops that the summing tells apart, so that equal drops above mean something
+test mos-quad-drops-unequal {an nmos row with one track a signal, VSS IN1 OUT1 OUT2 IN2 from the bottom, would give all four paths unequal drops} {
+    set plan [row_option [recipe_plan chopper_quad_input] 0 below {VSS IN1 OUT1 OUT2 IN2}]
+    set drops [path_drops $plan]
+    puts "nmos row of one track a signal: strip drop of paths 1 to 4 [dict values $drops]"
+    llength [lsort -unique [dict values $drops]]
+} 4
+
+test mos-quad-phases-unequal {rows whose phase tracks both lie in the order of phase 1 then phase 2 would give the phases unequal drops} {
+    set plan [row_option [recipe_plan chopper_quad_input] 0 above {VSS PHI1 PHI2}]
+    set plan [row_option $plan 1 above {VDD PHI1_N PHI2_N}]
+    set drops [phase_drops $plan]
+    puts "phase 1 next to both rows: gate drop of phases 1 and 2 [dict values $drops]"
+    llength [lsort -unique [dict values $drops]]
+} 2
+
+foreach {name size} {one {1 0.5 1} three {1 0.5 3} nine {2 0.5 9}} {
+    test mos-quad-fingers-$name "a quad of $size units is netlisted" {
+        llength [dict get [bedtrim::mos_netlist [bedtrim::chopper_quad_plan $size]] lines]
+    } 20
+}
+
+foreach {name size message} {
+    even {1 0.5 2} "a switch's finger count must be odd and at least 1, not '2'"
+    even-four {1 0.5 4} "a switch's finger count must be odd and at least 1, not '4'"
+    zero {1 0.5 0} "a switch's finger count must be odd and at least 1, not '0'"
+    negative {1 0.5 -1} "a switch's finger count must be odd and at least 1, not '-1'"
+    fraction {1 0.5 1.5} "a switch's finger count must be odd and at least 1, not '1.5'"
+    text {1 0.5 one} "a switch's finger count must be odd and at least 1, not 'one'"
+    empty {1 0.5 {}} "a switch's finger count must be odd and at least 1, not ''"
+    short {1 0.5} "a unit size is finger width, length and finger count, not '1 0.5'"
+} {
+    test mos-quad-fingers-refused-$name "a quad of $size units is refused before it is netlisted" -body {
+        bedtrim::mos_netlist [bedtrim::chopper_quad_plan $size]
+    } -returnCodes error -result "mos_array: $message"
+}
+
+# Switch row plans
+puts "checking the switch row plans"
+
+set switch_cells {switch_row_tgate_8 switch_row_nmos_14 switch_row_inv_4}
+set switch_sizes {tgate {1 0.5 1} nmos {1 0.5 1} pmos {1 0.5 1} inv {1 0.5 2}}
+
+foreach {kind groups rows kinds} {
+    tgate {N1 {A1 B1 S1} N2 {A2 B2 S2} N3 {A3 B3 S3} P1 {A1 B1 S1_N} P2 {A2 B2 S2_N} P3 {A3 B3 S3_N}}
+        {{{D N1 N2 N3 D} {type nmos parity odd}} {{D P1 P2 P3 D} {type pmos parity odd}}} {type nmos dummy VSS ring ptap}
+    nmos {N1 {A1 B1 S1} N2 {A2 B2 S2} N3 {A3 B3 S3}}
+        {{{D N1 N2 N3 D} {type nmos parity odd}}} {type nmos dummy VSS ring ptap}
+    pmos {P1 {A1 B1 S1} P2 {A2 B2 S2} P3 {A3 B3 S3}}
+        {{{D P1 P2 P3 D} {type pmos parity odd}}} {type pmos dummy VDD ring ntap}
+    inv {N1 {VSS OUT1 IN1} N2 {VSS OUT2 IN2} N3 {VSS OUT3 IN3} P1 {VDD OUT1 IN1} P2 {VDD OUT2 IN2} P3 {VDD OUT3 IN3}}
+        {{{D N1 N2 N3 D} {type nmos parity even}} {{D P1 P2 P3 D} {type pmos parity even}}} {type nmos dummy VSS ring ptap}
+} {
+    set size [dict get $switch_sizes $kind]
+
+    test mos-switch-groups-$kind "a row of 3 $kind cells has these groups and nets" {
+        dict get [bedtrim::switch_row_plan $kind 3 $size] groups
+    } $groups
+
+    test mos-switch-rows-$kind "a row of 3 $kind cells has these rows, each between dummies" {
+        lmap row [dict get [bedtrim::switch_row_plan $kind 3 $size] rows] {lrange $row 1 2}
+    } $rows
+
+    test mos-switch-kind-$kind "a row of $kind cells is laid out as [dict get $kinds type] in a [dict get $kinds ring] ring" {
+        dict remove [bedtrim::switch_row_plan $kind 3 $size] rows groups
+    } $kinds
+
+    test mos-switch-size-$kind "every row of $kind cells takes the size given" {
+        lsort -unique [lmap row [dict get [bedtrim::switch_row_plan $kind 3 $size] rows] {lindex $row 0}]
+    } [list $size]
+}
+
+# Dummies at both ends of every row, the library's rows and single cells alike
+foreach {name kind count} {tgate-one tgate 1 nmos-one nmos 1 pmos-one pmos 1 inv-one inv 1 tgate-8 tgate 8 nmos-14 nmos 14 inv-4 inv 4} {
+    test mos-switch-dummies-$name "every row of $count $kind cells has a dummy at both ends and none between" {
+        set wrong {}
+        foreach row [dict get [bedtrim::switch_row_plan $kind $count [dict get $switch_sizes $kind]] rows] {
+            set units [lindex $row 1]
+            if {[lindex $units 0] ne "D" || [lindex $units end] ne "D" || [llength [lsearch -all -exact $units D]] != 2} {
+                lappend wrong $units
+            }
+        }
+        set wrong
+    } {}
+}
+
+# Finger parity, switches odd and inverters even
+foreach {kind size} {tgate {1 0.5 1} nmos {1 0.5 1} pmos {1 0.5 1} inv {1 0.5 2} tgate {1 0.5 5} inv {1 0.5 6}} {
+    test mos-switch-parity-$kind-[lindex $size 2] "a row of $kind cells of [lindex $size 2] fingers is netlisted" {
+        set plan [bedtrim::switch_row_plan $kind 2 $size]
+        llength [dict get [bedtrim::mos_netlist $plan] lines]
+    } [expr {$kind in {nmos pmos} ? 4 : 8}]
+}
+
+foreach {kind fingers message} {
+    tgate 2 "a switch's finger count must be odd and at least 1, not '2'"
+    nmos 2 "a switch's finger count must be odd and at least 1, not '2'"
+    pmos 2 "a switch's finger count must be odd and at least 1, not '2'"
+    tgate 0 "a switch's finger count must be odd and at least 1, not '0'"
+    nmos two "a switch's finger count must be odd and at least 1, not 'two'"
+    inv 1 "the finger count must be even and at least 2, not '1'"
+    inv 3 "the finger count must be even and at least 2, not '3'"
+    inv 0 "the finger count must be even and at least 2, not '0'"
+    inv two "the finger count must be even and at least 2, not 'two'"
+} {
+    test mos-switch-parity-refused-$kind-$fingers "a row of $kind cells of '$fingers' fingers is refused" -body {
+        bedtrim::mos_netlist [bedtrim::switch_row_plan $kind 2 [list 1 0.5 $fingers]]
+    } -returnCodes error -result "mos_array: $message"
+}
+
+test mos-switch-inverter-supply {every strip at either end of an inverter unit is on its supply} {
+    set plan [recipe_plan switch_row_inv_4]
+    set ends {}
+    foreach row [dict get $plan rows] {
+        set fingers [lindex $row 0 2]
+        foreach unit [lindex $row 1] {
+            if {$unit ne "D"} {
+                lassign [dict get $plan groups $unit] outer inner
+                lappend ends [expr {$fingers % 2 ? $inner : $outer}]-$outer
+            }
+        }
+    }
+    lsort -unique $ends
+} {VDD-VDD VSS-VSS}
+
+foreach {name kind count message} {
+    kind toggle 3 "unknown kind 'toggle', known are tgate, nmos, pmos, inv"
+    kind-case Tgate 3 "unknown kind 'Tgate', known are tgate, nmos, pmos, inv"
+    kind-empty {} 3 "unknown kind '', known are tgate, nmos, pmos, inv"
+    count-zero tgate 0 "the cell count must be a whole number of at least 1, not '0'"
+    count-negative nmos -1 "the cell count must be a whole number of at least 1, not '-1'"
+    count-text inv eight "the cell count must be a whole number of at least 1, not 'eight'"
+    count-fraction tgate 2.5 "the cell count must be a whole number of at least 1, not '2.5'"
+    count-empty pmos {} "the cell count must be a whole number of at least 1, not ''"
+} {
+    test mos-switch-refused-$name "switch_row_plan refuses the kind '$kind' with the count '$count'" -body {
+        bedtrim::switch_row_plan $kind $count {1 0.5 1}
+    } -returnCodes error -result "switch_row: $message"
+}
+
 # The recipes against the hand analysis's design numbers
 puts "checking the recipes against analysis/design.tcl"
 namespace eval ::hand {}
@@ -298,6 +598,29 @@ foreach {cell device groups} {
         set sizes [group_sizes [recipe_plan $cell]]
         lsort -unique [lmap group $groups {lindex [dict get $sizes $group] 2}]
     } [list [design_size $device]]
+}
+
+# W/L of every unit of a plan in um as design_size gives it, dummies left out
+proc unit_sizes {plan} {
+    set sizes {}
+    foreach row [dict get $plan rows] {
+        lassign $row size units
+        lassign $size w l nf
+        foreach unit $units {
+            if {$unit ne "D"} {
+                lappend sizes [format %g/%g [expr {$w * $nf}] $l]
+            }
+        }
+    }
+    return [lsort -unique $sizes]
+}
+
+foreach cell [concat chopper_quad_input $switch_cells] {
+    test mos-design-$cell-switch "every unit of $cell has the design's switch W/L" {
+        set sizes [unit_sizes [recipe_plan $cell]]
+        puts "$cell: unit W/L $sizes um, design switch [design_size switch] um"
+        set sizes
+    } [list [design_size switch]]
 }
 
 puts "checking mos_netlist"
@@ -366,6 +689,62 @@ foreach cell $written_cells {
         set committed [slurp [file join $root schematic $cell.spice]]
         list [string equal $committed [slurp [file join $netlist_folder $cell.spice]]] [regexp -nocase {\sm\s*=} $committed]
     } {1 0}
+}
+
+# The committed netlists of the quads and switch rows against the writer's output
+puts "checking the quad and switch row netlists"
+set switch_folder [file join $scratch switch_netlists]
+set switch_written [concat $quad_cells $switch_cells]
+exec [info nameofexecutable] [file join $root schematic netlist.tcl] $switch_folder {*}$switch_written
+
+foreach cell $switch_written {
+    set plan [recipe_plan $cell]
+
+    test mos-netlist-fresh-$cell "the committed $cell netlist is the writer's output, with no m=" {
+        set committed [slurp [file join $root schematic $cell.spice]]
+        list [string equal $committed [slurp [file join $switch_folder $cell.spice]]] [regexp -nocase {\sm\s*=} $committed]
+    } {1 0}
+
+    test mos-netlist-units-$cell "$cell has one line for each unit, with the finger width times the fingers and ng the fingers" {
+        set wanted {}
+        foreach row [dict get $plan rows] {
+            lassign $row size units
+            lassign $size w l nf
+            foreach unit $units {
+                lappend wanted [list X$unit [format %ge-6 [expr {$w * $nf}]] ${l}e-6 $nf]
+            }
+        }
+        set found {}
+        foreach line [netlist_fields $plan] {
+            set parameters [dict get $line parameters]
+            regexp {^(X[^_]+)_} [dict get $line name] -> prefix
+            lappend found [list $prefix [dict get $parameters w] [dict get $parameters l] [dict get $parameters ng]]
+        }
+        list [expr {$found eq $wanted}] [llength $found]
+    } [list 1 [llength [concat {*}[lmap row [dict get $plan rows] {lindex $row 1}]]]]
+
+    test mos-netlist-bulk-$cell "every nmos of $cell has its bulk on VSS and every pmos on VDD" {
+        lsort -unique [lmap line [netlist_fields $plan] {list [dict get $line model] [lindex [dict get $line nets] 3]}]
+    } [expr {$cell eq "switch_row_nmos_14" ? {{sg13_lv_nmos VSS}} : {{sg13_lv_nmos VSS} {sg13_lv_pmos VDD}}}]
+
+    test mos-netlist-names-$cell "every device name of $cell is unique" {
+        set names [lmap line [netlist_fields $plan] {dict get $line name}]
+        expr {[llength $names] == [llength [lsort -unique $names]]}
+    } 1
+}
+
+# Paths of a quad as its netlist joins them
+foreach cell $quad_cells {
+    test mos-netlist-paths-$cell "$cell joins each IN to each OUT through two nmos units on a phase and two pmos units on its complement" {
+        set paths [dict create]
+        foreach line [netlist_fields [recipe_plan $cell]] {
+            lassign [dict get $line nets] drain gate source
+            if {$gate ni {VSS VDD}} {
+                dict incr paths "[dict get $line model] $gate [lsort [list $drain $source]]"
+            }
+        }
+        lmap key [lsort [dict keys $paths]] {list $key [dict get $paths $key]}
+    } {{{sg13_lv_nmos PHI1 IN1 OUT1} 2} {{sg13_lv_nmos PHI1 IN2 OUT2} 2} {{sg13_lv_nmos PHI2 IN1 OUT2} 2} {{sg13_lv_nmos PHI2 IN2 OUT1} 2} {{sg13_lv_pmos PHI1_N IN1 OUT1} 2} {{sg13_lv_pmos PHI1_N IN2 OUT2} 2} {{sg13_lv_pmos PHI2_N IN1 OUT2} 2} {{sg13_lv_pmos PHI2_N IN2 OUT1} 2}}
 }
 
 # Drawing with Magic's cell commands recorded as well. A unit's box is taken from its strips,
@@ -475,6 +854,155 @@ foreach cell $mos_cells {
         draw_cell $cell
         list [expr {[llength [shapes_on psd]] > 0}] [expr {[llength [shapes_on nsd]] > 0}] [expr {[llength [shapes_on nwell]] > 0}]
     } [expr {[dict get $plan type] eq "pmos" ? {0 1 1} : {1 0 0}}]
+}
+
+# Quads and switch rows drawn with the recorded commands
+puts "checking the drawing of the quads and switch rows"
+
+foreach cell $switch_written {
+    set plan [recipe_plan $cell]
+
+    test mos-drawing-ports-$cell "$cell labels one metal3 port for each net, in the netlist's order" {
+        set ports [draw_cell $cell]
+        set labels [lmap label $::magic::labels {lrange $label 0 1}]
+        list [lsort -unique [lmap label $labels {lindex $label 1}]] [expr {[lmap label $labels {lindex $label 0}] eq $ports}] $ports
+    } [list m3 1 [dict get [bedtrim::mos_netlist $plan] ports]]
+
+    test mos-drawing-taps-$cell "$cell draws the taps and wells of its rows" {
+        draw_cell $cell
+        list [expr {[llength [shapes_on psd]] > 0}] [expr {[llength [shapes_on nsd]] > 0}] [expr {[llength [shapes_on nwell]] > 0}]
+    } [expr {$cell eq "switch_row_nmos_14" ? {1 0 0} : {1 1 1}}]
+}
+
+foreach cell $quad_cells {
+    set plan [recipe_plan $cell]
+
+    test mos-drawing-centroids-$cell "every group of $cell has its drawn centroid on the centre of its row, and both rows share one axis" {
+        draw_cell $cell
+        set places {}
+        set index 0
+        foreach row [dict get $plan rows] {
+            foreach unit [lindex $row 1] {
+                lassign [lindex $::magic::instances $index] - - x y
+                if {$unit ne "D"} {
+                    lappend places [list $y $x $unit]
+                }
+                incr index
+            }
+        }
+        set off {}
+        set axes {}
+        foreach type {N P} {
+            set centroids [bedtrim::group_centroids [lsearch -all -inline -glob -index 2 $places $type*] 1.0 1.0]
+            lassign [dict get $centroids ${type}1] - x y
+            lappend off {*}[off_point $centroids $x $y]
+            lappend axes [format %.6f $x]
+        }
+        list [llength $::magic::instances] $off [llength [lsort -unique $axes]]
+    } {20 {} 1}
+}
+
+# Metal1 run of each group's strips down to their tracks and of its gates up to theirs, in um,
+# taken from the recorded drawing
+proc drawn_runs {plan} {
+    set m1 [shapes_on m1]
+    set strips [dict create]
+    set gates [dict create]
+    set index 0
+    foreach row [dict get $plan rows] {
+        lassign $row size units
+        lassign $size w l nf
+        set offsets [bedtrim::mos_strips $size]
+        foreach unit $units {
+            lassign [lindex $::magic::instances $index] - - x y
+            incr index
+            if {$unit eq "D"} {
+                continue
+            }
+
+            # Match each strip by its centre and its top at the unit's diffusion
+            set top [expr {$y - $w / 2.0 + $bedtrim::mos_strip_inset}]
+            set found 0
+            foreach offset $offsets {
+                foreach shape $m1 {
+                    lassign $shape x0 y0 x1 y1
+                    if {abs(($x0 + $x1) / 2.0 - $x - $offset) < 0.003 && abs($y1 - $top) < 0.003} {
+                        dict lappend strips $unit [expr {$y1 - $y0}]
+                        incr found
+                    }
+                }
+            }
+            if {$found != $nf + 1} {
+                error "unit $unit at ($x, $y) has $found strips drawn, not [expr {$nf + 1}]"
+            }
+
+            # Match the gate's riser by its centre, its width and its foot on the gate bar
+            set foot [expr {$y + $w / 2.0 + [lindex $bedtrim::mos_gate_bar 0]}]
+            set centre [expr {$x + ([lindex $offsets 0] + [lindex $offsets 1]) / 2.0}]
+            foreach shape $m1 {
+                lassign $shape x0 y0 x1 y1
+                if {abs(($x0 + $x1) / 2.0 - $centre) < 0.003 && abs($x1 - $x0 - 0.34) < 0.003 && abs($y0 - $foot) < 0.003} {
+                    dict lappend gates $unit [expr {$y1 - $y0}]
+                }
+            }
+        }
+    }
+
+    # Sum the pieces of each group
+    set result [dict create]
+    foreach kind {strips gates} {
+        dict for {unit pieces} [set $kind] {
+            dict set result $kind $unit [tcl::mathop::+ {*}$pieces]
+        }
+    }
+    return $result
+}
+
+foreach cell $quad_cells {
+    set plan [recipe_plan $cell]
+
+    test mos-drawing-runs-$cell "every path of $cell runs as much metal1 down to its tracks, and both phases as much up to theirs" {
+        draw_cell $cell
+        set runs [drawn_runs $plan]
+        set paths {}
+        foreach path {1 2 3 4} {
+            lappend paths [format %.3f [expr {[dict get $runs strips N$path] + [dict get $runs strips P$path]}]]
+        }
+        set phases {}
+        foreach pair {{1 2} {3 4}} {
+            set total 0.0
+            foreach path $pair {
+                set total [expr {$total + [dict get $runs gates N$path] + [dict get $runs gates P$path]}]
+            }
+            lappend phases [format %.3f $total]
+        }
+        puts "$cell: drawn strip run of paths 1 to 4 $paths um, gate run of phases 1 and 2 $phases um"
+        list [llength [lsort -unique $paths]] [llength [lsort -unique $phases]]
+    } {1 1}
+}
+
+# Runs that the matching tells apart, so that equal runs above mean something
+test mos-drawing-runs-unequal {a quad drawn with one nmos track a signal, VSS IN1 OUT1 OUT2 IN2 from the bottom, runs unequal metal1 on all four paths} {
+    set plan [row_option [recipe_plan chopper_quad_input] 0 below {VSS IN1 OUT1 OUT2 IN2}]
+    forget_drawing
+    set ::magic::instances {}
+    set ::magic::made {}
+    set bedtrim::mos_cells {}
+    bedtrim::mos_draw $plan
+    set runs [drawn_runs $plan]
+    set paths [lmap path {1 2 3 4} {format %.3f [expr {[dict get $runs strips N$path] + [dict get $runs strips P$path]}]}]
+    puts "nmos row of one track a signal: drawn strip run of paths 1 to 4 $paths um"
+    llength [lsort -unique $paths]
+} 4
+
+foreach {name size} {even {1 0.5 2} zero {1 0.5 0} text {1 0.5 one}} {
+    test mos-drawing-quad-refused-$name "a quad of $size units is refused before anything is drawn" -body {
+        forget_drawing
+        set ::magic::instances {}
+        set ::magic::made {}
+        set bedtrim::mos_cells {}
+        list [catch {bedtrim::chopper_quad $size} message] $message [llength $::magic::shapes] [llength $::magic::instances]
+    } -result [list 1 "mos_array: a switch's finger count must be odd and at least 1, not '[lindex $size 2]'" 0 0]
 }
 
 # Monte Carlo rows of the sign-off against the hand analysis

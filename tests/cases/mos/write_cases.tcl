@@ -173,3 +173,53 @@ write ntap_ring.spice [pair_netlist ntap_ring sg13_lv_pmos VDD "DA DB PG VDD" \
     {D {VDD VDD VDD} A {DA PG VDD} B {DB PG VDD} B {DB PG VDD} A {DA PG VDD} D {VDD VDD VDD}} "w=2u l=1u"]
 ring_mag ntap_ring.mag {-2.0 -2.0 12.0 2.0} ntap
 ring_mag ntap_ring_gap.mag {-2.0 -2.0 12.0 2.0} ntap {right -1.0 -0.5}
+
+# Nets of the chopper quad's paths and of a row of transmission gates, as bulk, gate, drain and source
+set quad_nets {
+    D {VSS VSS VSS VSS} N1 {VSS PHI1 OUT1 IN1} N2 {VSS PHI1 OUT2 IN2} N3 {VSS PHI2 OUT2 IN1} N4 {VSS PHI2 OUT1 IN2}
+    E {VDD VDD VDD VDD} P1 {VDD PHI1_N OUT1 IN1} P2 {VDD PHI1_N OUT2 IN2} P3 {VDD PHI2_N OUT2 IN1} P4 {VDD PHI2_N OUT1 IN2}
+}
+set tgate_nets {
+    D {VSS VSS VSS VSS} N1 {VSS S1 B1 A1} N2 {VSS S2 B2 A2} N3 {VSS S3 B3 A3}
+    E {VDD VDD VDD VDD} P1 {VDD S1_N B1 A1} P2 {VDD S2_N B2 A2} P3 {VDD S3_N B3 A3}
+}
+
+# Netlist of an nmos row and a pmos row, one line for each unit, E standing for a pmos dummy
+proc two_row_netlist {name ports nets rows size} {
+    set lines [list "* $name" ".subckt $name $ports"]
+    set index 0
+    foreach letters $rows {
+        foreach letter $letters {
+            incr index
+            lassign [dict get $nets $letter] bulk gate drain source
+            set model [expr {$bulk eq "VDD" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+            lappend lines "X[string map {E D} $letter]_$index $drain $gate $source $bulk $model $size ng=1"
+        }
+    }
+    lappend lines ".ends $name"
+    return $lines
+}
+
+# Quad rows with the units of one path moved right in both rows
+proc quad_rows {nets moved shift} {
+    set lower [row sg13_lv_nmos $nets {D N1 N3 N4 N2 N2 N4 N3 N1 D} 0 0 4500 3000 1500 N$moved $shift]
+    set upper [row sg13_lv_pmos $nets {E P1 P3 P4 P2 P2 P4 P3 P1 E} 0 30000 4500 3000 1500 P$moved $shift]
+    return [concat $lower $upper]
+}
+
+# Write quads of 1 x 0.5 um units 1.5 um apart in rows 10 um apart, in units of a third of a nm,
+# so that the bound falls on the grid. Moving a path by 40 units (13.3 nm) puts it 30 units,
+# 0.0100 um, off its row's common centre and the other paths 10 units. Moving it by 41 units puts
+# it 0.01025 um off. Path 1 is listed first of the groups and path 4 last.
+set quad_ports "VSS IN1 OUT1 OUT2 IN2 PHI1 PHI2 VDD PHI2_N PHI1_N"
+set quad_units {{D N1 N3 N4 N2 N2 N4 N3 N1 D} {E P1 P3 P4 P2 P2 P4 P3 P1 E}}
+foreach {name moved shift} {quad_centred 1 0 quad_first_at 1 40 quad_first_past 1 41 quad_last_at 4 40 quad_last_past 4 41} {
+    write $name.ext [concat [header [expr {1.0 / 30}] {sg13_lv_nmos sg13_lv_pmos}] [quad_rows $quad_nets $moved $shift]]
+    write $name.spice [two_row_netlist $name $quad_ports $quad_nets $quad_units "w=1u l=0.5u"]
+}
+
+# Write a row of three transmission gates in 5 nm units, 1.5 um apart, which stand alone
+write switch_tgate.ext [concat [header 0.5 {sg13_lv_nmos sg13_lv_pmos}] \
+    [row sg13_lv_nmos $tgate_nets {D N1 N2 N3 D} 0 0 300 200 100] [row sg13_lv_pmos $tgate_nets {E P1 P2 P3 E} 0 2000 300 200 100]]
+write switch_tgate.spice [two_row_netlist switch_tgate "VSS A1 B1 A2 B2 A3 B3 S1 S2 S3 VDD S1_N S2_N S3_N" \
+    $tgate_nets {{D N1 N2 N3 D} {E P1 P2 P3 E}} "w=1u l=0.5u"]

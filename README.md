@@ -14,6 +14,8 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | guard_ring | `bedtrim::guard_ring` in guard_ring.tcl | `guard_ring WIDTH HEIGHT ?ntap?` | `guard_ring_netlist` | none | none |
 | pmos_mirror | `bedtrim::pmos_mirror` in pmos_mirror.tcl, rows by mos_array.tcl | `pmos_mirror MAIN ?CASCODE?`, each `{SIZE COUNTS ROWS}` | `pmos_mirror_netlist` | pmos_mirror.sp, bench mirror | mirror_ratio, mirror_mc |
 | nmos_pair | `bedtrim::nmos_pair` in nmos_pair.tcl, rows by mos_array.tcl | `nmos_pair SIZE UNITS ROWS` | `nmos_pair_netlist` | nmos_pair.sp, bench pair | pair_offset, pair_mc |
+| chopper_quad | `bedtrim::chopper_quad` in chopper_quad.tcl, rows by mos_array.tcl | `chopper_quad SIZE` | `chopper_quad_netlist` | chopper_quad.sp (written by chopper_quad.tcl), bench quad | quad_r, quad_c, quad_q |
+| switch_row | `bedtrim::switch_row` in switch_row.tcl, rows by mos_array.tcl | `switch_row KIND COUNT SIZE` | `switch_row_netlist` | switch_row.sp, bench switch | none, figures only |
 | mim_array | `bedtrim::mim_array` in mim_array.tcl | `mim_array ROWS COLUMNS SIDE` | `mim_array_netlist` | none | none |
 | rppd_string | `bedtrim::rppd_string` in rppd_string.tcl | `rppd_string GROUPS TAPS` | `rppd_string_netlist` | rppd_string.sp (written by rppd_string.tcl), bench rppd | rppd_taps |
 
@@ -36,6 +38,12 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | nmos_pair_40x10 | the amplifier's pair, 4 units of 10/10 um a side on 2 rows (ABBA, BAAB), in a ptap ring | VSS TAIL DA DB GA GB |
 | nmos_pair_10x10 | a pair at the tail's size, 2 units of 5/10 um a side on one row | VSS TAIL DA DB GA GB |
 | nmos_pair_160x10 | a larger pair for the instrumentation amplifier, 8 units of 20/10 um a side on 4 rows | VSS TAIL DA DB GA GB |
+| chopper_quad_input | the bandgap's input quad, four transmission-gate paths of two 1/0.5 um units each type, in a ptap ring | VSS IN1 VDD OUT1 PHI1 OUT2 PHI2 IN2 PHI1_N PHI2_N |
+| chopper_quad_output | the output quad at the amplifier's load, units of 2/0.5 um | the same |
+| chopper_quad_large | a quad for the instrumentation amplifier, units of three 4/0.5 um fingers | the same |
+| switch_row_tgate_8 | eight transmission gates of 1/0.5 um, the slice that the trim tree is built from | VSS A1 B1 to A8 B8 S1 to S8 VDD S1_N to S8_N |
+| switch_row_nmos_14 | fourteen nmos switches of 1/0.5 um, the unit enables of the TC code | VSS A1 B1 to A14 B14 S1 to S14 |
+| switch_row_inv_4 | four inverters of 1/0.5 um a type (two fingers of 0.5 um), the phase buffers | VSS OUT1 to OUT4 IN1 to IN4 VDD |
 | mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
 | mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
 | mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
@@ -58,6 +66,10 @@ A guard ring cell holds one npn13G2 unit in a ptap ring, so that LVS sees the ri
 A MOS cell is drawn from units of the kit's Magic generator, each with an even number of fingers so that its outer strips are one terminal. Every row holds the same share of every branch and reads the same from both ends, the rows take turns at the order of the branches, and every row has the same pitch and a dummy at both ends. The centroid of each branch therefore lies on the array's centre. Under each row a tap strip (ntap for a mirror, ptap for a pair) ties the well or the substrate, which keeps every device within a few um of a tie (rules LU.a and LU.b). Below the units every strip drops to a Metal2 track of its net, and above them every gate rises to a track of its own. Each net's tracks join on a Metal3 column at the left, where its port is labelled, so the bandgap can reach every drain, gate and source.
 
 In a mirror the cascode rows are split between the bottom and the top, so that they share the main rows' centre. Branch X has its main device from VDD to SX under gate PG and its cascode from SX to DX under gate PC. The whole mirror sits in an n-well inside an ntap ring on VDD, and its dummies are on VDD. In a pair the sources of both sides share TAIL, and the dummies and the ptap ring are on VSS.
+
+A chopper quad holds its four transmission-gate paths (IN1 to OUT1 and IN2 to OUT2 on PHI1, IN1 to OUT2 and IN2 to OUT1 on PHI2) as two units each on an nmos row and a pmos row, in the order 1 2 3 4 4 3 2 1. A switch has an odd finger count, so its two sides have as many strips. Every signal has a track in each half of the tracks under a row, in mirrored order, and each path's left unit drops to the first and its right unit to the second, so every path's strips run as far and cross as many tracks. A supply track lies between every two signal tracks, a supply or phase column between every two signal columns, and the units stand 1.5 um apart, which keeps one path's nodes from coupling to another's. Each port is labelled at the middle of its tracks, where a signal sees its nmos and pmos tracks alike. The pmos row has an n-well and an ntap strip of its own inside the cell's ptap ring.
+
+A switch row holds like cells of one kind (transmission gates, nmos or pmos switches, or inverters) between dummies. Its cells stand alone, so the layout checker checks its dummies and ring but no common centre.
 
 A MOS unit of nf fingers is one device of nf gates in the netlist (ng=nf, w the fingers' total). The layout checker compares each branch only with branches of the same finger size, because Magic places each finger at a corner.
 
