@@ -9,7 +9,8 @@
 # each row, and the phase lines and their complements have tracks of their own. A supply
 # track between every two signal tracks, and a supply or phase column between every two signal
 # columns, keep one path's nodes from coupling to another's, so that both pairings of the four
-# nodes see the same capacitance.
+# nodes see the same capacitance. Each output column lies between a phase line and its complement,
+# whose edges cancel on it, and wide tracks keep the wiring's resistance small beside a path's.
 proc bedtrim::chopper_quad_plan {size} {
     set paths {1 {IN1 OUT1 PHI1} 2 {IN2 OUT2 PHI1} 3 {IN1 OUT2 PHI2} 4 {IN2 OUT1 PHI2}}
     set groups [dict create]
@@ -23,8 +24,8 @@ proc bedtrim::chopper_quad_plan {size} {
     set rows [list \
         [list $size $units [dict create type nmos parity odd below [shielded VSS $lanes] above {VSS PHI1 VSS PHI2 VSS}]] \
         [list $size [string map {N P} $units] [dict create type pmos parity odd below [shielded VDD $lanes] above {VDD PHI2_N VDD PHI1_N VDD}]]]
-    return [dict create type nmos rows $rows groups $groups dummy VSS ring ptap column_pitch 2.0 unit_gap 1.5 \
-        column_order {VSS IN1 VDD OUT1 PHI1 OUT2 PHI2 IN2 PHI1_N PHI2_N}]
+    return [dict create type nmos rows $rows groups $groups dummy VSS ring ptap column_pitch 2.0 unit_gap 1.5 track_width 0.45 track_pitch 0.75 \
+        column_order {PHI1 OUT1 PHI1_N IN1 VSS IN2 VDD PHI2 OUT2 PHI2_N}]
 }
 
 # Tracks with a supply track between every two and at both ends

@@ -223,15 +223,20 @@ proc bedtrim::mos_array {type rows groups dummy {options {}}} {
     variable mos_tap_block
     set plan [mos_plan $type $rows $groups $dummy]
 
-    # Column pitch, column order and the gap between units, where the plan sets its own
+    # Column pitch and order, the gap between units and the tracks' width and pitch, where the
+    # plan sets its own
     set column_pitch $mos_column_pitch
     set column_order {}
     set unit_gap $mos_unit_gap
+    set track_width $mos_track_width
+    set track_pitch $mos_track_pitch
     dict for {key value} $options {
         switch -- $key {
             column_pitch {set column_pitch $value}
             column_order {set column_order $value}
             unit_gap {set unit_gap $value}
+            track_width {set track_width $value}
+            track_pitch {set track_pitch $value}
             default {error "mos_array: unknown option '$key'"}
         }
     }
@@ -266,7 +271,7 @@ proc bedtrim::mos_array {type rows groups dummy {options {}}} {
 
     # Give every row the same pitch and the same unit centre within it, so that a pattern
     # that is symmetric row by row and in row order keeps every group on the centre
-    set half [expr {$mos_track_width / 2.0}]
+    set half [expr {$track_width / 2.0}]
     set below_most 0
     set above_most 0
     set down 0.0
@@ -277,8 +282,8 @@ proc bedtrim::mos_array {type rows groups dummy {options {}}} {
         set down [expr {max($down, -[lindex $box 1])}]
         set up [expr {max($up, [lindex $box 3])}]
     }
-    set centre [expr {$mos_tap_block + $below_most * $mos_track_pitch + $mos_row_gap + $down}]
-    set pitch [expr {$centre + $up + $mos_row_gap + $above_most * $mos_track_pitch}]
+    set centre [expr {$mos_tap_block + $below_most * $track_pitch + $mos_row_gap + $down}]
+    set pitch [expr {$centre + $up + $mos_row_gap + $above_most * $track_pitch}]
 
     set spans [dict create]
     set s [expr {$mos_strip_width / 2.0}]
@@ -312,7 +317,7 @@ proc bedtrim::mos_array {type rows groups dummy {options {}}} {
             dict lappend tracks $net $ty
             rect m2 $left [expr {$ty - $half}] $width [expr {$ty + $half}]
             dict lappend spans $net $ty
-            set ty [expr {$ty + $mos_track_pitch}]
+            set ty [expr {$ty + $track_pitch}]
         }
         set gate_tracks [dict create]
         set gy [expr {$cy + $up + $mos_row_gap + $half}]
@@ -322,7 +327,7 @@ proc bedtrim::mos_array {type rows groups dummy {options {}}} {
             }
             rect m2 $left [expr {$gy - $half}] $width [expr {$gy + $half}]
             dict lappend spans $net $gy
-            set gy [expr {$gy + $mos_track_pitch}]
+            set gy [expr {$gy + $track_pitch}]
         }
 
         # Units, centred so that every row shares the array's vertical axis
@@ -481,7 +486,7 @@ proc bedtrim::mos_ports {array} {
 
 # Draw a planned array in its ring, and return its ports
 proc bedtrim::mos_draw {plan} {
-    set options [dict filter $plan key column_pitch column_order unit_gap]
+    set options [dict filter $plan key column_pitch column_order unit_gap track_width track_pitch]
     set array [mos_array [dict get $plan type] [dict get $plan rows] [dict get $plan groups] [dict get $plan dummy] $options]
     mos_enclose $array [dict get $plan ring] [dict get $plan dummy]
     return [mos_ports $array]

@@ -38,7 +38,7 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | nmos_pair_40x10 | the amplifier's pair, 4 units of 10/10 um a side on 2 rows (ABBA, BAAB), in a ptap ring | VSS TAIL DA DB GA GB |
 | nmos_pair_10x10 | a pair at the tail's size, 2 units of 5/10 um a side on one row | VSS TAIL DA DB GA GB |
 | nmos_pair_160x10 | a larger pair for the instrumentation amplifier, 8 units of 20/10 um a side on 4 rows | VSS TAIL DA DB GA GB |
-| chopper_quad_input | the bandgap's input quad, four transmission-gate paths of two 1/0.5 um units each type, in a ptap ring | VSS IN1 VDD OUT1 PHI1 OUT2 PHI2 IN2 PHI1_N PHI2_N |
+| chopper_quad_input | the bandgap's input quad, four transmission-gate paths of two 1/0.5 um units each type, in a ptap ring | PHI1 OUT1 PHI1_N IN1 VSS IN2 VDD PHI2 OUT2 PHI2_N |
 | chopper_quad_output | the output quad at the amplifier's load, units of 2/0.5 um | the same |
 | chopper_quad_large | a quad for the instrumentation amplifier, units of three 4/0.5 um fingers | the same |
 | switch_row_tgate_8 | eight transmission gates of 1/0.5 um, the slice that the trim tree is built from | VSS A1 B1 to A8 B8 S1 to S8 VDD S1_N to S8_N |
@@ -67,7 +67,7 @@ A MOS cell is drawn from units of the kit's Magic generator, each with an even n
 
 In a mirror the cascode rows are split between the bottom and the top, so that they share the main rows' centre. Branch X has its main device from VDD to SX under gate PG and its cascode from SX to DX under gate PC. The whole mirror sits in an n-well inside an ntap ring on VDD, and its dummies are on VDD. In a pair the sources of both sides share TAIL, and the dummies and the ptap ring are on VSS.
 
-A chopper quad holds its four transmission-gate paths (IN1 to OUT1 and IN2 to OUT2 on PHI1, IN1 to OUT2 and IN2 to OUT1 on PHI2) as two units each on an nmos row and a pmos row, in the order 1 2 3 4 4 3 2 1. A switch has an odd finger count, so its two sides have as many strips. Every signal has a track in each half of the tracks under a row, in mirrored order, and each path's left unit drops to the first and its right unit to the second, so every path's strips run as far and cross as many tracks. A supply track lies between every two signal tracks, a supply or phase column between every two signal columns, and the units stand 1.5 um apart, which keeps one path's nodes from coupling to another's. Each port is labelled at the middle of its tracks, where a signal sees its nmos and pmos tracks alike. The pmos row has an n-well and an ntap strip of its own inside the cell's ptap ring.
+A chopper quad holds its four transmission-gate paths (IN1 to OUT1 and IN2 to OUT2 on PHI1, IN1 to OUT2 and IN2 to OUT1 on PHI2) as two units each on an nmos row and a pmos row, in the order 1 2 3 4 4 3 2 1. A switch has an odd finger count, so its two sides have as many strips. Every signal has a track in each half of the tracks under a row, in mirrored order, and each path's left unit drops to the first and its right unit to the second, so every path's strips run as far and cross as many tracks. A supply track lies between every two signal tracks, a supply or phase column between every two signal columns, and the units stand 1.5 um apart, which keeps one path's nodes from coupling to another's. Each output column sits between a phase line and its complement, whose edges then cancel on it, so that both paths of a phase take the same charge when it opens. The tracks are 0.45 um wide, so that their resistance is small beside a path's. Each port is labelled at the middle of its tracks, where a signal sees its nmos and pmos tracks alike. The pmos row has an n-well and an ntap strip of its own inside the cell's ptap ring.
 
 A switch row holds like cells of one kind (transmission gates, nmos or pmos switches, or inverters) between dummies. Its cells stand alone, so the layout checker checks its dummies and ring but no common centre.
 
