@@ -46,96 +46,36 @@ proc hand::mos_setting {caller type corner} {
 # Run the single-device deck at one point, or read the run already made there
 proc hand::mos_run {type w l id vds vsb corner} {
     variable mos_keys
-    variable mos_runs
-    set folder [model_folder]
+    variable run_root
     set setting [mos_setting mos_run $type $corner]
     set deck [file join [repository] bench analysis mos_point.sp]
-    if {![file readable $deck]} {
-        error "mos_run: cannot read the deck $deck"
-    }
 
-    # Split wide devices into fingers of at most 10 um, the models' range
-    set fingers [expr {max(1, int(ceil($w / 10e-6 - 1e-9)))}]
-
-    # Name the run folder after the point
-    set name [format {%s_w%g_l%g_i%g_v%g_b%g_%s} $type [expr {$w * 1e6}] [expr {$l * 1e6}] \
-        [expr {$id * 1e6}] $vds $vsb $corner]
-    set run [file join [repository] build analysis mos [string map {- m + p} $name]]
+    # The deck reads the corner's library, the values and the device from point.inc
     set include [join [list \
-        ".lib [file join $folder cornerMOSlv.lib] [dict get $setting library]" \
+        ".lib [file join [model_folder] cornerMOSlv.lib] [dict get $setting library]" \
         ".temp [dict get $setting temp]" \
         ".param w=$w l=$l id=$id vds=$vds vsb=$vsb polarity=[dict get $setting polarity]" \
         ".csparam polarity=[dict get $setting polarity]" \
         ".csparam id=$id" \
         ".subckt device d g s b" \
-        "X1 d g s b [dict get $setting device] w=$w l=$l ng=$fingers" \
+        "X1 d g s b [dict get $setting device] w=$w l=$l ng=[fingers $w]" \
         ".ends"] \n]
-    append include \n
-    if {[info exists mos_runs] && [dict exists $mos_runs $include]} {
-        return [dict get $mos_runs $include]
-    }
+    set name [string map {- m + p} [format {mos_%s_w%g_l%g_i%g_v%g_b%g_%s} $type [expr {$w * 1e6}] \
+        [expr {$l * 1e6}] [expr {$id * 1e6}] $vds $vsb $corner]]
+    set values [spice_run $name $deck {} [dict create point.inc "$include\n"]]
 
-    # Reuse a run made with the same include and a deck no newer than it
-    set log [file join $run ngspice.log]
-    set inc [file join $run point.inc]
-    set fresh 0
-    if {[file readable $log] && [file readable $inc] && [file mtime $log] >= [file mtime $deck]} {
-        set handle [open $inc]
-        set old [read $handle]
-        close $handle
-        set fresh [expr {$old eq $include}]
-    }
-    if {!$fresh} {
-        if {[auto_execok ngspice] eq ""} {
-            error "mos_run: ngspice is not on the PATH"
-        }
-        set spiceinit [file join [kit::folder mos_run] libs.tech ngspice .spiceinit]
-        if {![file readable $spiceinit]} {
-            error "mos_run: cannot read the kit's $spiceinit"
-        }
-        file mkdir $run
-        file delete -force $log
-        file copy -force $spiceinit [file join $run .spiceinit]
-        set handle [open [file join $run .spiceinit] a]
-        puts $handle "set num_threads=1"
-        close $handle
-        set handle [open $inc w]
-        puts -nonewline $handle $include
-        close $handle
-        puts "mos_run: ngspice at $name"
-        set here [pwd]
-        cd $run
-        try {
-            set status [catch {exec env PDK=$::kit::name PDK_ROOT=$::env(PDK_ROOT) OMP_NUM_THREADS=1 ngspice -b $deck >& $log} message]
-        } finally {
-            cd $here
-        }
-        if {$status && ![file readable $log]} {
-            error "mos_run: ngspice did not run in $run: $message"
-        }
-    }
-
-    # Take every name = value line
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    set values [dict create]
-    foreach {- key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
-        if {[string is double -strict $value]} {
-            dict set values $key $value
-        }
-    }
+    # A run that stopped short is not kept, so that the next call runs it again
+    set finished [file join $run_root $name finished]
     foreach key $mos_keys {
         if {![dict exists $values $key]} {
-            file delete -force $log
-            error "mos_run: the run in $run printed no $key, see the lines before:\n[join [lrange [split [string trim $text] \n] end-15 end] \n]"
+            file delete -force $finished
+            error "mos_run: the run $name printed no $key, see [file join $run_root $name ngspice.out]"
         }
     }
     if {abs([dict get $values id] / $id - 1.0) > 1e-3} {
-        file delete -force $log
-        error "mos_run: the run in $run reached [dict get $values id] A, not $id A"
+        file delete -force $finished
+        error "mos_run: the run $name reached [dict get $values id] A, not $id A"
     }
-    dict set mos_runs $include $values
     return $values
 }
 

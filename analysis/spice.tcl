@@ -57,6 +57,7 @@ proc hand::spice_batch {runs {jobs {}}} {
         while {[llength $waiting] && [dict size $running] < $jobs} {
             set waiting [lassign $waiting name]
             set folder [dict get $folders $name]
+            puts "ngspice: $name"
             exec env PDK=$::kit::name OMP_NUM_THREADS=1 sh -c {cd "$1" && "$2" -b deck.sp > ngspice.out 2>&1; echo $? > status} \
                 sh $folder [lindex $ngspice 0] &
             dict set running $name $folder
