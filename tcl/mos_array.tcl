@@ -18,7 +18,6 @@ namespace eval bedtrim {
 
     # a tap strip at the foot of every row keeps each device within a few um of a tie (LU.a, LU.b)
     variable mos_tap_block 1.00
-    variable mos_taps {nmos {psd psc} pmos {nsd nsc}}
 
     # kit device of each type, its dummies' net, and the device cells made so far
     variable mos_devices {nmos sg13_lv_nmos pmos sg13_lv_pmos}
@@ -138,8 +137,8 @@ proc bedtrim::mos_plan {type rows groups dummy} {
 
 # Tap diffusion, contact and metal1 along a row from x0 to x1, centred on y
 proc bedtrim::tap_strip {type x0 y x1} {
-    variable mos_taps
-    lassign [dict get $mos_taps $type] diffusion contact
+    variable ring_kinds
+    lassign [dict get $ring_kinds [expr {$type eq "pmos" ? "ntap" : "ptap"}]] diffusion contact
     rect $diffusion $x0 [expr {$y - 0.2}] $x1 [expr {$y + 0.2}]
     rect m1 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     rect $contact [expr {$x0 + 0.3}] [expr {$y - 0.08}] [expr {$x1 - 0.3}] [expr {$y + 0.08}]
