@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
+CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 npn_array_14x182 \
          guard_ring_10x10 guard_ring_20x20 guard_ring_30x30 \
          guard_ring_ntap_10x10 guard_ring_ntap_20x20 guard_ring_ntap_30x30 \
          pmos_mirror_bandgap pmos_mirror_2x40 pmos_mirror_1x2x4 \

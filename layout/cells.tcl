@@ -5,6 +5,7 @@ namespace eval bedtrim {
         npn_array_1x8   {npn_array 1 8 {}}
         npn_array_4x32  {npn_array 4 8 {}}
         npn_array_9x72  {npn_array 9 8 {2 2 2 2 2 2 2}}
+        npn_array_14x182 {npn_array 14 13 {6 6 6 6 6 6 6}}
         guard_ring_10x10 {guard_ring 10 10}
         guard_ring_20x20 {guard_ring 20 20}
         guard_ring_30x30 {guard_ring 30 30}

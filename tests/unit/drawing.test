@@ -87,7 +87,7 @@ foreach cell {guard_ring_10x10 guard_ring_20x20 guard_ring_30x30} {
 }
 
 # npn arrays of the library
-foreach cell {npn_array_1x8 npn_array_4x32 npn_array_9x72} {
+foreach cell {npn_array_1x8 npn_array_4x32 npn_array_9x72 npn_array_14x182} {
     lassign [bedtrim::recipe $cell] - m n switched
 
     test drawing-units-$cell "$cell places one npn13G2 at every grid point" {

@@ -62,7 +62,7 @@ proc ring_faults {plan} {
 }
 
 # Every recipe of the library
-foreach cell {npn_array_1x8 npn_array_4x32 npn_array_9x72} {
+foreach cell {npn_array_1x8 npn_array_4x32 npn_array_9x72 npn_array_14x182} {
     lassign [bedtrim::recipe $cell] - m n switched
     set plan [bedtrim::npn_plan $m $n $switched]
 
@@ -155,6 +155,10 @@ test plan-ports-9x72 {the 9:72 array has one base port for each switched group} 
     bedtrim::npn_ports [bedtrim::npn_plan 9 8 {2 2 2 2 2 2 2}]
 } {C1 B1 C2 B2 BS1 BS2 BS3 BS4 BS5 BS6 BS7 E VSS}
 
+test plan-ports-14x182 {the bandgap's 14:182 array has the ports of the 9:72 array} {
+    bedtrim::npn_ports [bedtrim::npn_plan {*}[lrange [bedtrim::recipe npn_array_14x182] 1 end]]
+} {C1 B1 C2 B2 BS1 BS2 BS3 BS4 BS5 BS6 BS7 E VSS}
+
 test plan-nets-switched {a switched unit shares the collector of Q2 and has its own base} {
     bedtrim::npn_nets s3
 } {C2 BS3 E VSS}
@@ -176,5 +180,14 @@ test plan-bandgap-fits {the hand analysis's M, N and switched groups fit the arr
     }
     llength [lsort -unique $spread]
 } 1
+
+test plan-bandgap-cell {the bandgap's array cell has the hand analysis's M, N and switched groups} {
+    namespace eval ::hand {}
+    source [file join $root analysis design.tcl]
+    set design $::hand::design
+    lassign [bedtrim::recipe npn_array_14x182] family m n switched
+    list $family [expr {$m == [dict get $design m]}] [expr {$n == [dict get $design n]}] \
+        [expr {$switched eq [dict get $design switched]}]
+} {npn_array 1 1 1}
 
 cleanupTests

@@ -26,6 +26,7 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | npn_array_1x8 | 1 Q1 and 8 Q2 units on a 3 x 3 core, 16 dummies | C1 B1 C2 B2 E VSS |
 | npn_array_4x32 | 4 Q1 and 32 Q2 units on a 6 x 6 core, 28 dummies | C1 B1 C2 B2 E VSS |
 | npn_array_9x72 | 9 Q1 and 72 Q2 units on a 9 x 9 core, of which 7 switched pairs, 40 dummies | C1 B1 C2 B2 BS1 to BS7 E VSS |
+| npn_array_14x182 | the bandgap's array, 14 Q1 and 182 Q2 units on a 14 x 14 core, of which 7 switched groups of 6 units, 60 dummies | C1 B1 C2 B2 BS1 to BS7 E VSS |
 | guard_ring_10x10 | a ptap ring around a 10 um square holding one npn13G2 | C B E VSS |
 | guard_ring_20x20 | the same around a 20 um square | C B E VSS |
 | guard_ring_30x30 | the same around a 30 um square | C B E VSS |
