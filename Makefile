@@ -11,7 +11,7 @@ CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 \
          chopper_quad_input chopper_quad_output chopper_quad_large \
          switch_row_tgate_8 switch_row_nmos_14 switch_row_inv_4 \
          mim_array_2x2 mim_array_4x4 mim_array_8x8 \
-         rppd_string_16 rppd_string_64 rppd_string_bandgap
+         rppd_string_16 rppd_string_64 rppd_string_bandgap rppd_string_filter
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := layout/build.tcl layout/cells.tcl $(wildcard tcl/*.tcl)
 
@@ -30,13 +30,17 @@ build/gds/%.gds: $(LAYOUT_SOURCES)
 	@test -s $@ || { echo "no GDS for $*"; exit 1; }
 	@echo "built $@"
 
-# Draw the rppd unit with the kit's PCell, which only KLayout can run
-RPPD_GDS := $(filter build/gds/rppd_string_%,$(GDS))
-$(RPPD_GDS): build/gds/rppd_unit.gds
+# Draw the rppd units with the kit's PCell, which only KLayout can run. The rules that give
+# each string the unit of its size are written from the recipes.
+RPPD_PCELL := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/rppd_unit.py
 
-build/gds/rppd_unit.gds: layout/rppd_unit.py
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t -r layout/rppd_unit.py -rd out=$@
+ifneq ($(MAKECMDGOALS),clean)
+include build/rppd_units.mk
+endif
+
+build/rppd_units.mk: layout/rppd_units.tcl layout/cells.tcl tcl/rppd_string.tcl
+	@mkdir -p build
+	tclsh layout/rppd_units.tcl >$@.new && mv $@.new $@
 
 test:
 	tclsh tests/run.tcl

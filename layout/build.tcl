@@ -12,7 +12,7 @@ proc build {cell out} {
     gds readonly true
     gds read [bedtrim::kit_library]
     if {$kind eq "rppd_string"} {
-        gds read [bedtrim::rppd_library [file join $::root build gds]]
+        gds read [bedtrim::rppd_library [file join $::root build gds] [lindex $arguments 2]]
     }
 
     # Draw the cell with the generator of its family

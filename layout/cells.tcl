@@ -29,6 +29,7 @@ namespace eval bedtrim {
         rppd_string_16  {rppd_string {R1 8 R3 24} 16}
         rppd_string_64  {rppd_string {R1 16 R2A 40 R3 97} 64}
         rppd_string_bandgap {rppd_string {R1 72 R2A 462 R2B 462 R3 297} 64}
+        rppd_string_filter {rppd_string {F 217} 0 {0.5 2}}
     }
 }
 

@@ -65,21 +65,21 @@ proc mim_array_netlist {cell rows cols side} {
 }
 
 # Type out the netlist of one rppd string, a line for each segment
-proc rppd_string_netlist {cell groups taps} {
-    set plan [bedtrim::rppd_plan $groups $taps]
-    set unit [bedtrim::rppd_unit]
-    set size [format "w=%ge-6 l=%ge-6 b=0" [dict get $unit w] [dict get $unit l]]
+proc rppd_string_netlist {cell groups taps {size {}}} {
+    set plan [bedtrim::rppd_plan $groups $taps $size]
+    set unit [dict get $plan unit]
+    set parameters [format "w=%ge-6 l=%ge-6 b=0" [dict get $unit w] [dict get $unit l]]
     set lines [list ".subckt $cell [join [dict get $plan ports]]"]
     foreach {group count} $groups {
         foreach site [lsort -index 3 -integer [lsearch -all -inline -index 2 [dict get $plan sites] $group]] {
             set segment [lindex $site 3]
-            lappend lines "X${group}_$segment ${group}_[expr {$segment - 1}] ${group}_$segment VSS rppd $size"
+            lappend lines "X${group}_$segment ${group}_[expr {$segment - 1}] ${group}_$segment VSS rppd $parameters"
         }
     }
     foreach site [dict get $plan sites] {
         lassign $site row col group
         if {$group eq "dummy"} {
-            lappend lines "XD_${row}_$col VSS VSS VSS rppd $size"
+            lappend lines "XD_${row}_$col VSS VSS VSS rppd $parameters"
         }
     }
     lappend lines ".ends $cell"

@@ -1,20 +1,18 @@
 # Segmented rppd string
 
 namespace eval bedtrim {
-    # unit segment built by layout/rppd_unit.py, in um from the body's lower left corner
-    variable rppd_cell rppd_unit
-    variable rppd_width 2.0
-    variable rppd_length 2.0
-    variable rppd_bottom_pad {0.02 -0.43 1.98 -0.13}
-    variable rppd_top_pad {0.02 2.13 1.98 2.43}
-    variable rppd_extent {-0.20 -0.61 2.20 2.61}
+    # default unit size in um, and the kit's least rppd w and l
+    variable rppd_size {2 2}
+    variable rppd_least 0.5
 
     # 0.5 um between SalBlock edges side by side (Sal.b is 0.42), and EXTBlock
     # abutting from row to row, because a gap under 0.31 um breaks EXTB.b
-    variable rppd_pitch {2.90 3.22}
+    variable rppd_salblock 0.20
+    variable rppd_extblock 0.61
+    variable rppd_spacing 0.50
 
     # groups in string order, and the one that carries the trim taps
-    variable rppd_groups {R1 R2A R2B R3}
+    variable rppd_groups {R1 R2A R2B R3 F}
     variable rppd_tap_group R3
 
     # links between runs, metal2 down to metal3 tracks above and below the array
@@ -27,18 +25,49 @@ namespace eval bedtrim {
     variable rppd_ring_clearance 1.00
 }
 
-# Geometry of the unit segment
-proc bedtrim::rppd_unit {} {
-    variable rppd_cell
-    variable rppd_width
-    variable rppd_length
-    variable rppd_pitch
-    return [dict create cell $rppd_cell w $rppd_width l $rppd_length pitch $rppd_pitch]
+# Round a length in um to whole nm
+proc bedtrim::rppd_nm {value} {
+    return [expr {round($value * 1000) / 1000.0}]
+}
+
+# Geometry of a unit segment of w by l um, in um from the body's lower left corner
+proc bedtrim::rppd_unit {{size {}}} {
+    variable rppd_size
+    variable rppd_least
+    variable rppd_salblock
+    variable rppd_extblock
+    variable rppd_spacing
+    if {$size eq {}} {
+        set size $rppd_size
+    }
+
+    # Refuse a size off the 10 nm grid, because the kit's PCell then draws a broken device
+    if {[catch {llength $size} count] || $count != 2} {
+        error "rppd_unit: the segment size must be a width and a length in um, not '$size'"
+    }
+    foreach value $size {
+        if {![string is double -strict $value] || $value < $rppd_least - 1e-9
+                || abs($value * 100 - round($value * 100)) > 1e-6} {
+            error "rppd_unit: w and l must be multiples of 0.01 um of at least $rppd_least um, not '$size'"
+        }
+    }
+    lassign [lmap value $size {rppd_nm $value}] w l
+
+    # Name each unit after its size (w 0.5 um and l 2 um give rppd_unit_w0p5_l2)
+    set cell [string map {. p} [format "rppd_unit_w%g_l%g" $w $l]]
+    set pitch [list [rppd_nm [expr {$w + 2 * $rppd_salblock + $rppd_spacing}]] [rppd_nm [expr {$l + 2 * $rppd_extblock}]]]
+
+    # Metal1 pads 0.3 um tall, 0.02 um inside the body's sides and 0.13 um beyond its ends
+    set inner [rppd_nm [expr {$w - 0.02}]]
+    set bottom_pad [list 0.02 -0.43 $inner -0.13]
+    set top_pad [list 0.02 [rppd_nm [expr {$l + 0.13}]] $inner [rppd_nm [expr {$l + 0.43}]]]
+    set extent [list -$rppd_salblock -$rppd_extblock [rppd_nm [expr {$w + $rppd_salblock}]] [rppd_nm [expr {$l + $rppd_extblock}]]]
+    return [dict create cell $cell w $w l $l pitch $pitch bottom_pad $bottom_pad top_pad $top_pad extent $extent]
 }
 
 # Unit segment GDS written by layout/rppd_unit.py
-proc bedtrim::rppd_library {folder} {
-    set cell [dict get [rppd_unit] cell]
+proc bedtrim::rppd_library {folder {size {}}} {
+    set cell [dict get [rppd_unit $size] cell]
     set path [file join $folder $cell.gds]
     if {![file readable $path]} {
         error "rppd_library: cannot read $path, build it with make $path"
@@ -155,10 +184,11 @@ proc bedtrim::rppd_key_less {a b} {
 }
 
 # Place the segments of every group in point-symmetric runs, one group a column
-proc bedtrim::rppd_plan {groups taps} {
+proc bedtrim::rppd_plan {groups taps {size {}}} {
     variable rppd_tap_group
-    set pitch [dict get [rppd_unit] pitch]
     rppd_check $groups $taps
+    set unit [rppd_unit $size]
+    set pitch [dict get $unit pitch]
     set rows [rppd_rows $groups $pitch]
     set shape [rppd_shape $groups $rows]
     set left [dict get $shape left]
@@ -252,7 +282,7 @@ proc bedtrim::rppd_plan {groups taps} {
     }
     lappend ports VSS
 
-    set plan [dict create groups $groups taps $taps rows $rows columns $columns \
+    set plan [dict create groups $groups taps $taps unit $unit rows $rows columns $columns \
                   pitch $pitch sites $sites runs $runs ports $ports]
     dict set plan links [rppd_links $plan]
     return $plan
@@ -345,10 +375,7 @@ proc bedtrim::rppd_node {plan name node} {
 }
 
 # Draw the string into the edit cell, guard ring and links included
-proc bedtrim::rppd_string {groups taps} {
-    variable rppd_bottom_pad
-    variable rppd_top_pad
-    variable rppd_extent
+proc bedtrim::rppd_string {groups taps {size {}}} {
     variable link_width
     variable link_pad
     variable link_track_width
@@ -357,13 +384,18 @@ proc bedtrim::rppd_string {groups taps} {
     variable dummy_strip
     variable rppd_ring_clearance
 
-    set unit [rppd_unit]
-    set plan [rppd_plan $groups $taps]
+    set plan [rppd_plan $groups $taps $size]
+    set unit [dict get $plan unit]
     lassign [dict get $plan pitch] px py
     set rows [dict get $plan rows]
     set columns [dict get $plan columns]
-    lassign $rppd_extent ex0 ey0 ex1 ey1
+    set rppd_bottom_pad [dict get $unit bottom_pad]
+    set rppd_top_pad [dict get $unit top_pad]
+    lassign [dict get $unit extent] ex0 ey0 ex1 ey1
     set half [expr {[dict get $unit w] / 2.0}]
+
+    # Keep each dummy's strip within its pads on a narrow unit
+    set strip [expr {min($dummy_strip, [lindex $rppd_bottom_pad 2] - [lindex $rppd_bottom_pad 0])}]
 
     # Place the segments
     foreach site [dict get $plan sites] {
@@ -427,7 +459,7 @@ proc bedtrim::rppd_string {groups taps} {
             if {$last == $rows - 1} {
                 set y1 $ring_top
             }
-            rect m1 $x $y0 [expr {$x + $dummy_strip}] $y1
+            rect m1 $x $y0 [expr {$x + $strip}] $y1
         }
     }
 
@@ -482,8 +514,8 @@ proc bedtrim::rppd_string {groups taps} {
         set x [expr {$col * $px}]
         if {$kind eq "strap"} {
             set row [lindex $where 2]
-            pin $port m1 [expr {$x + 0.5}] [expr {$row * $py + [lindex $rppd_top_pad 3]}] \
-                         [expr {$x + 1.5}] [expr {($row + 1) * $py + [lindex $rppd_bottom_pad 1]}]
+            pin $port m1 [expr {$x + $half / 2.0}] [expr {$row * $py + [lindex $rppd_top_pad 3]}] \
+                         [expr {$x + 3.0 * $half / 2.0}] [expr {($row + 1) * $py + [lindex $rppd_bottom_pad 1]}]
             continue
         }
         set band [lindex $where 2]

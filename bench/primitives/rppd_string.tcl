@@ -41,9 +41,15 @@ dict for {cell recipe} $bedtrim::cells {
     if {$kind ne "rppd_string"} {
         continue
     }
-    lassign $arguments groups taps
-    set plan [bedtrim::rppd_plan $groups $taps]
+    lassign $arguments groups taps size
+    set plan [bedtrim::rppd_plan $groups $taps $size]
     lassign [port_nodes $groups [dict get $plan ports]] nodes top
+
+    # Leave out a string with no node between its ends, such as the filter resistor's single
+    # group without taps, because it has no ratio to measure
+    if {[llength [lsort -unique $nodes]] < 3} {
+        continue
+    }
     set prefixes [lassign $prefixes prefix]
     lappend strings [dict create cell $cell prefix $prefix nodes $nodes top $top]
 }

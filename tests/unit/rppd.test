@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
-set library {rppd_string_16 rppd_string_64 rppd_string_bandgap}
+set library {rppd_string_16 rppd_string_64 rppd_string_bandgap rppd_string_filter}
 
 # Count the segments of each group, dummies included
 proc segment_counts {plan} {
@@ -163,8 +163,8 @@ proc outline_gaps {x0 y0 x1 y1 rectangles} {
 
 # Every recipe of the library
 foreach cell $library {
-    lassign [bedtrim::recipe $cell] - groups taps
-    set plan [bedtrim::rppd_plan $groups $taps]
+    lassign [bedtrim::recipe $cell] - groups taps size
+    set plan [bedtrim::rppd_plan $groups $taps $size]
     puts "checking the plan of $cell ([dict get $plan rows] rows, [dict get $plan columns] columns)"
 
     test rppd-counts-$cell "$cell holds every group's segments" {
@@ -221,6 +221,9 @@ foreach cell $library {
 }
 
 # The bandgap's string from the hand analysis
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
 source [file join $root analysis analysis.tcl]
 
 test rppd-bandgap-counts {the bandgap string has the hand analysis's segment counts and 64 taps} {
@@ -248,6 +251,56 @@ test rppd-bandgap-tap-places {every tap of the bandgap string lies on a row stra
     }
     lsort -stride 2 $kinds
 } {end 2 strap 62}
+
+# The filter string from the hand analysis
+set filter_unit [hand::segment [hand::filter_segment [hand::sized]]]
+set filter_hand [dict get $filter_unit ohms]
+
+test rppd-filter-recipe {the filter string is one group of the hand analysis's filter segments, enough for its value, without taps} {
+    set design [hand::sized]
+    set count [expr {int(ceil([dict get $design filter_r] / $filter_hand))}]
+    lassign [bedtrim::recipe rppd_string_filter] - groups taps size
+    list [expr {$groups eq [list F $count]}] $taps \
+        [expr {abs([lindex $size 0] * 1e-6 - [dict get $design filter_w]) < 1e-12}] \
+        [expr {abs([lindex $size 1] * 1e-6 - [dict get $design filter_l]) < 1e-12}]
+} {1 0 1 1}
+
+test rppd-filter-ports {the filter string has its two ends and VSS as ports} {
+    lassign [bedtrim::recipe rppd_string_filter] - groups taps size
+    dict get [bedtrim::rppd_plan $groups $taps $size] ports
+} {F_0 F_217 VSS}
+
+# Run the committed filter netlist at 27 C on the typical models, one thread
+set filter_deck {rppd_string_filter end to end at 27 C
+
+.include params.sp
+.include rppd_string_filter.spice
+.option klu
+.temp 27
+V1 a 0 1
+X1 a 0 0 rppd_string_filter
+
+.control
+set num_threads=1
+op
+let ohms = 1 / abs(i(V1))
+echo "filter_ohms = $&ohms"
+.endc
+.end
+}
+
+test rppd-filter-ohms {the filter string measures 217 hand segments at 27 C within 1 % in ngspice} {
+    set handle [open [file join $root schematic rppd_string_filter.spice]]
+    set netlist [read $handle]
+    close $handle
+    puts "running the filter string in ngspice"
+    set figures [hand::spice_run sim_filter_string $filter_deck [dict create corner tt] [dict create rppd_string_filter.spice $netlist]]
+    set simulated [dict get $figures filter_ohms]
+    set hand [expr {217 * $filter_hand}]
+    puts [format "filter string: hand %.1f ohm (217 x %.1f ohm), ngspice %.1f ohm, %+.3f %%" \
+        $hand $filter_hand $simulated [expr {100.0 * ($simulated / $hand - 1.0)}]]
+    expr {abs($simulated / $hand - 1.0) < 0.01}
+} 1
 
 # Unequal groups in both orders
 test rppd-unequal-small-first {groups of 6 and 20 segments keep their counts and centroids} {
@@ -327,7 +380,7 @@ test rppd-word-count {a count that is not a number fails} -body {
 
 test rppd-unknown-group {an unknown group name fails} -body {
     bedtrim::rppd_plan {R1 4 R4 8} 0
-} -returnCodes error -result {rppd_plan: unknown group 'R4', the groups are R1, R2A, R2B, R3}
+} -returnCodes error -result {rppd_plan: unknown group 'R4', the groups are R1, R2A, R2B, R3, F}
 
 test rppd-group-twice {a group given twice fails} -body {
     bedtrim::rppd_plan {R1 4 R1 8} 0
@@ -347,21 +400,87 @@ test rppd-garbled-taps {a tap count that is not a number fails} -body {
 
 test rppd-missing-unit {a missing unit GDS fails with its path} -body {
     bedtrim::rppd_library [file join $root no_such_folder]
-} -returnCodes error -match glob -result {rppd_library: cannot read */no_such_folder/rppd_unit.gds, build it with make *}
+} -returnCodes error -match glob -result {rppd_library: cannot read */no_such_folder/rppd_unit_w2_l2.gds, build it with make *}
+
+test rppd-missing-unit-size {a missing unit GDS of another size fails with its own path} -body {
+    bedtrim::rppd_library [file join $root no_such_folder] {0.5 2}
+} -returnCodes error -match glob -result {rppd_library: cannot read */no_such_folder/rppd_unit_w0p5_l2.gds, build it with make *}
+
+# Unit sizes
+test rppd-unit-default {the default unit is 2 x 2 um at a pitch of 2.9 x 3.22 um} {
+    set unit [bedtrim::rppd_unit]
+    list [dict get $unit cell] [dict get $unit w] [dict get $unit l] [dict get $unit pitch]
+} {rppd_unit_w2_l2 2.0 2.0 {2.9 3.22}}
+
+test rppd-unit-narrow {a unit of 0.5 x 2 um has its pads, SalBlock and pitch moved in with its width} {
+    set unit [bedtrim::rppd_unit {0.5 2}]
+    list [dict get $unit cell] [dict get $unit pitch] [dict get $unit bottom_pad] [dict get $unit top_pad] [dict get $unit extent]
+} {rppd_unit_w0p5_l2 {1.4 3.22} {0.02 -0.43 0.48 -0.13} {0.02 2.13 0.48 2.43} {-0.20 -0.61 0.7 2.61}}
+
+test rppd-unit-long {a unit of 2 x 5.25 um has its top pad and pitch moved up with its length} {
+    set unit [bedtrim::rppd_unit {2 5.25}]
+    list [dict get $unit cell] [dict get $unit pitch] [dict get $unit top_pad]
+} {rppd_unit_w2_l5p25 {2.9 6.47} {0.02 5.38 1.98 5.68}}
+
+test rppd-unit-least {a unit of 0.5 x 0.5 um, the kit's least rppd, is accepted} {
+    dict get [bedtrim::rppd_unit {0.5 0.5}] cell
+} rppd_unit_w0p5_l0p5
+
+test rppd-unit-narrower {a unit under 0.5 um wide fails} -body {
+    bedtrim::rppd_unit {0.49 2}
+} -returnCodes error -result {rppd_unit: w and l must be multiples of 0.01 um of at least 0.5 um, not '0.49 2'}
+
+test rppd-unit-off-grid {a unit off the 10 nm grid fails, because the PCell draws it broken} -body {
+    bedtrim::rppd_plan {R1 2 R3 6} 2 {0.505 2}
+} -returnCodes error -result {rppd_unit: w and l must be multiples of 0.01 um of at least 0.5 um, not '0.505 2'}
+
+test rppd-unit-garbled {a size that is not a width and a length fails} -body {
+    bedtrim::rppd_unit {0.5}
+} -returnCodes error -result {rppd_unit: the segment size must be a width and a length in um, not '0.5'}
+
+test rppd-unit-word {a size that is not a number fails} -body {
+    bedtrim::rppd_unit {wide 2}
+} -returnCodes error -result {rppd_unit: w and l must be multiples of 0.01 um of at least 0.5 um, not 'wide 2'}
+
+test rppd-unit-plan {a plan keeps the unit of its size and places the sites at its pitch} {
+    set plan [bedtrim::rppd_plan {F 12} 0 {0.5 2}]
+    list [dict get $plan unit cell] [dict get $plan pitch] [dict get $plan ports]
+} {rppd_unit_w0p5_l2 {1.4 3.22} {F_0 F_12 VSS}}
+
+# Make rules written from the recipes
+test rppd-make-units {the make rules give every string the unit of its size, and draw each unit once at that size} {
+    set rules [split [exec [info nameofexecutable] [file join $root layout rppd_units.tcl]] \n]
+    set faults {}
+    foreach cell $library {
+        set size [lindex [bedtrim::recipe $cell] 3]
+        set unit [bedtrim::rppd_unit $size]
+        set path build/gds/[dict get $unit cell].gds
+        if {"build/gds/$cell.gds: $path" ni $rules} {
+            lappend faults "$cell is not tied to $path"
+        }
+        set at [lsearch -all $rules "$path: *"]
+        set draw [format "-rd w=%g -rd l=%g -rd out=" [dict get $unit w] [dict get $unit l]]
+        if {[llength $at] != 1 || [string first $draw [lindex $rules [expr {[lindex $at 0] + 2}]]] < 0} {
+            lappend faults "$path is not drawn once at its size"
+        }
+    }
+    set faults
+} {}
 
 # Drawing, recorded in place of Magic
-foreach cell {rppd_string_16 rppd_string_64} {
-    lassign [bedtrim::recipe $cell] - groups taps
+foreach cell {rppd_string_16 rppd_string_64 rppd_string_filter} {
+    lassign [bedtrim::recipe $cell] - groups taps size
 
-    test rppd-draw-units-$cell "$cell places one rppd_unit at every site" {
+    test rppd-draw-units-$cell "$cell places one unit of its size at every site" {
         forget_drawing
-        set plan [bedtrim::rppd_string $groups $taps]
+        set plan [bedtrim::rppd_string $groups $taps $size]
         lassign [dict get $plan pitch] px py
+        set unit [dict get [bedtrim::rppd_unit $size] cell]
         set misplaced {}
         foreach site [dict get $plan sites] placed $::magic::cells {
             lassign $site row col
             lassign $placed name x y
-            if {$name ne "rppd_unit" || abs($x - $col * $px) > 1e-6 || abs($y - $row * $py) > 1e-6} {
+            if {$name ne $unit || abs($x - $col * $px) > 1e-6 || abs($y - $row * $py) > 1e-6} {
                 lappend misplaced $placed
             }
         }
@@ -370,7 +489,7 @@ foreach cell {rppd_string_16 rppd_string_64} {
 
     test rppd-draw-ports-$cell "$cell labels every port once on metal" {
         forget_drawing
-        set plan [bedtrim::rppd_string $groups $taps]
+        set plan [bedtrim::rppd_string $groups $taps $size]
         set names {}
         foreach label $::magic::labels {
             lassign $label name layer
@@ -383,31 +502,33 @@ foreach cell {rppd_string_16 rppd_string_64} {
 
     test rppd-draw-grid-$cell "$cell draws every shape on the 5 nm grid" {
         forget_drawing
-        bedtrim::rppd_string $groups $taps
+        bedtrim::rppd_string $groups $taps $size
         shapes_off_grid
     } {}
 
-    test rppd-draw-straps-$cell "$cell joins exactly the rows that follow each other in a run" {
+    test rppd-draw-straps-$cell "$cell joins exactly the rows that follow each other in a run, over the full pad width" {
         forget_drawing
-        set plan [bedtrim::rppd_string $groups $taps]
+        set plan [bedtrim::rppd_string $groups $taps $size]
+        lassign [dict get $plan unit bottom_pad] left - right
+        lassign [dict get $plan pitch] - py
         set straps 0
         foreach run [dict get $plan runs] {
             lassign $run - - first last
             incr straps [expr {$last - $first}]
         }
-        set wide 0
+        set found 0
         foreach shape [shapes_on m1] {
             lassign $shape x0 y0 x1 y1
-            if {abs(($x1 - $x0) - 1.96) < 1e-6} {
-                incr wide
+            if {abs(($x1 - $x0) - ($right - $left)) < 1e-6 && abs(($y1 - $y0) - ($py - 2.0 * 0.13 - [dict get $plan unit l])) < 1e-6} {
+                incr found
             }
         }
-        expr {$wide == $straps}
+        expr {$found == $straps}
     } 1
 
     test rppd-draw-ring-$cell "$cell sits inside a closed ring" {
         forget_drawing
-        bedtrim::rppd_string $groups $taps
+        bedtrim::rppd_string $groups $taps $size
         set psd [shapes_on psd]
         set x0 [tcl::mathfunc::min {*}[lmap r $psd {lindex $r 0}]]
         set y0 [tcl::mathfunc::min {*}[lmap r $psd {lindex $r 1}]]
@@ -419,9 +540,9 @@ foreach cell {rppd_string_16 rppd_string_64} {
 
 # Netlist against the plan
 foreach cell $library {
-    test rppd-netlist-segments-$cell "the $cell netlist has one rppd line for each segment and dummy" {
-        lassign [bedtrim::recipe $cell] - groups taps
-        set plan [bedtrim::rppd_plan $groups $taps]
+    test rppd-netlist-segments-$cell "the $cell netlist has one rppd line for each segment and dummy, all of the unit's size" {
+        lassign [bedtrim::recipe $cell] - groups taps size
+        set plan [bedtrim::rppd_plan $groups $taps $size]
         set handle [open [file join $root schematic $cell.spice]]
         set found [dict create]
         set sizes {}
@@ -432,8 +553,21 @@ foreach cell $library {
             }
         }
         close $handle
-        list [expr {[lsort -stride 2 $found] eq [lsort -stride 2 [segment_counts $plan]]}] [lsort -unique $sizes]
-    } {1 {{w=2e-6 l=2e-6 b=0}}}
+        set unit [dict get $plan unit]
+        list [expr {[lsort -stride 2 $found] eq [lsort -stride 2 [segment_counts $plan]]}] \
+            [expr {[lsort -unique $sizes] eq [list [format "w=%ge-6 l=%ge-6 b=0" [dict get $unit w] [dict get $unit l]]]}]
+    } {1 1}
 }
+
+test rppd-netlist-sizes {the core's strings are of 2 x 2 um segments and the filter's string of 0.5 x 2 um} {
+    set found {}
+    foreach cell $library {
+        set handle [open [file join $root schematic $cell.spice]]
+        set text [read $handle]
+        close $handle
+        lappend found $cell [join [lsort -unique [regexp -all -inline {w=\S+ l=\S+} $text]] ", "]
+    }
+    set found
+} {rppd_string_16 {w=2e-6 l=2e-6} rppd_string_64 {w=2e-6 l=2e-6} rppd_string_bandgap {w=2e-6 l=2e-6} rppd_string_filter {w=0.5e-6 l=2e-6}}
 
 cleanupTests

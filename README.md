@@ -17,7 +17,7 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | chopper_quad | `bedtrim::chopper_quad` in chopper_quad.tcl, rows by mos_array.tcl | `chopper_quad SIZE` | `chopper_quad_netlist` | chopper_quad.sp (written by chopper_quad.tcl), bench quad | quad_r, quad_c, quad_q |
 | switch_row | `bedtrim::switch_row` in switch_row.tcl, rows by mos_array.tcl | `switch_row KIND COUNT SIZE` | `switch_row_netlist` | switch_row.sp, bench switch | none, figures only |
 | mim_array | `bedtrim::mim_array` in mim_array.tcl | `mim_array ROWS COLUMNS SIDE` | `mim_array_netlist` | none | none |
-| rppd_string | `bedtrim::rppd_string` in rppd_string.tcl | `rppd_string GROUPS TAPS` | `rppd_string_netlist` | rppd_string.sp (written by rppd_string.tcl), bench rppd | rppd_taps |
+| rppd_string | `bedtrim::rppd_string` in rppd_string.tcl | `rppd_string GROUPS TAPS ?SIZE?` | `rppd_string_netlist` | rppd_string.sp (written by rppd_string.tcl), bench rppd | rppd_taps |
 
 ## Primitives
 
@@ -50,6 +50,7 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | rppd_string_16 | R1 of 8 and R3 of 24 segments, 16 taps, on 6 rows of 8 sites, 16 dummies | R1_0 R1_8 R3_0 R3_9 to R3_24 VSS |
 | rppd_string_64 | R1 of 16, R2A of 40 and R3 of 97 segments, 64 taps, on 11 rows of 17 sites, 34 dummies | R1_0 R1_16 R2A_0 R2A_40 R3_0 R3_34 to R3_97 VSS |
 | rppd_string_bandgap | the bandgap's R1 (72), R2A and R2B (462 each) and R3 (297) segments, 64 taps, on 33 rows of 43 sites, 126 dummies | R1_0 R1_72 R2A_0 R2A_462 R2B_0 R2B_462 R3_0 R3_234 to R3_297 VSS |
+| rppd_string_filter | the bandgap's output filter resistor, F of 217 segments of 0.5 x 2 um, no taps, on 9 rows of 27 sites, 26 dummies | F_0 F_217 VSS |
 
 ### npn arrays
 
@@ -81,9 +82,13 @@ The capacitances in the table are the figures of `bedtrim::mim_plan`, which take
 
 ### rppd strings
 
-An rppd string is built from equal segments of w 2 um and l 2 um (293.4 ohm at 27 C, of which 35 ohm are the heads). Each column of the array holds one run of a single group. The runs are placed point-symmetrically about the centre, so the centroid of each group lies on the centre. Metal1 straps join the segments within a run, and Metal2 and Metal3 links in bands above and below the array join the runs of a group. A port named R3_234 is the node 234 segments above R3_0. Trim taps are labelled on their straps, and group ends at the outer edge of a band. The first and last columns are dummies, as are the sites that the groups leave free at the ends of their columns. Each dummy has both ends on VSS, which is also the guard ring around the string. The bandgap string takes its counts from the hand analysis, and a unit test compares them.
+An rppd string is built from equal segments, by default of w 2 um and l 2 um (293.4 ohm at 27 C, of which 35 ohm are the heads). Each column of the array holds one run of a single group. The runs are placed point-symmetrically about the centre, so the centroid of each group lies on the centre. Metal1 straps join the segments within a run, and Metal2 and Metal3 links in bands above and below the array join the runs of a group. A port named R3_234 is the node 234 segments above R3_0. Trim taps are labelled on their straps, and group ends at the outer edge of a band. The first and last columns are dummies, as are the sites that the groups leave free at the ends of their columns. Each dummy has both ends on VSS, which is also the guard ring around the string. The bandgap string takes its counts from the hand analysis, and a unit test compares them.
 
-The kit's KLayout PCell draws the rppd segment (layout/rppd_unit.py, which make runs into build/gds/rppd_unit.gds), because Magic's own rppd has no EXTBlock and LVS then finds no resistor. Magic reads that GDS read-only and places it as it places the npn13G2 cell.
+A recipe can give a segment size of its own as a third item, w and l in um (`rppd_string {F 217} 0 {0.5 2}`). The pitch, the pads, the straps and the dummies' strips follow the size. Both w and l must be at least 0.5 um, the kit's least rppd, and multiples of 0.01 um, because the kit's PCell draws a broken device off the 10 nm grid.
+
+The bandgap's output filter resistor (rppd_string_filter) is one group F of segments of 0.5 x 2 um, the hand analysis's `hand::filter_segment` (1155.6 ohm at 27 C). It takes 217 of them for its 250 kohm. The filter matches nothing and has no taps, so its ports are its two ends and VSS. A unit test in tests/unit/rppd.test runs its netlist in ngspice at 27 C and compares the total with 217 hand segments. The rppd bench measures tap ratios, so it leaves out a string with no node between its ends, such as the filter.
+
+The kit's KLayout PCell draws the rppd segment of each size (layout/rppd_unit.py), because Magic's own rppd has no EXTBlock and LVS then finds no resistor. Each size gets a GDS of its own, named after it (build/gds/rppd_unit_w2_l2.gds and build/gds/rppd_unit_w0p5_l2.gds). The make rules that give each string the unit of its size are written from the recipes by layout/rppd_units.tcl. Magic reads the unit's GDS read-only and places it as it places the npn13G2 cell.
 
 ## Building and testing
 
