@@ -10,6 +10,7 @@ CELLS := npn_array_1x8 npn_array_4x32 npn_array_9x72 npn_array_14x182 \
          nmos_pair_40x10 nmos_pair_10x10 nmos_pair_160x10 \
          chopper_quad_input chopper_quad_output chopper_quad_large \
          switch_row_tgate_8 switch_row_nmos_14 switch_row_inv_4 \
+         switch_row_pmos_leg switch_row_pmos_bias switch_row_nmos_20 \
          mim_array_2x2 mim_array_4x4 mim_array_8x8 \
          rppd_string_16 rppd_string_64 rppd_string_bandgap rppd_string_filter
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
