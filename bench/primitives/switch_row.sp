@@ -8,6 +8,10 @@ Switch rows, on-resistance and off leakage at the trim tree's node, and the inve
 * passes only fA and the junctions of its node side are what the tree sees.
 Vdd vdd 0 {vdd}
 
+* The start-up leg, the cascode bias diode and the start-up pull-down (switch_row_pmos_leg,
+* switch_row_pmos_bias and switch_row_nmos_20) are left out. They never switch a node of the
+* trim tree, so figures taken at its 0.600 V node would not describe them.
+
 * Turn on transmission gates 1 and 8
 Vtgate_a1 tgate_a1 0 0.601
 Vtgate_b1 tgate_b1 0 0.600
