@@ -45,6 +45,9 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | switch_row_tgate_8 | eight transmission gates of 1/0.5 um, the slice that the trim tree is built from | VSS A1 B1 to A8 B8 S1 to S8 VDD S1_N to S8_N |
 | switch_row_nmos_14 | fourteen nmos switches of 1/0.5 um, the unit enables of the TC code | VSS A1 B1 to A14 B14 S1 to S14 |
 | switch_row_inv_4 | four inverters of 1/0.5 um a type (two fingers of 0.5 um), the phase buffers | VSS OUT1 to OUT4 IN1 to IN4 VDD |
+| switch_row_pmos_leg | the bandgap's start-up leg, one pmos of 1/5 um, in an ntap ring | VDD A1 B1 S1 |
+| switch_row_pmos_bias | the diode that sets the bandgap's cascode gate bias, one pmos of 1/4 um, in an ntap ring | VDD A1 B1 S1 |
+| switch_row_nmos_20 | twenty nmos of 0.5/10 um, which the bandgap chains in series with their gates at VDD as the start-up sense node's weak pull-down | VSS A1 B1 to A20 B20 S1 to S20 |
 | mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
 | mim_array_4x4 | 16 units of 20 um, 9.8 pF | TOP BOT |
 | mim_array_8x8 | 64 units of 24.75 um, 60 pF (the bandgap's filter) | TOP BOT |
@@ -71,7 +74,9 @@ In a mirror the cascode rows are split between the bottom and the top, so that t
 
 A chopper quad holds its four transmission-gate paths (IN1 to OUT1 and IN2 to OUT2 on PHI1, IN1 to OUT2 and IN2 to OUT1 on PHI2) as two units each on an nmos row and a pmos row, in the order 1 2 3 4 4 3 2 1. A switch has an odd finger count, so its two sides have as many strips. Every signal has a track in each half of the tracks under a row, in mirrored order, and each path's left unit drops to the first and its right unit to the second, so every path's strips run as far and cross as many tracks. A supply track lies between every two signal tracks, a supply or phase column between every two signal columns, and the units stand 1.5 um apart, which keeps one path's nodes from coupling to another's. Each output column sits between a phase line and its complement, whose edges then cancel on it, so that both paths of a phase take the same charge when it opens. The tracks are 0.45 um wide, so that their resistance is small beside a path's. Each port is labelled at the middle of its tracks, where a signal sees its nmos and pmos tracks alike. The pmos row has an n-well and an ntap strip of its own inside the cell's ptap ring.
 
-A switch row holds like cells of one kind (transmission gates, nmos or pmos switches, or inverters) between dummies. Its cells stand alone, so the layout checker checks its dummies and ring but no common centre.
+A switch row holds like cells of one kind (transmission gates, nmos or pmos switches, or inverters) between dummies. Its cells stand alone, so the layout checker checks its dummies and ring but no common centre. A row of pmos cells sits in an n-well inside an ntap ring on VDD, and every other row sits in a ptap ring on VSS.
+
+The family also draws three of the bandgap's cells that are not switches, with each device's ports named as a switch's (A, B and S). The bandgap ties the VDD port of switch_row_pmos_leg to its VDD_START pin, and it joins the twenty devices of switch_row_nmos_20 in series. The switch bench leaves these three cells out, because it measures figures at the trim tree's node.
 
 A MOS unit of nf fingers is one device of nf gates in the netlist (ng=nf, w the fingers' total). The layout checker compares each branch only with branches of the same finger size, because Magic places each finger at a corner.
 
