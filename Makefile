@@ -56,8 +56,18 @@ report:
 check-layout: $(GDS)
 	tclsh check/run.tcl $(CELLS)
 
+# Run every configuration, and stop at the first whose verdict is neither PASS nor OPEN
+SIGNOFF_CONFIGS := primitives bandgap
+
 signoff: all
-	signoff run signoff/primitives.toml
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run signoff/$$config.toml 2>&1 | tee build/signoff-$$config.out; \
+	  last=$$(tail -n 1 build/signoff-$$config.out); \
+	  case "$$last" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "sign-off of $$config ended with: $$last"; exit 1 ;; \
+	  esac; \
+	done
 
 clean:
 	rm -rf build

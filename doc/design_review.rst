@@ -41,7 +41,7 @@ The plan was reviewed once before any design work. The table below gives each fi
      - The chopper_crossed fault could not fail an untrimmed VREF row, because npn mismatch dominates that spread.
      - critical
      - The row was dropped. chopper_crossed points at tc_mc, and chopper_polarity at vref_trimmed.
-     - Faults chopper_crossed and chopper_polarity are *planned*.
+     - Faults chopper_crossed and chopper_polarity are *planned*. The chopper bench (bench/bandgap/chopper.sp) shows both quads swapping on the schematic through row chopper_split (doc/bandgap.rst).
    * - R7
      - The trim bench read VREF_RAW while a tester reads VREF behind the filter.
      - major
@@ -87,17 +87,17 @@ The plan was reviewed once before any design work. The table below gives each fi
      - Fault chopper_crossed re-runs tc_mc, and each bandgap layout fault re-extracts about 4,000 devices, which together overrun the faults budget.
      - major
      - Each layout fault is priced at one extraction. chopper_crossed is caught on every run by the chopper bench's phase split, and its tc_mc entry is release = true.
-     - The chopper bench and the fault are *planned*.
+     - The chopper bench runs at every corner in ``signoff run signoff/bandgap.toml`` (row chopper_split). The fault is *planned*.
    * - R16
      - A plain mirror load keeps its diode side in both phases, so the load's offset is never chopped. It costs about 8 ppm/C after trim, which breaks the TC budget.
      - major
      - The load's diode side alternates with the phase through a third quad. ``hand::load_error`` gives the unchopped figure and counts the chopped share as nil.
-     - The TC budget in ``make report`` shows both figures. The netlist and the chopper bench are *planned*.
+     - The TC budget in ``make report`` shows both figures. In schematic/bandgap.spice the output quad picks the load's diode side, and the chopper bench shows the injected load current moving VREF with opposite signs in the two phases (row chopper_split). The systematic offset from the two sides' VSD is not chopped, and doc/bandgap.rst gives its figure.
    * - R17
      - A start-up leg that sinks PG to VSS draws its current from VDD through the amplifier, so leg_na at VDD_START reads zero. Its leakage at 125 C is also an unchopped input error, up to 26 ppm/C for a 1 x 0.5 um sg13_lv_nmos.
      - major
      - The leg takes every current from VDD_START and injects into the core. Its off device is a 1 x 5 um sg13_lv_pmos, and ``hand::leg_error`` budgets its leakage at ff and 125 C as an unchopped error.
-     - The TC budget in ``make report`` (0.1 ppm/C). The netlist and leg_na are *planned*.
+     - The TC budget in ``make report`` (0.1 ppm/C). In schematic/bandgap.spice the leg takes all its current from VDD_START (two 1 x 5 um pmos devices into node A and the amplifier's tail diode). leg_na is *planned* with the startup bench.
    * - R18
      - A 3 sigma estimated from 40 samples has a standard error of about 11 %, so a Monte Carlo row whose max equals the hand figure fails a correct layout about half the time.
      - major
@@ -140,11 +140,11 @@ A second reading of the plan and the specification raised five cases, and each o
    * - 1
      - At -40 C the npn units are still off when V(A) reaches 0.5 V, and R2A and R2B carry all the current. A mismatch of the core sources, which is not chopped, then decides the sign of the amplifier's input. bench/review/startup_low_state.tcl (ss hbt corner, ideal sources 0.2 % apart, one operating point per current) gives -0.14 to -0.94 mV at 0.5 to 3.5 uA and -0.52 mV at 4 uA (V(A) 0.557 V) with the wrong sign of mismatch, so the loop drives the current down and the core stays low. Above 5 uA the sign is right.
      - The start-up leg stays on until Q1 itself conducts. The startup bench runs at -40 C with the worst sign of source mismatch and offset, and t99 is the last entry into 1 % of the correct DC value of VREF, not of the run's own final value.
-     - Not built yet. Listed as miss:tests:review_startup_low_state.
+     - The leg in schematic/bandgap.spice stays on until V(B) - V(C) shows Q2's current (doc/bandgap.rst). The startup bench with mismatch samples at -40 C is not built yet, listed as miss:tests:review_startup_low_state.
    * - 2
      - The trim engine keeps a bit while VREF is below its target, so it rounds the TC code down, while a trim emulated to the nearest code rounds to nearest. Rows tc and tc_mc would then pass on an emulation that the real engine does not reproduce.
      - VTC sits half a TC step above VREF at the default code, so the engine's rule rounds to nearest (``hand::tc_trim``, VTC in the hand analysis report). The temp bench follows trim_sar's exact decision rule, and tc_code_gap is a project row at every corner and sample.
-     - Fixed in the hand analysis. The benches are not built yet, listed as miss:tests:review_tc_code_rounding.
+     - Fixed in the hand analysis. The temp bench applies the engine's rule to VREF at all 8 codes and prints tc_code_gap, a project row of at most 0 codes. Its temperature sweeps do not yet converge at every corner, so miss:tests:review_tc_code_rounding stays listed until the row holds at all four.
    * - 3
      - trim_sar resets to the default codes at every power-up, so a trimmed part loses its trim, and nothing asserts FAST at power-up except the trim engine.
      - The block takes stored codes from the level above through a load input, used whenever no trim runs. FAST is asserted from power-up until the core has settled and released after it, and a power cycle after trim is tested.

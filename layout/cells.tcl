@@ -24,7 +24,7 @@ namespace eval bedtrim {
         switch_row_tgate_8 {switch_row tgate 8 {1 0.5 1}}
         switch_row_nmos_14 {switch_row nmos 14 {1 0.5 1}}
         switch_row_inv_4 {switch_row inv 4 {0.5 0.5 2}}
-        switch_row_pmos_leg {switch_row pmos 1 {1 5 1}}
+        switch_row_pmos_leg {switch_row pmos 2 {1 5 1}}
         switch_row_pmos_bias {switch_row pmos 1 {1 4 1}}
         switch_row_nmos_20 {switch_row nmos 20 {0.5 10 1}}
         mim_array_2x2   {mim_array 2 2 10}

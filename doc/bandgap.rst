@@ -1,0 +1,109 @@
+Bandgap schematic
+=================
+
+The bandgap is a transistor-level netlist built only from the primitive cells. ``tclsh schematic/bandgap.tcl`` types it out into schematic/bandgap.spice, which includes each primitive's own netlist and holds no ideal element. Its design numbers are those of doc/hand_analysis.rst. ``signoff run signoff/bandgap.toml`` judges it on the schematic until its layout exists.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - cells
+     - notes
+   * - core
+     - npn_array_14x182, rppd_string_bandgap, pmos_mirror_bandgap
+     - Q1 (14 units) on node A, Q2 (182 units, seven switched groups of 6) on node C, R1 from B to C, R2A and R2B to VSS, and the three cascoded sources. The output source drives the top of R3 (R3_297).
+   * - bias
+     - pmos_mirror_1x2x4, three nmos_pair_10x10, switch_row_pmos_bias
+     - Copies of the core current on PG. Two units (about 1.9 uA) feed the amplifier's tail mirror, one unit (about 1 uA) the cascode bias, whose diode (1 x 4 um) sets every main source at about 0.21 V of VSD, and four units the start-up sense.
+   * - amplifier
+     - chopper_quad_input, nmos_pair_40x10, pmos_mirror_2x40, chopper_quad_output, three mim_array_2x2
+     - The input quad swaps A and B at the pair's gates. The output quad sits on the load's drains and picks which of them is the diode (LG) and which drives PG_AMP, so the load's diode side alternates with the phase. An output quad between the pair and a fixed mirror, followed by a third quad on the load, would connect each pair device to the same load device in both phases, which is what this single quad does. The capacitors (1.9 pF) sit from PG to VDD.
+   * - phase buffers
+     - switch_row_inv_4
+     - Each internal phase line is driven from its complement's pin. A second switch_row_inv_4 makes FAST_N.
+   * - TC code
+     - switch_row_nmos_14, twice
+     - Each switched group's base goes to node C when enabled and to VSS when not. The second row holds seven switches off from node A to VSS (see below).
+   * - magnitude trim
+     - 16 switch_row_tgate_8
+     - A binary tree of 126 transmission gates from taps R3_234 to R3_297 to VREF_RAW. Code c selects tap R3_(234 + c). The 127th gate is the FAST bypass and the 128th is a spare held open.
+   * - filter
+     - rppd_string_filter, mim_array_8x8
+     - 250 kohm and 60 pF from VREF_RAW to VREF.
+   * - start-up
+     - nmos_pair_40x10, pmos_mirror_1x2x4, switch_row_nmos_20, switch_row_pmos_leg
+     - See below.
+
+Pins
+----
+
+The pins follow the plan. A bus bit is a pin of its own: TC_EN1 to TC_EN7 stand for TC_EN[1] to TC_EN[7], and TRIM0 to TRIM5 for TRIM[0] to TRIM[5], with their complements TC_EN_N and TRIM_N.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - VDD, VSS
+     - supply and the one substrate ground
+   * - VDD_START
+     - supply of the start-up leg, joined to VDD by the level above
+   * - VREF, VREF_RAW
+     - filtered reference and the selected tap
+   * - PG_AMP, PG
+     - amplifier output and the sources' gates, joined by the level above
+   * - PHI1, PHI1_N, PHI2, PHI2_N
+     - chopper phases
+   * - FAST
+     - closes the filter bypass
+   * - TC_EN1 to TC_EN7, TC_EN_N1 to TC_EN_N7
+     - thermometer enables of the TC code
+   * - TRIM0 to TRIM5, TRIM_N0 to TRIM_N5
+     - magnitude code
+
+Start-up
+--------
+
+The core has a state with no current and a low state in which the sources carry a few uA while Q1 and Q2 are still off (second review, case 1). The leg feeds node A and the amplifier's tail diode from VDD_START through two 1 x 5 um pmos devices, until Q2's current shows across R1. A comparator (an nmos_pair_40x10 with its gates on B and C, and a 2:1 pmos mirror load) turns the leg off once V(B) - V(C) is large enough that half of the B side's current exceeds the C side's, about 25 to 40 mV, while the running core holds about 50 to 77 mV across R1. In the low state V(B) equals V(C), so the leg stays on. With no current at all the comparator has no tail, and a chain of twenty 0.5 x 10 um nmos devices with their gates at VDD pulls the sense node low, which turns the leg on. Once the core runs, the leg's gate is at VDD and at tt and 27 C the leg carries 6 pA.
+
+Leakage
+-------
+
+At 125 C the lv nmos switches leak about 8 nA each at tt and 28 nA at ff with VGS at zero. Seven TC switches always sit off between node C and VSS, whatever the code, and their leakage acts like extra Q2 current. At tt this raised VREF at 125 C by 1.8 mV. A second switch_row_nmos_14 holds seven like switches off between node A and VSS, so that the same current leaves node A, and Q1 and Q2 keep their ratio. With it, VREF at 125 C came down from 0.60448 V to 0.60222 V in a ngspice sweep of the schematic at tt, code 4 and 32, phase 1.
+
+The trim tree is the second source. Every pmos of its 128 gates has a p+ junction to its n-well at VDD, which leaks about 62 pA into the tap nodes at 125 C, about 16 nA in all. The current flows down R3 and raises VREF by about 1.2 mV at 125 C at tt. The hand analysis's term for the tree (``hand::tree_leak_error``, 1.3 ppm/C) counts only the three switch sides on the selected path and is too small, because every tap's gate leaks into the string. This is open.
+
+The amplifier has a systematic offset of about -0.18 mV at tt (V(A) - V(B)), the same in both phases, because the diode side and the output side sit at different VSD. The output quad swaps which devices form each side, so device mismatch is chopped, but the VSD difference is not. The amplifier's tail was taken down to about 1.9 uA, so that the load's current density comes near the sources' and the two VSD nearly agree, which brought the offset from -1.09 mV to -0.18 mV.
+
+Benches
+-------
+
+The benches under bench/bandgap are typed out by ``tclsh bench/bandgap/write.tcl`` and share one harness. Three control sources set the phase and the two codes through behavioural lines whose high level is VDD, so a DC sweep over them carries each point on from the last. The DC and AC benches hold the chopper and print the mean of the two phases as the chopped figure. Each deck sets ``.options klu rshunt=1e12``. KLU solves the resistor chains quickly, and without the shunts an operating point from scratch failed on a singular matrix at some codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figures
+   * - temp
+     - VREF at all 8 TC codes in both phases in one sweep, the trim engine's rule against VTC (0.6025 V, from the hand analysis), the nearest code to the zero-TC value, the magnitude rule on the tap ratios, then a sweep from 25 C down to -40 C and up to 125 C in both phases
+     - tc_ppm, vref_27, tc_code, tc_code_gap, trim_code, idd_25_ua
+   * - psr
+     - .ac on VDD from 1 Hz to 1 MHz in each phase
+     - psr_dc_db (mean of the phases at 1 Hz), psr_1mhz_db (each phase)
+   * - noise
+     - .noise from 100 Hz to 100 kHz in each phase
+     - vn_uvrms (each phase)
+   * - chopper
+     - 20 nA injected at the load's XA node in each phase
+     - shift_phase1_uv, shift_phase2_uv, split_ratio
+
+The project rows are tc_code_gap (at most 0 codes) and chopper_split (the ratio of the two shifts between -2 and -0.5, where a quad that does not swap gives +1).
+
+The magnitude step of the temp bench does not run the circuit at each trial code. It takes VREF at magnitude code 32 and the tap ratio (234 + m) / 266, because the tree carries no current but leakage. The trim bench will run the engine itself.
+
+The DC operating point of the whole block from scratch does not converge reliably. The first sweep of the temp bench converges at every corner, but the temperature sweeps that follow failed at some corners in the sign-off run, so tc_ppm is not yet a valid figure there. This is open, and signoff/pending says so.

@@ -45,7 +45,7 @@ Each primitive cell belongs to a family. The family's generator draws the layout
 | switch_row_tgate_8 | eight transmission gates of 1/0.5 um, the slice that the trim tree is built from | VSS A1 B1 to A8 B8 S1 to S8 VDD S1_N to S8_N |
 | switch_row_nmos_14 | fourteen nmos switches of 1/0.5 um, the unit enables of the TC code | VSS A1 B1 to A14 B14 S1 to S14 |
 | switch_row_inv_4 | four inverters of 1/0.5 um a type (two fingers of 0.5 um), the phase buffers | VSS OUT1 to OUT4 IN1 to IN4 VDD |
-| switch_row_pmos_leg | the bandgap's start-up leg, one pmos of 1/5 um, in an ntap ring | VDD A1 B1 S1 |
+| switch_row_pmos_leg | the bandgap's start-up leg, two pmos of 1/5 um (into node A and into the tail diode), in an ntap ring | VDD A1 B1 A2 B2 S1 S2 |
 | switch_row_pmos_bias | the diode that sets the bandgap's cascode gate bias, one pmos of 1/4 um, in an ntap ring | VDD A1 B1 S1 |
 | switch_row_nmos_20 | twenty nmos of 0.5/10 um, which the bandgap chains in series with their gates at VDD as the start-up sense node's weak pull-down | VSS A1 B1 to A20 B20 S1 to S20 |
 | mim_array_2x2 | 4 cap_cmim units of 10 um, 0.63 pF | TOP BOT |
@@ -96,6 +96,10 @@ The bandgap's output filter resistor (rppd_string_filter) is one group F of segm
 
 The kit's KLayout PCell draws the rppd segment of each size (layout/rppd_unit.py), because Magic's own rppd has no EXTBlock and LVS then finds no resistor. Each size gets a GDS of its own, named after it (build/gds/rppd_unit_w2_l2.gds and build/gds/rppd_unit_w0p5_l2.gds). The make rules that give each string the unit of its size are written from the recipes by layout/rppd_units.tcl. Magic reads the unit's GDS read-only and places it as it places the npn13G2 cell.
 
+## Bandgap
+
+The bandgap's netlist, schematic/bandgap.spice, is typed out by `tclsh schematic/bandgap.tcl` from the primitive cells, and its benches under bench/bandgap by `tclsh bench/bandgap/write.tcl`. Unit tests check that the committed files equal the writers' output. doc/bandgap.rst describes the blocks, the pins, the start-up and the benches.
+
 ## Building and testing
 
 On a machine with the tools listed under Tools, these two commands do all the set-up:
@@ -125,7 +129,7 @@ The hand analysis runs ngspice on the core with an ideal amplifier, its resistor
 
 ## Sign-off
 
-The sign-off is done by `signoff`, a tool that the project needs and that you must install on the machine, because bedtrim does not contain it. `make signoff` runs `signoff run signoff/primitives.toml`, which reads the locked specification in signoff/primitives.limits.toml and judges DRC, LVS, extraction and the specification rows at each corner.
+The sign-off is done by `signoff`, a tool that the project needs and that you must install on the machine, because bedtrim does not contain it. `make signoff` runs `signoff run signoff/primitives.toml`, which reads the locked specification in signoff/primitives.limits.toml and judges DRC, LVS, extraction and the specification rows at each corner, and then `signoff run signoff/bandgap.toml`, which judges the bandgap's benches on its schematic until its layout exists. Each run's output goes to build/signoff-NAME.out.
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that each item that failed is listed in signoff/pending, the one list of what is not met yet, with a reason on each row. Any other last line is a failure.
 
