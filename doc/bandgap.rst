@@ -81,7 +81,9 @@ The amplifier has a systematic offset of about -0.18 mV at tt (V(A) - V(B)), the
 Benches
 -------
 
-The benches under bench/bandgap are typed out by ``tclsh bench/bandgap/write.tcl`` and share one harness. Three control sources set the phase and the two codes through behavioural lines whose high level is VDD, so a DC sweep over them carries each point on from the last. The DC and AC benches hold the chopper and print the mean of the two phases as the chopped figure. Each deck sets ``.options klu rshunt=1e12``. KLU solves the resistor chains quickly, and without the shunts an operating point from scratch failed on a singular matrix at some codes.
+The benches under bench/bandgap are typed out by ``tclsh bench/bandgap/write.tcl`` and share one harness. Three control sources set the phase and the two codes through behavioural lines whose high level is VDD, so a DC sweep over them carries each point on from the last. The DC and AC benches hold the chopper and print the mean of the two phases as the chopped figure.
+
+Each deck starts its operating points from a nodeset near the running state, and sets ``.options klu rshunt=1e12`` (the noise bench leaves out KLU, under which ngspice runs no noise analysis). From scratch the solver failed at ss_cold_low and fell back on a pseudo-transient whose filter had not settled, which left VREF near 0.16 V. Started with node A at 0.65 V it did the same, and started at 0.72 V it converged at all four corners. The temperature sweeps start at 25 C, where the solver starts best, and step 5 C on the cold side, because a step of 13 C from -27 C to -40 C at ss_cold_low ended in the same unsettled state. The shunts moved VREF by -71 uV (0.012 %) at tt.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +92,7 @@ The benches under bench/bandgap are typed out by ``tclsh bench/bandgap/write.tcl
      - what it does
      - figures
    * - temp
-     - VREF at all 8 TC codes in both phases in one sweep, the trim engine's rule against VTC (0.6025 V, from the hand analysis), the nearest code to the zero-TC value, the magnitude rule on the tap ratios, then a sweep from 25 C down to -40 C and up to 125 C in both phases
+     - VREF at all 8 TC codes in each phase at 27 C, the trim engine's rule against VTC (0.6025 V, from the hand analysis), the code nearest the zero-TC value (half a mean step below VTC), the magnitude rule on the tap ratios, then sweeps from 25 C down to -40 C and up to 125 C in each phase
      - tc_ppm, vref_27, tc_code, tc_code_gap, trim_code, idd_25_ua
    * - psr
      - .ac on VDD from 1 Hz to 1 MHz in each phase
@@ -104,6 +106,120 @@ The benches under bench/bandgap are typed out by ``tclsh bench/bandgap/write.tcl
 
 The project rows are tc_code_gap (at most 0 codes) and chopper_split (the ratio of the two shifts between -2 and -0.5, where a quad that does not swap gives +1).
 
-The magnitude step of the temp bench does not run the circuit at each trial code. It takes VREF at magnitude code 32 and the tap ratio (234 + m) / 266, because the tree carries no current but leakage. The trim bench will run the engine itself.
+The magnitude step of the temp bench does not run the circuit at each trial code. It takes the chopped VREF at magnitude code 32 and the tap ratio (234 + m) / 266, because the tree carries no current but leakage, and applies the engine's rule to those values. TC in ppm/C does not depend on the magnitude code, so the temperature sweeps keep code 32. The trim bench will run the engine itself.
 
-The DC operating point of the whole block from scratch does not converge reliably. The first sweep of the temp bench converges at every corner, but the temperature sweeps that follow failed at some corners in the sign-off run, so tc_ppm is not yet a valid figure there. This is open, and signoff/pending says so.
+The startup, loop, ripple and trim benches are named in signoff/bandgap.toml and not written yet.
+
+Figures on the schematic
+------------------------
+
+These figures come from one run of ``signoff run signoff/bandgap.toml`` on the schematic (commit of this text, 4 min 52 s wall on 8 processors, 37 min of processor time). The temp bench took about 65 s a run, the chopper bench 17 s, the noise bench 11 s and the PSR bench 8 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold_low
+     - ff_hot_low
+     - fs_high
+     - limit
+   * - tc_ppm after trim
+     - 16.4
+     - 18.2
+     - 16.5
+     - 6.1
+     - 40 (stretch 15)
+   * - tc_code
+     - 4
+     - 3
+     - 4
+     - 2
+     -
+   * - tc_code_gap
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trim_code
+     - 31
+     - 31
+     - 32
+     - 32
+     -
+   * - vref_27 (V)
+     - 0.59918
+     - 0.59881
+     - 0.59903
+     - 0.59980
+     -
+   * - idd_25_ua
+     - 37.1
+     - 33.8
+     - 40.7
+     - 40.8
+     -
+   * - psr_dc_db
+     - -61.2
+     - -69.1
+     - -55.6
+     - -72.5
+     - -55
+   * - psr_1mhz_db
+     - -53.9
+     - -56.1
+     - -53.0
+     - -52.3
+     - -30 (stretch)
+   * - vn_uvrms, each phase
+     - 44.9
+     - 40.0
+     - 52.8
+     - 46.8
+     - 60
+   * - chopper shifts, phase 1 and 2 (uV)
+     - +3642, -3805
+     - +3154, -3296
+     - +4457, -4671
+     - +3302, -3437
+     -
+   * - split_ratio
+     - -1.045
+     - -1.045
+     - -1.048
+     - -1.041
+     - -2 to -0.5
+
+On 40 Monte Carlo samples at tt, 35 gave TC after trim from 6.3 to 33.4 ppm/C. On the other 5 the first operating point of the TC sweep failed to converge, so they gave no value. Of the 38 samples whose TC sweep converged, 36 had a tc_code_gap of 0 and 2 a gap of 1.
+
+Against the hand analysis
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at tt
+     - hand analysis
+     - bench
+     - which is right
+   * - VREF at codes 4 and 32
+     - 0.6006 V
+     - 0.6014 V (a sweep of phase 1 and 2 at tt)
+     - Both. The amplifier's systematic offset of -0.18 mV times the core's gain of 4.79 gives the 0.85 mV.
+   * - TC untrimmed (the trim keeps code 4 at tt)
+     - 8.3 ppm/C
+     - 16.4 ppm/C
+     - The bench. The hand analysis takes only the selected path's three switch sides for the tree's leakage, and every one of the tree's 128 pmos junctions leaks into the string. Without the tree VREF at 125 C came out 1.2 mV lower.
+   * - PSR at DC
+     - -91.5 dB
+     - -61.2 dB
+     - The bench. A step of 20 mV on VDD moved the amplifier's offset by 4.8 uV, which is 23 uV at VREF, because the bias copies that set its tail and the cascode gate are not cascoded. The hand analysis takes the amplifier's offset as fixed.
+   * - noise
+     - 42.8 uVrms
+     - 44.9 uVrms
+     - They agree within 5 %.
+   * - supply current
+     - 32.6 uA
+     - 37.1 uA at 25 C
+     - Both. The hand budget has 5 uA each for the tail and the bias, and the netlist draws about 1.9 uA for the tail, 1 uA for the cascode bias, about 3.9 uA for the start-up sense and up to 0.5 uA in its pull-down chain.

@@ -24,7 +24,7 @@ namespace eval bench {
 # Supply, digital lines and the block. Every line that is high sits at VDD, so that it follows the
 # supply as the block's own drivers do. Three control sources pick the phase and the codes, so that
 # a DC sweep over them carries each point on from the last.
-proc bench::harness {ac} {
+proc bench::harness {ac {solver klu}} {
     variable tc_default
     variable trim_default
     set lines [list "* Supply, with the start-up pin and the loop joined as the level above joins them"]
@@ -47,10 +47,19 @@ proc bench::harness {ac} {
     }
     set nets [lmap port [bandgap::ports] {expr {$port eq "VSS" ? "0" : [string tolower $port]}}]
     lappend lines "" "XDUT [join $nets] bandgap" ""
-    lappend lines "* KLU solves the string's segment chains in a fraction of the default solver's time. With KLU" \
-        "* an operating point from scratch fails at some codes on a singular matrix, and a shunt of" \
-        "* 1e12 ohm on every node mends that. It moved VREF by -71 uV (0.012 %) at tt." \
-        ".options klu rshunt=1e12"
+    lappend lines "* Start every operating point near the running state. From scratch the solver failed at" \
+        "* ss_cold_low and fell back on a pseudo-transient whose filter had not settled (VREF 0.16 V)," \
+        "* and with node A started at 0.65 V it did the same. These values converged at all four corners." \
+        ".nodeset v(xdut.a)=0.72 v(xdut.c)=0.67 v(xdut.ga)=0.72 v(xdut.gb)=0.72 v(pg)=\{vdd-0.45\} v(pg_amp)=\{vdd-0.45\}" \
+        "+ v(xdut.pc)=\{vdd-0.65\} v(xdut.nb)=0.5 v(xdut.nc)=0.5 v(xdut.nt)=0.55 v(xdut.tail)=0.35" \
+        "+ v(xdut.xa)=\{vdd-0.45\} v(xdut.xb)=\{vdd-0.45\} v(xdut.lg)=\{vdd-0.45\}" \
+        "+ v(xdut.sa)=\{vdd-0.2\} v(xdut.sb)=\{vdd-0.2\} v(xdut.so)=\{vdd-0.2\}" \
+        "+ v(xdut.sense)=\{vdd-0.05\} v(xdut.sense_diode)=\{vdd-0.4\} v(vref)=0.6 v(vref_raw)=0.6 v(xdut.r3_297)=0.67" ""
+    lappend lines "* KLU solves the string's segment chains in a fraction of the default solver's time, and a" \
+        "* shunt of 1e12 ohm on every node keeps its matrix from turning singular. The shunts moved VREF" \
+        "* by -71 uV (0.012 %) at tt." \
+        "* ngspice runs no noise analysis under KLU, so the noise bench keeps the default solver." \
+        ".options [expr {$solver eq "klu" ? "klu " : ""}]rshunt=1e12"
     return $lines
 }
 
@@ -84,12 +93,13 @@ proc bench::temp {} {
     lappend lines "* Make every vector that outlives an analysis before the first one"
     lappend lines "let table = vector(8)" "let code = 0" "let trial = 0" "let nearest = 0" "let best = 1" \
         "let magnitude = 0" "let chopped = 0" "let at_default = 0" "let index = 0" \
-        "let vref27 = 0" "let idd = 0" "let low = 0" "let high = 0" "let both = 0" "let gap = 0"
-    lappend lines "option temp = 27" ""
+        "let vref27 = 0" "let idd = 0" "let low1 = 0" "let high1 = 0" "let low2 = 0" "let high2 = 0" "let both = 0" "let gap = 0"
+    lappend lines ""
 
-    lappend lines "* Take VREF at every TC code in both phases, in one sweep"
-    lappend lines "dc vtc 0 7 1 vphase 1 2 1" "let both = v(vref)" "while index < 8" \
-        "  let table\[index\] = (both\[index\] + both\[index + 8\]) / 2" "  let index = index + 1" "end" ""
+    lappend lines "* Take VREF at every TC code in each phase, at 27 C whatever the corner's temperature"
+    lappend lines "alter vphase dc = 1" "dc vtc 0 7 1 temp 27 27 1" "let both = v(vref)" \
+        "alter vphase dc = 2" "dc vtc 0 7 1 temp 27 27 1" "while index < 8" \
+        "  let table\[index\] = (both\[index\] + v(vref)\[index\]) / 2" "  let index = index + 1" "end" ""
 
     lappend lines "* Keep each TC bit from the MSB while VREF stays below VTC"
     lappend lines "foreach weight 4 2 1" "  let trial = code + \$weight" "  if table\[trial\] < vtc" \
@@ -110,14 +120,16 @@ proc bench::temp {} {
     lappend lines "let vref27 = at_default * ($bandgap::tap_first + magnitude) / [expr {$bandgap::tap_first + $trim_default}]" ""
     lappend lines "* Take the supply current at the trimmed TC code" "alter vtc dc = \$&code" ""
 
-    lappend lines "* Sweep each half of the range from room temperature, where the solver starts best, in both phases." \
+    lappend lines "* Sweep each half of the range from room temperature, where the solver starts best, in each phase." \
         "* TC in ppm/C does not depend on the magnitude code, so the sweep keeps code $trim_default."
-    lappend lines "dc temp 25 -40 -13 vphase 1 2 1" "let low = v(vref)" "let idd = -i(vdd)\[0\]"
-    lappend lines "dc temp 25 125 12.5 vphase 1 2 1" "let high = v(vref)"
-    lappend lines "let curve = vector(15)" "let index = 0" "while index < 6" \
-        "  let curve\[index\] = (low\[index\] + low\[index + 6\]) / 2" "  let index = index + 1" "end" \
+    lappend lines "alter vphase dc = 1" "dc temp 25 -40 -5" "let low1 = v(vref)" "let idd = -i(vdd)\[0\]" \
+        "dc temp 25 125 12.5" "let high1 = v(vref)"
+    lappend lines "alter vphase dc = 2" "dc temp 25 -40 -5" "let low2 = v(vref)" "let idd = (idd - i(vdd)\[0\]) / 2" \
+        "dc temp 25 125 12.5" "let high2 = v(vref)"
+    lappend lines "let curve = vector(23)" "let index = 0" "while index < 14" \
+        "  let curve\[index\] = (low1\[index\] + low2\[index\]) / 2" "  let index = index + 1" "end" \
         "let index = 0" "while index < 9" \
-        "  let curve\[index + 6\] = (high\[index\] + high\[index + 9\]) / 2" "  let index = index + 1" "end"
+        "  let curve\[index + 14\] = (high1\[index\] + high2\[index\]) / 2" "  let index = index + 1" "end"
     lappend lines "let tc = 1e6 * (vecmax(curve) - vecmin(curve)) / (mean(curve) * 165)"
     lappend lines "let idd_ua = 1e6 * idd" ""
     lappend lines "echo \"tc_ppm = \$&tc\"" "echo \"vref_27 = \$&vref27\"" "echo \"tc_code = \$&code\"" \
@@ -131,7 +143,7 @@ proc bench::psr {} {
     set lines [list "Bandgap supply rejection at VREF in each held phase" [generated] ""]
     lappend lines {*}[harness 1] "" ".control" "set num_threads=1" ""
     lappend lines "* Make every vector that outlives an analysis before the first one"
-    lappend lines "let first_dc = 0" "let first_hf = 0" ""
+    lappend lines "let first_dc = 0" "let first_hf = 0" "let last = 0" ""
     lappend lines "* Run each phase from 1 Hz, which stands for DC, to 1 MHz"
     lappend lines {*}[phase 1] "ac dec 10 1 1meg" "let last = length(frequency) - 1" \
         "let first_dc = real(v(vref)\[0\])" "let first_hf = mag(v(vref)\[last\])"
@@ -146,7 +158,7 @@ proc bench::psr {} {
 # Output noise with the chopper held in each phase in turn
 proc bench::noise {} {
     set lines [list "Bandgap output noise from 100 Hz to 100 kHz, chopper held in each phase" [generated] ""]
-    lappend lines {*}[harness 1] "" ".control" "set num_threads=1" ""
+    lappend lines {*}[harness 1 default] "" ".control" "set num_threads=1" ""
     foreach phase {1 2} {
         lappend lines "* Phase $phase" {*}[phase $phase] "noise v(vref) vdd dec 10 100 100k" \
             "let vn = 1e6 * onoise_total" "echo \"vn_uvrms = \$&vn\"" ""
