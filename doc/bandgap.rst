@@ -113,7 +113,7 @@ The startup, loop, ripple and trim benches are named in signoff/bandgap.toml and
 Figures on the schematic
 ------------------------
 
-These figures come from one run of ``signoff run signoff/bandgap.toml`` on the schematic (commit of this text, 4 min 52 s wall on 8 processors, 37 min of processor time). The temp bench took about 65 s a run, the chopper bench 17 s, the noise bench 11 s and the PSR bench 8 s.
+These figures come from one run of ``signoff run signoff/bandgap.toml`` on the schematic with the benches as committed here (4 min 52 s wall on 8 processors, 37 min of processor time). The same run in .ci/run on a fresh clone took 431 s for the spec check. The temp bench took about 65 s a run, the chopper bench 17 s, the noise bench 11 s and the PSR bench 8 s.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +192,11 @@ These figures come from one run of ``signoff run signoff/bandgap.toml`` on the s
      - -2 to -0.5
 
 On 40 Monte Carlo samples at tt, 35 gave TC after trim from 6.3 to 33.4 ppm/C. On the other 5 the first operating point of the TC sweep failed to converge, so they gave no value. Of the 38 samples whose TC sweep converged, 36 had a tc_code_gap of 0 and 2 a gap of 1.
+
+Chopped average against the held phases
+---------------------------------------
+
+The DC and AC benches take the mean of the two held phases for the chopped figure. This was compared once with a .tran of 400 us with the chopper running at 250 kHz (non-overlap 20 ns), on Monte Carlo sample 1 at tt with codes 4 and 32, in a deck outside the repository built from the temp bench's netlist. The held phases gave VREF_RAW of 0.600409 V and 0.602009 V, so a mean of 0.601209 V. The .tran gave an average of 0.601474 V from 100 to 200 us and 0.601475 V from 300 to 400 us, with 1.25 mVpp of ripple at VREF_RAW. The running chopper therefore sits 0.27 mV (0.044 %) above the held-phase mean. This is the residual that the switching itself leaves, and it is constant enough that the trim at 27 C removes it. Its drift over temperature has not been measured. The run took 4 min 33 s on one processor for 8,000 time points, about 34 ms a point.
 
 Against the hand analysis
 -------------------------
