@@ -103,12 +103,17 @@ Each deck starts its operating points from a nodeset near the running state, and
    * - chopper
      - 20 nA injected at the load's XA node in each phase
      - shift_phase1_uv, shift_phase2_uv, split_ratio
+   * - startup
+     - the DC value of VREF in the held phases at codes 4 and 32, then a .tran of 150 us from zero on a 10 us supply ramp with the chopper running at 250 kHz (20 ns between the phases) and FAST closed for the first 40 us, as the trim engine will hold it after reset
+     - t99_us (the last entry into 1 % of the DC value), leg_na (the current into VDD_START over the last 10 us), vref_dc
 
-The project rows are tc_code_gap (at most 0 codes) and chopper_split (the ratio of the two shifts between -2 and -0.5, where a quad that does not swap gives +1).
+The project rows are tc_code_gap (at most 0 codes), chopper_split (the ratio of the two shifts between -2 and -0.5, where a quad that does not swap gives +1) and leg_na (at most 10 nA).
+
+The start-up bench checks its DC reference. In a true DC solution VREF equals VREF_RAW, because the filter carries no current, so a reference that differs by more than 1 mV is solved again from two other starts of node A, and the run stops if none converges.
 
 The magnitude step of the temp bench does not run the circuit at each trial code. It takes the chopped VREF at magnitude code 32 and the tap ratio (234 + m) / 266, because the tree carries no current but leakage, and applies the engine's rule to those values. TC in ppm/C does not depend on the magnitude code, so the temperature sweeps keep code 32. The trim bench will run the engine itself.
 
-The startup, loop, ripple and trim benches are named in signoff/bandgap.toml and not written yet.
+The loop, ripple and trim benches are named in signoff/bandgap.toml and not written yet.
 
 Figures on the schematic
 ------------------------
@@ -190,6 +195,18 @@ These figures come from one run of ``signoff run signoff/bandgap.toml`` on the s
      - -1.048
      - -1.041
      - -2 to -0.5
+   * - t99_us (startup bench, a separate ``signoff sim`` run)
+     - 34.3
+     - 56.6
+     - 28.1
+     - 27.7
+     - 200
+   * - leg_na (the same run)
+     - 0.012
+     - 0.003
+     - 1.32
+     - 0.011
+     - 10
 
 On 40 Monte Carlo samples at tt, 35 gave TC after trim from 6.3 to 33.4 ppm/C. On the other 5 the first operating point of the TC sweep failed to converge, so they gave no value. Of the 38 samples whose TC sweep converged, 36 had a tc_code_gap of 0 and 2 a gap of 1.
 

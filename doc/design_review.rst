@@ -61,7 +61,7 @@ The plan was reviewed once before any design work. The table below gives each fi
      - Three benches needed series access inside the flat extracted netlist.
      - major
      - PG is drawn as two labelled pieces, the start-up leg has its own pin VDD_START, and trnoise sources sit drain to source.
-     - Benches loop, startup and ripple are *planned*.
+     - The startup bench draws every leg current through VDD_START and PG_AMP and PG are separate pins of the netlist. The loop and ripple benches are *planned*.
    * - R11
      - The supply-current figure left out the clock.
      - minor
@@ -97,7 +97,7 @@ The plan was reviewed once before any design work. The table below gives each fi
      - A start-up leg that sinks PG to VSS draws its current from VDD through the amplifier, so leg_na at VDD_START reads zero. Its leakage at 125 C is also an unchopped input error, up to 26 ppm/C for a 1 x 0.5 um sg13_lv_nmos.
      - major
      - The leg takes every current from VDD_START and injects into the core. Its off device is a 1 x 5 um sg13_lv_pmos, and ``hand::leg_error`` budgets its leakage at ff and 125 C as an unchopped error.
-     - The TC budget in ``make report`` (0.1 ppm/C). In schematic/bandgap.spice the leg takes all its current from VDD_START (two 1 x 5 um pmos devices into node A and the amplifier's tail diode). leg_na is *planned* with the startup bench.
+     - The TC budget in ``make report`` (0.1 ppm/C). In schematic/bandgap.spice the leg takes all its current from VDD_START (two 1 x 5 um pmos devices into node A and the amplifier's tail diode). The startup bench prints leg_na, a project row of at most 10 nA, and the schematic gives at most 1.32 nA (ff_hot_low).
    * - R18
      - A 3 sigma estimated from 40 samples has a standard error of about 11 %, so a Monte Carlo row whose max equals the hand figure fails a correct layout about half the time.
      - major
@@ -140,7 +140,7 @@ A second reading of the plan and the specification raised five cases, and each o
    * - 1
      - At -40 C the npn units are still off when V(A) reaches 0.5 V, and R2A and R2B carry all the current. A mismatch of the core sources, which is not chopped, then decides the sign of the amplifier's input. bench/review/startup_low_state.tcl (ss hbt corner, ideal sources 0.2 % apart, one operating point per current) gives -0.14 to -0.94 mV at 0.5 to 3.5 uA and -0.52 mV at 4 uA (V(A) 0.557 V) with the wrong sign of mismatch, so the loop drives the current down and the core stays low. Above 5 uA the sign is right.
      - The start-up leg stays on until Q1 itself conducts. The startup bench runs at -40 C with the worst sign of source mismatch and offset, and t99 is the last entry into 1 % of the correct DC value of VREF, not of the run's own final value.
-     - The leg in schematic/bandgap.spice stays on until V(B) - V(C) shows Q2's current (doc/bandgap.rst). The startup bench with mismatch samples at -40 C is not built yet, listed as miss:tests:review_startup_low_state.
+     - The leg in schematic/bandgap.spice stays on until V(B) - V(C) shows Q2's current (doc/bandgap.rst). The startup bench starts the block at the four corners (t99 at most 56.6 us). Its runs with mismatch samples at -40 C are not built yet, listed as miss:tests:review_startup_low_state.
    * - 2
      - The trim engine keeps a bit while VREF is below its target, so it rounds the TC code down, while a trim emulated to the nearest code rounds to nearest. Rows tc and tc_mc would then pass on an emulation that the real engine does not reproduce.
      - VTC sits half a TC step above VREF at the default code, so the engine's rule rounds to nearest (``hand::tc_trim``, VTC in the hand analysis report). The temp bench follows trim_sar's exact decision rule, and tc_code_gap is a project row at every corner and sample.

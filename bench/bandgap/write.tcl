@@ -19,22 +19,57 @@ namespace eval bench {
 
     # Folder the decks go to
     variable folder $here
+
+    # Power-up of the start-up bench: supply ramp, FAST held closed as the trim engine holds it
+    # after reset, the clock's period and the gap between the phases, and the window
+    variable ramp 10e-6
+    variable fast_time 40e-6
+    variable clock_period 4e-6
+    variable phase_gap 20e-9
+    variable window 150e-6
 }
 
 # Supply, digital lines and the block. Every line that is high sits at VDD, so that it follows the
 # supply as the block's own drivers do. Three control sources pick the phase and the codes, so that
 # a DC sweep over them carries each point on from the last.
-proc bench::harness {ac {solver klu}} {
+proc bench::harness {ac {solver klu} {clocked 0}} {
     variable tc_default
     variable trim_default
     set lines [list "* Supply, with the start-up pin and the loop joined as the level above joins them"]
-    lappend lines "Vdd vdd 0 dc {vdd}[expr {$ac ? " ac 1" : ""}]" "Vstart vdd_start vdd 0" "Vloop pg_amp pg 0" ""
+    if {$clocked} {
+        variable ramp
+        lappend lines "Vdd vdd 0 dc {vdd} pwl(0 0 [format %g $ramp] {vdd})"
+    } else {
+        lappend lines "Vdd vdd 0 dc {vdd}[expr {$ac ? " ac 1" : ""}]"
+    }
+    lappend lines "Vstart vdd_start vdd 0" "Vloop pg_amp pg 0" ""
     lappend lines "* Controls: phase 1 or 2, TC code and magnitude code" \
         "Vphase phase 0 1" "Vtc tc 0 $tc_default" "Vtrim trim 0 $trim_default" ""
-    lappend lines "* Phase lines and FAST, which stays open"
-    lappend lines "Bp1 phi1 0 v = v(vdd) * (v(phase) < 1.5 ? 1 : 0)" "Bp1n phi1_n 0 v = v(vdd) * (v(phase) < 1.5 ? 0 : 1)"
-    lappend lines "Bp2 phi2 0 v = v(vdd) * (v(phase) < 1.5 ? 0 : 1)" "Bp2n phi2_n 0 v = v(vdd) * (v(phase) < 1.5 ? 1 : 0)"
-    lappend lines "Bfast fast 0 v = 0" ""
+    if {$clocked} {
+        variable clock_period
+        variable phase_gap
+        variable fast_time
+        set half [expr {$clock_period / 2.0}]
+        set width [format %g [expr {$half - $phase_gap - 2e-9}]]
+        lappend lines "* Clock and FAST, which drive the lines once run is 1, after the DC reference" \
+            "Vrun run 0 0" \
+            "Vclock1 clock1 0 dc 0 pulse(0 1 0 1n 1n $width [format %g $clock_period])" \
+            "Vclock2 clock2 0 dc 0 pulse(0 1 [format %g $half] 1n 1n $width [format %g $clock_period])" \
+            "Vfastctl fastctl 0 dc 0 pwl(0 1 [format %g $fast_time] 1 [format %g [expr {$fast_time + 1e-8}]] 0)" ""
+        lappend lines "* Phase lines and FAST"
+        set one {v(phase) < 1.5 ? 1 : 0}
+        set two {v(phase) < 1.5 ? 0 : 1}
+        lappend lines "Bp1 phi1 0 v = v(vdd) * (v(run) > 0.5 ? v(clock1) : ($one))" \
+            "Bp1n phi1_n 0 v = v(vdd) * (v(run) > 0.5 ? 1 - v(clock1) : ($two))" \
+            "Bp2 phi2 0 v = v(vdd) * (v(run) > 0.5 ? v(clock2) : ($two))" \
+            "Bp2n phi2_n 0 v = v(vdd) * (v(run) > 0.5 ? 1 - v(clock2) : ($one))" \
+            "Bfast fast 0 v = v(vdd) * (v(run) > 0.5 ? v(fastctl) : 0)" ""
+    } else {
+        lappend lines "* Phase lines and FAST, which stays open"
+        lappend lines "Bp1 phi1 0 v = v(vdd) * (v(phase) < 1.5 ? 1 : 0)" "Bp1n phi1_n 0 v = v(vdd) * (v(phase) < 1.5 ? 0 : 1)"
+        lappend lines "Bp2 phi2 0 v = v(vdd) * (v(phase) < 1.5 ? 0 : 1)" "Bp2n phi2_n 0 v = v(vdd) * (v(phase) < 1.5 ? 1 : 0)"
+        lappend lines "Bfast fast 0 v = 0" ""
+    }
     lappend lines "* Thermometer enables of the TC code"
     for {set k 1} {$k <= $bandgap::groups} {incr k} {
         lappend lines "Be$k tc_en$k 0 v = v(vdd) * (v(tc) > [expr {$k - 0.5}] ? 1 : 0)" \
@@ -50,7 +85,7 @@ proc bench::harness {ac {solver klu}} {
     lappend lines "* Start every operating point near the running state. From scratch the solver failed at" \
         "* ss_cold_low and fell back on a pseudo-transient whose filter had not settled (VREF 0.16 V)," \
         "* and with node A started at 0.65 V it did the same. These values converged at all four corners." \
-        ".nodeset v(xdut.a)=0.72 v(xdut.c)=0.67 v(xdut.ga)=0.72 v(xdut.gb)=0.72 v(pg)=\{vdd-0.45\} v(pg_amp)=\{vdd-0.45\}" \
+        {*}[expr {$clocked ? {".param start_a = 0.72" ".nodeset v(xdut.a)=\{start_a\} v(xdut.c)=\{start_a-0.05\} v(xdut.ga)=\{start_a\} v(xdut.gb)=\{start_a\}" "+ v(pg)=\{vdd-0.45\} v(pg_amp)=\{vdd-0.45\}"} : {".nodeset v(xdut.a)=0.72 v(xdut.c)=0.67 v(xdut.ga)=0.72 v(xdut.gb)=0.72 v(pg)=\{vdd-0.45\} v(pg_amp)=\{vdd-0.45\}"}}] \
         "+ v(xdut.pc)=\{vdd-0.65\} v(xdut.nb)=0.5 v(xdut.nc)=0.5 v(xdut.nt)=0.55 v(xdut.tail)=0.35" \
         "+ v(xdut.xa)=\{vdd-0.45\} v(xdut.xb)=\{vdd-0.45\} v(xdut.lg)=\{vdd-0.45\}" \
         "+ v(xdut.sa)=\{vdd-0.2\} v(xdut.sb)=\{vdd-0.2\} v(xdut.so)=\{vdd-0.2\}" \
@@ -187,6 +222,41 @@ proc bench::chopper {} {
     return $lines
 }
 
+# Power-up on a supply ramp with the chopper running and FAST closed at first, against the DC
+# value of VREF in the held phases of the same sample
+proc bench::startup {} {
+    variable window
+    variable fast_time
+    set lines [list "Bandgap start-up on a supply ramp, chopper running" [generated] ""]
+    lappend lines {*}[harness 0 klu 1] "" ".control" "set num_threads=1" ""
+    lappend lines "* Make every vector that outlives an analysis before the first one"
+    lappend lines "let reference = 0" "let mismatch = 0" "let last = -1" "let index = 0" ""
+    lappend lines "* Take the DC value of VREF as the mean of the held phases. A true DC solution has VREF equal" \
+        "* to VREF_RAW, because the filter carries no current. When the solver gives up and falls back on" \
+        "* a pseudo-transient, the filter is left unsettled, so start node A elsewhere and solve again."
+    set solve [list "alter vphase dc = 1" "op" "let reference = v(vref) / 2" "let mismatch = abs(v(vref) - v(vref_raw))" \
+        "alter vphase dc = 2" "op" "let reference = reference + v(vref) / 2" \
+        "let mismatch = max(mismatch, abs(v(vref) - v(vref_raw)))"]
+    lappend lines {*}$solve
+    foreach start {0.76 0.65} {
+        lappend lines "if mismatch > 1e-3" "  alterparam start_a = $start" "  reset" {*}[indent $solve] "end"
+    }
+    lappend lines "if mismatch > 1e-3" "  echo \"the DC reference did not converge\"" "  quit 1" "end" ""
+    lappend lines "* Power up from zero with the clock running"
+    lappend lines "alter vrun dc = 1" "tran 50n [format %g $window] uic"
+    set tail [format %g [expr {$window - 10e-6}]]
+    lappend lines "meas tran leg avg i(vstart) from=$tail to=[format %g $window]" ""
+    lappend lines "* Find the last sample outside 1 % of the DC value"
+    lappend lines "let wave = v(vref)" "let times = time" "let count = length(times)" \
+        "while index < count" "  if abs(wave\[index\] - reference) > 0.01 * reference" "    let last = index" "  end" \
+        "  let index = index + 1" "end"
+    lappend lines "let leg_na = 1e9 * abs(leg)" "echo \"leg_na = \$&leg_na\"" "echo \"vref_dc = \$&reference\""
+    lappend lines "if last < count - 1" "  let t99 = 1e6 * times\[last + 1\]" "  echo \"t99_us = \$&t99\"" "else" \
+        "  echo \"VREF is not within 1 % of its DC value at the end of the window\"" "end"
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
 proc bench::write {name} {
     variable folder
     set path [file join $folder $name.sp]
@@ -197,7 +267,7 @@ proc bench::write {name} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    foreach name [expr {[llength $argv] ? $argv : {temp psr noise chopper}}] {
+    foreach name [expr {[llength $argv] ? $argv : {temp psr noise chopper startup}}] {
         bench::write $name
     }
 }
