@@ -213,7 +213,7 @@ On 40 Monte Carlo samples at tt, 35 gave TC after trim from 6.3 to 33.4 ppm/C. O
 Chopped average against the held phases
 ---------------------------------------
 
-The DC and AC benches take the mean of the two held phases for the chopped figure. This was compared once with a .tran of 400 us with the chopper running at 250 kHz (20 ns between the phases at one edge of each period and none at the other), on Monte Carlo sample 1 at tt with codes 4 and 32, in a deck outside the repository built from the temp bench's netlist. The held phases gave VREF_RAW of 0.600409 V and 0.602009 V, so a mean of 0.601209 V. The .tran gave an average of 0.601474 V from 100 to 200 us and 0.601475 V from 300 to 400 us, with 1.25 mVpp of ripple at VREF_RAW. The running chopper therefore sits 0.27 mV (0.044 %) above the held-phase mean. This is the residual that the switching itself leaves, and it is constant enough that the trim at 27 C removes it. Its drift over temperature has not been measured. The run took 4 min 33 s on one processor for 8,000 time points, about 34 ms a point.
+The DC and AC benches take the mean of the two held phases for the chopped figure. This was compared once with a .tran of 400 us with the chopper running at 250 kHz (20 ns between the phases at each edge), on Monte Carlo sample 1 at tt with codes 4 and 32, in a deck outside the repository built from the temp bench's netlist. The held phases gave VREF_RAW of 0.600409 V and 0.602009 V, so a mean of 0.601209 V. The .tran gave an average of 0.601432 V from 100 to 200 us and 0.601433 V from 300 to 400 us. The running chopper therefore sits 0.22 mV (0.037 %) above the held-phase mean. This residual is what the switching itself leaves, and the trim at 27 C removes it. Its drift over temperature has not been measured. The run took 4 min 28 s on one processor, about 34 ms a time point. An earlier run whose phases met with no gap at one edge came out 0.27 mV above the mean, and a start-up run whose phases overlapped by 19 ns came out 4.5 mV high, so the gap between the phases matters.
 
 Against the hand analysis
 -------------------------
