@@ -77,6 +77,6 @@ Where the count cannot hold
 
 The items that run now take about 76 core-minutes. The start-up variants and the ripple bench bring the count to about 127, just over the 120 of a 2-core machine.
 
-The trim bench cannot run as planned. A SAR in .tran with the chopper running costs about 19 core-minutes a sample, so 40 samples would take about 13 core-hours (780 core-minutes). The rows vref_trimmed_mc and trim_vs_sweep need the 40 samples, so their trim is to be emulated in DC, as the temp bench already does for the TC code. The held-phase mean sat 0.22 mV from the chopped average on the one sample compared, which is 0.04 % of VREF against the 0.5 % row. A chopped SAR in .tran with trim_sar in d_cosim then runs on one sample at tt, as a release entry. The fault sar_bits_reversed is caught on every run by the Icarus test, so the release entry does not carry its catch.
+The trim bench cannot run as planned. A SAR in .tran with the chopper running costs about 19 core-minutes a sample, so 40 samples would take about 13 core-hours (780 core-minutes). The rows vref_trimmed_mc and trim_vs_sweep need the 40 samples, so their trim is to be emulated in DC, as the temp bench already does for the TC code. The held-phase mean sat 0.22 mV from the chopped average on the one sample compared, which is 0.04 % of VREF against the 0.5 % row. A chopped SAR in .tran with trim_sar in d_cosim then runs on one sample at tt outside CI, before a release, and its figures go into the release notes. The fault sar_bits_reversed is caught on every run by the Icarus test, so that run does not carry its catch.
 
 The 40 samples of the temp bench are the largest item that runs now. The temp bench's table and sweeps can share a sweep when the phase and the code come from one control source, which would save three of its six fresh operating points.
