@@ -82,7 +82,7 @@ The plan was reviewed once before any design work. The table below gives each fi
      - A chopped .tran needs about 75 points a clock period, so a trim of nine SAR steps and a start-up past 200 us overrun the CI budget by far.
      - critical
      - The budget is counted in clock periods measured on the extracted netlist. The SAR waits per bit from that bit's own step to a quarter LSB, the datasheet bounds the trim load's capacitance, and the slow ramp, the dip and the start-up samples run at one corner.
-     - The wait per step and the least load are in the hand analysis (``hand::vref_load``). The recount of the CI budget is *planned* with the first chopped .tran.
+     - The wait per step and the least load are in the hand analysis (``hand::vref_load``). doc/ci_budget.rst counts the CI budget again from the first chopped .tran on the block (140 points a period, 2.8 s a period), and finds that the trim bench cannot run its 40 samples as a chopped .tran.
    * - R15
      - Fault chopper_crossed re-runs tc_mc, and each bandgap layout fault re-extracts about 4,000 devices, which together overrun the faults budget.
      - major
