@@ -30,7 +30,7 @@ The plan took 75 points a period from the phase sources alone. On the block the 
 Items
 -----
 
-The measured items come from ``.ci/run`` on a fresh clone of the commit that added this page's start-up bench (963 s in all, 79 processor-minutes). The others are estimates from the costs above.
+The measured items come from ``.ci/run`` on a fresh clone of beff790, which holds the start-up bench (963 s in all, 79 processor-minutes). The others are estimates from the costs above.
 
 .. list-table::
    :header-rows: 1
