@@ -62,7 +62,6 @@ proc bandgap::tree_gates {} {
 }
 
 proc bandgap::netlist {} {
-    variable cells
     variable groups
     variable slices
     variable taps

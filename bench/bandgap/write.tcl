@@ -107,11 +107,6 @@ proc bench::phase {phase} {
     return [list "alter vphase dc = $phase"]
 }
 
-# Run both phases in one sweep and keep the mean of VREF and of the supply current
-proc bench::chopped {} {
-    return [list "dc vphase 1 2 1" "let chopped = mean(v(vref))" "let chopped_idd = -mean(i(vdd))"]
-}
-
 proc bench::indent {lines} {
     return [lmap line $lines {string cat "  " $line}]
 }
@@ -153,7 +148,7 @@ proc bench::temp {} {
         "  let chopped = at_default * ($bandgap::tap_first + trial) / [expr {$bandgap::tap_first + $trim_default}]" \
         "  if chopped < target" "    let magnitude = trial" "  end" "end"
     lappend lines "let vref27 = at_default * ($bandgap::tap_first + magnitude) / [expr {$bandgap::tap_first + $trim_default}]" ""
-    lappend lines "* Take the supply current at the trimmed TC code" "alter vtc dc = \$&code" ""
+    lappend lines "* Hold the trimmed TC code for the sweeps" "alter vtc dc = \$&code" ""
 
     lappend lines "* Sweep each half of the range from room temperature, where the solver starts best, in each phase." \
         "* TC in ppm/C does not depend on the magnitude code, so the sweep keeps code $trim_default."
@@ -226,7 +221,6 @@ proc bench::chopper {} {
 # value of VREF in the held phases of the same sample
 proc bench::startup {} {
     variable window
-    variable fast_time
     set lines [list "Bandgap start-up on a supply ramp, chopper running" [generated] ""]
     lappend lines {*}[harness 0 klu 1] "" ".control" "set num_threads=1" ""
     lappend lines "* Make every vector that outlives an analysis before the first one"

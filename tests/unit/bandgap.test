@@ -126,11 +126,12 @@ test bandgap-vtc {the temp bench's VTC is the hand analysis's, within 50 uV} {
     expr {abs($vtc - $bench::vtc) < 50e-6}
 } 1
 
-test bandgap-string-counts {the netlist's R3 taps and TC groups are the hand analysis's} {
+test bandgap-string-counts {the netlist's first R3 tap and its TC groups are the hand analysis's} {
     source [file join $root analysis analysis.tcl]
     set design [hand::sized]
-    list [expr {[dict get $design r3_segments] - $bench::trim_default}] [llength [dict get $design switched]]
-} {234 7}
+    list [expr {[dict get $design r3_segments] - $bench::trim_default == $bandgap::tap_first}] \
+        [expr {[llength [dict get $design switched]] == $bandgap::groups}]
+} {1 1}
 
 file delete -force $scratch
 cleanupTests
