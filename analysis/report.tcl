@@ -98,7 +98,7 @@ trim_sar waits a fixed count of master clock cycles before each decision, one co
 
 The first TC trial can follow any stored codes, so its step is the largest jump from a stored TC code to code 4 plus 32 LSB of the magnitude code, and not the 4 TC steps of its own bit. The TC LSB is the least step of VREF between neighbouring TC codes. The magnitude code's first trial takes the larger of its own 32 LSB and the step of the last TC decision.
 
-trim_sar holds FAST closed for a fixed count after reset. The count is twice the worst t99 that the startup bench gave on the schematic with FAST held for 30 us after the ramp (56.6 us at ss_cold_low), because the layout has not been run yet. With the longer hold the bench gives at most 46.5 us at the four corners and 47.5 us on 8 mismatch samples at ss_cold_low. While FAST is closed the filter resistor is bypassed, so VREF follows the core and the filter's own settling (the start-up row of the budgets) does not add to it.
+trim_sar holds FAST closed for a fixed count after reset. The count is twice the worst t99 that the startup bench gave on the schematic with FAST held for 30 us after the ramp (56.6 us at ss_cold_low), because the layout has not been run yet. With the longer hold the bench gives at most 46.5 us at the four corners and 47.5 us on 8 mismatch samples at ss_cold_low. The bench's transient starts from its nodeset, near the running state, so these figures do not show the core leaving its zero-current or low state. While FAST is closed the filter resistor is bypassed, so VREF follows the core and the filter's own settling (the start-up row of the budgets) does not add to it.
 }
     puts $out [dict get $text "Trim engine at 8 MHz with 100 pF"]
     puts $out {

@@ -51,8 +51,10 @@ The pins follow the plan. A bus bit is a pin of its own: TC_EN1 to TC_EN7 stand 
      - supply and the one substrate ground
    * - VDD_START
      - supply of the start-up leg, joined to VDD by the level above
-   * - VREF, VREF_RAW
-     - filtered reference and the selected tap
+   * - VREF
+     - filtered reference, unbuffered. The filter's 250 kohm, the trim tree and the selected tap's resistance lie in series with it, so it may drive only a load that draws no DC current, such as a MOS gate.
+   * - VREF_RAW
+     - the selected tap
    * - PG_AMP, PG
      - amplifier output and the sources' gates, joined by the level above
    * - PHI1, PHI1_N, PHI2, PHI2_N
@@ -68,6 +70,8 @@ Start-up
 --------
 
 The core has a state with no current and a low state in which the sources carry a few uA while Q1 and Q2 are still off (second review, case 1). The leg feeds node A and the amplifier's tail diode from VDD_START through two 1 x 5 um pmos devices, until Q2's current shows across R1. A comparator (an nmos_pair_40x10 with its gates on B and C, and a 2:1 pmos mirror load) turns the leg off once V(B) - V(C) is large enough that half of the B side's current exceeds the C side's, about 25 to 40 mV, while the running core holds about 50 to 77 mV across R1. In the low state V(B) equals V(C), so the leg stays on. With no current at all the comparator has no tail, and a chain of twenty 0.5 x 10 um nmos devices with their gates at VDD pulls the sense node low, which turns the leg on. Once the core runs, the leg's gate is at VDD and at tt and 27 C the leg carries 6 pA.
+
+While rst_n is low, chopper_clock holds both phases low and every quad switch is open, so the core starts only once chopper_clock leaves reset, and its start-up time is counted from the release of reset. The start-up row (at most 200 us on a 10 us ramp) holds only while the level above releases its power-on reset early enough that the release plus the start-up time stays within 200 us of the start of the supply ramp. The startup bench runs the clock from the start of the ramp, as if reset were released there, and counts t99 from the same instant.
 
 Leakage
 -------
@@ -104,7 +108,7 @@ Each deck starts its operating points from a nodeset near the running state, and
      - 20 nA injected at the load's XA node in each phase
      - shift_phase1_uv, shift_phase2_uv, split_ratio
    * - startup
-     - the DC value of VREF in the held phases at codes 4 and 32, then a .tran from zero on a 10 us supply ramp with the chopper running at 250 kHz (125 ns between the phases, one cycle of chopper_clock's 8 MHz master clock) and FAST closed until 113.25 us after the ramp ends (trim_sar's FAST_CYCLES), in a window that ends 20 us after FAST opens
+     - the DC value of VREF in the held phases at codes 4 and 32, then a .tran on a 10 us supply ramp with the chopper running at 250 kHz (125 ns between the phases, one cycle of chopper_clock's 8 MHz master clock) and FAST closed until 113.25 us after the ramp ends (trim_sar's FAST_CYCLES), in a window that ends 20 us after FAST opens. The .tran uses uic, and ngspice then takes the deck's nodeset as the starting voltage of each node, so the core starts near the running state and not from zero. startup_slow and startup_dip start the same way. These benches therefore do not show the block leaving its zero-current or low state at power-up.
      - t99_us (the last entry into 1 % of the DC value), leg_na (the current into VDD_START over the last 10 us), vref_dc
    * - startup_slow
      - the same on a 1 ms supply ramp. Both phases stay low until the ramp ends, as chopper_clock holds them while the level above's power-on reset is asserted, and the clock and FAST's hold start there
@@ -245,7 +249,7 @@ These figures come from one run of ``signoff run signoff/bandgap.toml`` on the s
      - -1.048
      - -1.041
      - -2 to -0.5
-   * - t99_us (startup bench at commit bce7c66, a separate ``signoff sim`` run)
+   * - t99_us (startup bench at commit bce7c66, a separate ``signoff sim`` run, from the deck's nodeset)
      - 34.1
      - 46.5
      - 27.5
@@ -319,9 +323,9 @@ The start-up rows on samples, on the slow ramp and after the dip run at ss_cold_
      - 47.5
      - 0.006
 
-Every sample starts, with mismatch of either sign. Sample 3 has the sign and about the size (0.2 %) that the second review found able to hold the core low, and it starts in 46.8 us.
+These transients start from the deck's nodeset, near the running state (Benches). Every sample, with source mismatch of either sign, settles from there, but the runs do not show any sample leaving the zero-current or low state. Sample 3 has the sign and about the size (0.2 %) that the second review found able to hold the core low, and it settles in 46.8 us.
 
-After the dip to 0.5 V, VREF_RAW is back within 1 % of its DC value 33.9 us after the supply has returned (``signoff sim signoff/bandgap.toml startup_dip --schematic`` at commit bce7c66, and again on the deck committed here in 3.5 min of processor time). On the 1 ms ramp, VREF is within 1 % of its DC value 43.4 us after the ramp ends (``signoff sim signoff/bandgap.toml startup_slow --schematic`` at commit bce7c66, and again on the deck committed here in 5.7 min of processor time). With the phases held low through the ramp, as chopper_clock holds them in reset, the core starts only once the clock runs, much as on the 10 us ramp. An earlier deck held phase 1 through the ramp and released FAST 30 us after it (commit 371057b), and there VREF was within 1 % 11 us before the ramp ended. The first deck of this bench ran the clock through the ramp and kept every node (commit 1fac06a). It used 3.8 GB and did not end within signoff's 30 minutes, which is why the start-up benches keep only the vectors they read. The clock running through the ramp has not been run again since.
+After the dip to 0.5 V, VREF_RAW is back within 1 % of its DC value 33.9 us after the supply has returned (``signoff sim signoff/bandgap.toml startup_dip --schematic`` at commit bce7c66, and again on the deck committed here in 3.5 min of processor time). On the 1 ms ramp, VREF is within 1 % of its DC value 43.4 us after the ramp ends (``signoff sim signoff/bandgap.toml startup_slow --schematic`` at commit bce7c66, and again on the deck committed here in 5.7 min of processor time). An earlier deck held phase 1 through the ramp and released FAST 30 us after it (commit 371057b), and there VREF was within 1 % 11 us before the ramp ended. The first deck of this bench ran the clock through the ramp and kept every node (commit 1fac06a). It used 3.8 GB and did not end within signoff's 30 minutes, which is why the start-up benches keep only the vectors they read. The clock running through the ramp has not been run again since.
 
 The psr, temp and startup benches were also run once at the crossings of these corners, outside the gate. Their figures and failing cases are in Bandgap at the corner crossings.
 

@@ -96,7 +96,7 @@ The figures come from one run of ``make crossings`` at commit 3632aac, with a cl
      - -65.0
      - -63.7
      - -65.6
-     - no value, fails
+     - fails (phase 1 -53.5, phase 2 no value in this run)
      - -60.4
      - -60.1
      - -21.7, fails
@@ -203,7 +203,7 @@ The figures come from one run of ``make crossings`` at commit 3632aac, with a cl
      - 0.59549
      -
 
-Every figure that was measured meets its limit, except psr_dc_db at sf_cold_low. tc_ppm at ss_hot_low (18.2) and ff_cold_low (16.5) is above the stretch value of 15 ppm/C, as at their locked corners. The startup bench holds the TC code at 4 and the magnitude code at 32, so vref_dc is an untrimmed value at the crossing's temperature.
+Every figure that was measured meets its limit, except psr_dc_db at sf_cold_low. psr_dc_db also fails at ff_hot_wcs, where the run gave no chopped figure (Failing cases). tc_ppm at ss_hot_low (18.2) and ff_cold_low (16.5) is above the stretch value of 15 ppm/C, as at their locked corners. The startup bench holds the TC code at 4 and the magnitude code at 32, so vref_dc is an untrimmed value at the crossing's temperature.
 
 Failing cases
 -------------
@@ -214,13 +214,13 @@ sf_cold_low, psr_dc_db of -21.7 dB (limit -55 dB)
    In phase 1 the operating point failed under gmin and source stepping and fell back on the pseudo-transient. This left the filter unsettled (VREF 0.227 V, VREF_RAW 0.488 V), the state that the decks' nodeset was chosen to avoid. Phase 2 converged at VREF 0.605 V. Run alone, phase 1 gave -15.7 dB and phase 2 gave -65.3 dB, so the bench's figure does not describe the running block. The PSR of the running block at this crossing has not been measured.
 
 sf_cold_low, t99_us with no value (limit 200 us)
-   The bench's DC reference is 0.30266 V, the mean of a phase 1 solution with no current (VREF 0.35 mV) and phase 2 at 0.6050 V. The bench only checks that VREF equals VREF_RAW, and it does in the state with no current, so the reference was taken and no retry was made. VREF was then never within 1 % of that reference, and the bench printed no t99_us. On the supply ramp VREF stayed between 0.6040 and 0.6051 V from 50 us to the end of the window, so the block started. leg_na (0.007 nA) comes from the transient and is a valid figure.
+   The bench's DC reference is 0.30266 V, the mean of a phase 1 solution with no current (VREF 0.35 mV) and phase 2 at 0.6050 V. The bench only checks that VREF equals VREF_RAW, and it does in the state with no current, so the reference was taken and no retry was made. VREF was then never within 1 % of that reference, and the bench printed no t99_us. On the supply ramp VREF stayed between 0.6040 and 0.6051 V from 50 us to the end of the window, so the block settled at its running state. The transient starts from the deck's nodeset, near that state, so it does not show the block leaving its zero-current or low state. leg_na (0.007 nA) comes from the transient and is a valid figure.
 
-ff_hot_wcs, psr_dc_db with no value (limit -55 dB)
-   Phase 1 converged at VREF 0.605 V after dynamic gmin stepping. In phase 2 gmin and source stepping failed and the pseudo-transient stopped with "timestep too small", so signoff voided the run. Phase 1 alone gave -53.5 dB, which is over the limit. At the six crossings where both phases converged, their operating points agreed within 1 uV and their 1 MHz figures within 0.001 dB, so the PSR at this crossing most likely fails the limit once both phases converge.
+ff_hot_wcs, psr_dc_db fails (limit -55 dB)
+   Both phases reach the running state at this crossing, and each fails the limit on its own, so the chopped PSR at DC fails. In the run above, phase 1 converged at VREF 0.605 V after dynamic gmin stepping and gave -53.5 dB alone. In phase 2 gmin and source stepping failed from the deck's nodeset and the pseudo-transient stopped with "timestep too small", so signoff voided the run and printed no chopped figure.
 
 ff_hot_wcs, t99_us and leg_na with no value (limits 200 us and 10 nA)
-   The startup bench's phase 2 operating point failed in the same way, and signoff voided the run. The bench had printed a DC reference of 0.30243 V (half of phase 1) and no t99_us. The transient itself ran. On the supply ramp VREF stayed between 0.6023 and 0.6052 V from 50 us to the end of the window, so the block started, and the leg carried 1.27 nA over the last 10 us. The temp bench at this crossing converged, because it solves at 27 C and sweeps from there.
+   The startup bench's phase 2 operating point failed in the same way, and signoff voided the run. The bench had printed a DC reference of 0.30243 V (half of phase 1) and no t99_us. The transient itself ran. On the supply ramp VREF stayed between 0.6023 and 0.6052 V from 50 us to the end of the window, so the block settled at its running state from the deck's nodeset, and the leg carried 1.27 nA over the last 10 us. The temp bench at this crossing converged, because it solves at 27 C and sweeps from there.
 
 tt_bcs, tc_ppm and tc_code_gap with no value (limits 40 ppm/C and 0 codes)
    The temp bench's first operating point (TC code 0 at 27 C) failed to converge, and signoff voided the run. This is the failure seen on 5 of the 40 Monte Carlo samples at tt (Bandgap schematic, section Figures on the schematic). The psr and startup benches at the same crossing converged at TC code 4.

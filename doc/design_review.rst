@@ -173,7 +173,7 @@ A second reading of the plan and the specification raised five cases, and each o
    * - 1
      - At -40 C the npn units are still off when V(A) reaches 0.5 V, and R2A and R2B carry all the current. A mismatch of the core sources, which is not chopped, then decides the sign of the amplifier's input. bench/review/startup_low_state.tcl (ss hbt corner, ideal sources 0.2 % apart, one operating point per current) gives -0.14 to -0.94 mV at 0.5 to 3.5 uA and -0.52 mV at 4 uA (V(A) 0.557 V) with the wrong sign of mismatch, so the loop drives the current down and the core stays low. Above 5 uA the sign is right.
      - The start-up leg stays on until Q1 itself conducts. The startup bench runs at -40 C with the worst sign of source mismatch and offset, and t99 is the last entry into 1 % of the correct DC value of VREF, not of the run's own final value.
-     - The leg in schematic/bandgap.spice stays on until V(B) - V(C) shows Q2's current (Bandgap schematic, Start-up). The startup bench starts the block at the four corners (t99 at most 46.5 us). It was run on 8 mismatch samples at ss_cold_low, and all 8 start (t99 from 45.7 to 47.5 us). Project row startup_mc holds samples 1 to 4, which meet both signs. The core sources' own mismatch in those samples runs from -0.20 % to +0.73 %, so both signs are met (Bandgap schematic, Start-up at ss_cold_low, gives the run). The 1 ms ramp and the dip to 0.5 V are rows startup_slow and startup_dip at the same corner.
+     - The leg in schematic/bandgap.spice stays on until V(B) - V(C) shows Q2's current (Bandgap schematic, Start-up). The startup bench's transient starts from the deck's nodeset, near the running state, so it does not show the block leaving the low state. From there the block settles at the four corners (t99 at most 46.5 us) and on 8 mismatch samples at ss_cold_low (t99 from 45.7 to 47.5 us). Project row startup_mc holds samples 1 to 4, which meet both signs. The core sources' own mismatch in those samples runs from -0.20 % to +0.73 %, so both signs are met (Bandgap schematic, Start-up at ss_cold_low, gives the run). The 1 ms ramp and the dip to 0.5 V are rows startup_slow and startup_dip at the same corner.
    * - 2
      - The trim engine keeps a bit while VREF is below its target, so it rounds the TC code down, while a trim emulated to the nearest code rounds to nearest. Rows tc and tc_mc would then pass on an emulation that the real engine does not reproduce.
      - VTC sits half a TC step above VREF at the default code, so the engine's rule rounds to nearest (``hand::tc_trim``, VTC in the hand analysis report). The temp bench follows trim_sar's exact decision rule, and tc_code_gap is a project row at every corner and sample.

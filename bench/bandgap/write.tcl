@@ -295,7 +295,8 @@ proc bench::powerup {title supply fast_end search from window node figure {clock
         lappend lines "if mismatch > 1e-3" "  alterparam start_a = $start" "  reset" {*}[indent $solve] "end"
     }
     lappend lines "if mismatch > 1e-3" "  echo \"the DC reference did not converge\"" "  quit 1" "end" ""
-    lappend lines "* Power up from zero with the clock running"
+    lappend lines "* Ramp the supply with the clock running. Under uic ngspice starts every node at its nodeset," \
+        "* near the running state, so this run does not start the core from zero current."
     lappend lines "alter vrun dc = 1" "tran 50n [format %g $window] uic"
     if {$figure eq "t99_us"} {
         set tail [format %g [expr {$window - 10e-6}]]

@@ -128,6 +128,8 @@ The decoder is combinational.
 
 The parameter RATIO (32 by default) is the number of master cycles in one chopper period, so 8 MHz gives 250 kHz, and ratios of 80 and 8 give 100 kHz and 1 MHz. RATIO must be even and at least 4, and any other value stops elaboration. Each period holds phase 1 for RATIO/2 - 1 cycles, one cycle with both phases low, phase 2 for RATIO/2 - 1 cycles and one more cycle with both low. The two phases are therefore equally long, and they never overlap. The gap of one master cycle is 125 ns at 8 MHz, and it stays at or above the 10 ns that the block needs for any master clock up to 100 MHz. All four outputs come straight from flops, and each complement is switched at the same clock edge as its phase. In reset both phases are low and both complements high.
 
+Every quad switch of the bandgap is open while both phases are low, so the core starts only once chopper_clock leaves reset, and its start-up time is counted from the release of reset. The start-up row (at most 200 us on a 10 us ramp) therefore holds only while the level above releases reset early enough that the release plus the start-up time stays within 200 us of the start of the supply ramp. The Start-up section of the Bandgap schematic page gives the details.
+
 ### trim_sar
 
 | port | direction | width | meaning |
@@ -147,6 +149,8 @@ The parameter RATIO (32 by default) is the number of master cycles in one choppe
 After reset the engine passes tc_stored and trim_stored to its outputs from the first clock edge on, so a part comes up with the trim that the level above keeps. An untrimmed part stores 4 and 32. FAST is high from reset and for FAST_CYCLES cycles after reset is released, which covers the core's start-up.
 
 A rising edge on start begins a trim. The engine raises FAST, sets codes 4 and 32 and runs the TC code against VTC, one bit at a time from the MSB, with the magnitude code at 32. It then raises target_select and runs the magnitude code against 0.600 V in the same way. Each bit is kept while `above` is low, so the rule rounds down, and VTC sits half a TC step above VREF at the default code so that the TC code rounds to nearest. The temp bench applies the same rule to VREF at the eight TC codes. After the last decision FAST falls, done rises, and both codes are held until the next start or reset. The level above should store them when done is high and hand them back on tc_stored and trim_stored at the next power-up.
+
+Because the magnitude code rounds down, the trimmed VREF lies up to one LSB (0.376 % in the hand analysis) below the threshold of the tester's comparator. The rows vref_trimmed and vref_trimmed_mc (trimmed VREF within ±0.5 % of 0.600 V) therefore hold only while that threshold, its offset included, lies between 0.124 % below and 0.5 % above 0.600 V.
 
 Each decision comes a fixed count of cycles after its trial code, one count for each bit.
 
