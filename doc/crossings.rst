@@ -214,7 +214,7 @@ sf_cold_low, psr_dc_db of -21.7 dB (limit -55 dB)
    In phase 1 the operating point failed under gmin and source stepping and fell back on the pseudo-transient. This left the filter unsettled (VREF 0.227 V, VREF_RAW 0.488 V), the state that the decks' nodeset was chosen to avoid. Phase 2 converged at VREF 0.605 V. Run alone, phase 1 gave -15.7 dB and phase 2 gave -65.3 dB, so the bench's figure does not describe the running block. The PSR of the running block at this crossing has not been measured.
 
 sf_cold_low, t99_us with no value (limit 200 us)
-   The bench's DC reference is 0.30266 V, the mean of a phase 1 solution with no current (VREF 0.35 mV) and phase 2 at 0.6050 V. The bench only checks that VREF equals VREF_RAW, and it does in the state with no current, so the reference was taken and no retry was made. VREF was then never within 1 % of that reference, and the bench printed no t99_us. On the supply ramp VREF stayed between 0.6040 and 0.6051 V from 50 us to the end of the window, so the block settled at its running state. The transient starts from the deck's nodeset, near that state, so it does not show the block leaving its zero-current or low state. leg_na (0.007 nA) comes from the transient and is a valid figure.
+   The bench's DC reference is 0.30266 V, the mean of a phase 1 solution with no current (VREF 0.35 mV) and phase 2 at 0.6050 V. The bench only checks that VREF equals VREF_RAW, and it does in the state with no current, so the reference was taken and no retry was made. VREF was then never within 1 % of that reference, and the bench printed no t99_us. On the supply ramp VREF stayed between 0.6040 and 0.6051 V from 50 us to the end of the window, so the block settled at its running state from the deck's nodeset. leg_na (0.007 nA) comes from the transient and is a valid figure.
 
 ff_hot_wcs, psr_dc_db fails (limit -55 dB)
    Both phases reach the running state at this crossing, and each fails the limit on its own, so the chopped PSR at DC fails. In the run above, phase 1 converged at VREF 0.605 V after dynamic gmin stepping and gave -53.5 dB alone. In phase 2 gmin and source stepping failed from the deck's nodeset and the pseudo-transient stopped with "timestep too small", so signoff voided the run and printed no chopped figure.
